@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RINGED := $(shell sed -n 's/^\[cell\.\(.*\)\]/\1/p' sizes/primitives.toml)
 
-.PHONY: all setup sizes netlists layouts lef rings pytest signoff test images clean
+.PHONY: all setup tables sizes netlists layouts lef rings balance pytest signoff test images clean
 
 all: netlists layouts
 
@@ -12,6 +12,9 @@ setup:
 	python3 -m venv .venv
 	.venv/bin/pip install -q --upgrade pip
 	.venv/bin/pip install -q -e '.[test]'
+
+tables:
+	$(PYTHON) -m habitgrid.sizing.tables
 
 sizes:
 	$(PYTHON) -m habitgrid.sizing.primitives
@@ -33,6 +36,15 @@ rings:
 		$(PYTHON) -m habitgrid.checks.rings build/gds/$$cell.gds --cell $$cell --schematic cells/$$cell.spice || exit 1; \
 	done
 
+# wiring capacitance of the matched halves after extraction
+BALANCED := input_pair centroid_pair_wide
+balance:
+	signoff extract signoff/primitives.toml $(BALANCED)
+	@for cell in $(BALANCED); do \
+		$(PYTHON) -m habitgrid.checks.balance build/extracted/$$cell.spice --cell $$cell \
+			--pair GP:GN:VSS --pair DP:DN --percent 5 || exit 1; \
+	done
+
 pytest:
 	$(PYTHON) -m pytest -q
 
@@ -45,6 +57,7 @@ signoff:
 test: all
 	@start=$$(date +%s); $(MAKE) pytest; status=$$?; echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) rings; status=$$?; echo "stage rings: $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); $(MAKE) balance; status=$$?; echo "stage balance: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) signoff; status=$$?; echo "stage signoff: $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:

@@ -7,7 +7,10 @@
 
 vsup vdd 0 {vdd}
 iin vdd in {iref}
-vout out 0 {vout}
+
+* output swept from 0 V up to vout by the step source
+vstep step 0 0
+eout out 0 step 0 {vout}
 
 * cascode bias about 0.1 V to 0.17 V above the cascode gate-source voltage over the corners
 ibias vdd vcasc {3*iref}
@@ -15,11 +18,15 @@ xbias vcasc vcasc 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=10 m=1 mult=1
 
 xdut in out vcasc 0 cascode_mirror
 
-* figures from one dc point
-vstep step 0 0
-biout iout_na 0 v=-1e9*i(vout)
-berror error 0 v=100*abs(-i(vout)/(4*iref)-1)
-.dc vstep 0 1 1
-.meas dc ratio_error_pct find v(error) at=0
-.meas dc iout_na find v(iout_na) at=0
+* figures at the end of the sweep, where the output sits at vout
+biout iout_na 0 v=-1e9*i(eout)
+bdeviation deviation 0 v=100*(-i(eout)/(4*iref)-1)
+berror error 0 v=abs(v(deviation))
+.dc vstep 0 1 0.005
+.meas dc ratio_error_pct find v(error) at=1
+.meas dc ratio_deviation_pct find v(deviation) at=1
+.meas dc iout_na find v(iout_na) at=1
+
+* the last fall of the error through 2 %, which holds whenever ratio_error_pct is under 2 %
+.meas dc compliance_v find v(out) when v(error)=2 fall=last
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps every finding on the design, its severity, the fix or the reason for none, and the test or run that covers it. Findings 1 to 9 come from the first review of the plan, the two cases of the second review of the plan follow, then the findings made while the primitives were built, and last those of a review of the finished primitive library by a reviewer who had no part in it. A row marked *not built yet* names a part that does not exist in the repository, and its item stands in ``signoff/pending``.
+This table keeps every finding on the design, its severity, the fix or the reason for none, and the test or run that covers it. Findings 1 to 9 come from the first review of the plan, the two cases of the second review of the plan follow, then the findings made while the primitives were built, then those of a review of the finished primitive library by a reviewer who had no part in it, and last the findings 10 to 19 of the review of the block layout stage and the audit of the signed-off library. A row marked *not built yet* names a part that does not exist in the repository, and its item stands in ``signoff/pending``.
 
 First review of the plan
 ------------------------
@@ -171,7 +171,7 @@ Review of the primitive library
      - serious
      - Mirror rows carry their dummies on the same diffusion at the finger pitch, gated from the bottom bar. Pairs, MOS rows, switch arrays and cascode rows keep separate dummy islands, because their end columns carry signals and a dummy's gate, source and drain stay on the body rail.
      - ``tests/test_primitives.py`` dummy tests on the GDS; no simulation shows the stress effect.
-     - fixed for mirror rows, open for the other rows
+     - fixed for mirror rows, and under finding 15 for even MOS rows and pair rows that end on the source
    * - L4
      - The interdigitated pair (PPNN) has its half centroids two finger pitches apart, 7.56 um in the input pair as it was drawn.
      - minor
@@ -183,7 +183,7 @@ Review of the primitive library
      - minor
      - In the common-centroid pair the upper row takes its gates from the other sides, so each half has one bar toward the band and one toward the ring. In ``input_pair`` the extracted drain wiring then agrees within 4 % (DP to GP 2.93 fF, DN to GN 2.81 fF, both 0.66 fF to VSS), while the gate wiring to VSS is 6.25 fF on GP and 8.31 fF on GN. Mirror-symmetric routing would need a gate contact on every finger and gates routed in metal, because both gates of a single-poly pair cannot share one side of a row. The interdigitated pair is unchanged.
      - ``signoff extract signoff/primitives.toml input_pair``
-     - open, listed as ``roadmap:primitives:pair_routing``
+     - fixed for the common-centroid pairs under finding 13
    * - L6
      - The documents named ``tests/test_mismatch.py`` for the Monte Carlo comparison, which is in ``tests/test_benches.py``.
      - minor
@@ -195,4 +195,50 @@ Review of the primitive library
      - minor
      - Lengths over 20 um and finger widths over 100 um raise ``ParameterError``.
      - ``tests/test_tech.py`` maximum tests.
+     - fixed
+
+Review of the block layout stage and audit of the library
+---------------------------------------------------------
+
+The numbers follow those of the plan's review. Findings 10, 11 and 17 to 19 belong to later work and are listed when it is done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 26 26 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - 12
+     - The cascode mirror misses any matching figure: 30 Monte Carlo samples of the extracted 1:4 mirror at 20 nA gave 5.7 % sigma, because its units were sized for weak inversion and the signed-off ``mirror_ratio`` runs without mismatch.
+     - blocker
+     - The locked row ``mirror_match`` judges the signed ``ratio_deviation_pct`` over 30 samples. The mirror units are sized from gm/ID in the device tables times the threshold sigma of a finger, to a 1.2 % prediction: 3 um by 10 um for ``cascode_mirror``, 1.17 % predicted. The output compliance is printed per corner.
+     - ``mirror`` bench, 30 samples after extraction (0.957 %); ``tests/test_benches.py`` Monte Carlo of 300 copies against the prediction within 15 %, and of 30 copies within 20 %, which fails (1.49 % against 1.17 %) and is kept as a listed failure.
+     - fixed
+   * - 13
+     - The pair's gate wiring was unbalanced because the VSS bus ran 0.2 um beside GN for 23.4 um: 8.31 fF against 6.25 fF to VSS in ``input_pair``.
+     - serious
+     - The body stubs of pairs, MOS rows and switch arrays run straight to the body ring, so no body bus lies in their band. All buses of a pair run to the same end, and the upper row of a common-centroid pair has its gate pads at the other ends.
+     - ``make balance``: ``habitgrid.checks.balance`` on the extracted ``input_pair`` (GP 7.045 fF, GN 7.279 fF to VSS) and ``centroid_pair_wide`` (2.750 fF, 2.781 fF), within 5 %; ``tests/test_balance.py``.
+     - fixed for the common-centroid pairs; the interdigitated pairs stay unbalanced
+   * - 14
+     - Odd-ratio mirrors were not centred: ``OROO`` for 1:3 and ``OOROOO`` for 1:5 put the output centroid 1.71 um and 1.54 um from the reference.
+     - minor
+     - An odd ratio takes two reference units in the middle and twice the output units, so ``OOORROOO`` for 1:3.
+     - ``tests/test_primitives.py`` centroid tests on every mirror of the sizes file and on sample mirrors of ratio 1 to 5, and a 1:3 mirror drawn the old way, which must fail.
+     - fixed
+   * - 15
+     - The dummies of pairs and rows stood on islands of their own although the end columns were sources.
+     - minor
+     - Where both end columns of a MOS row or a pair row are sources, the dummies share the diffusion, the innermost on the source column, with a gate bar joined to the body columns on li1. The manual lists the rows that keep islands and why.
+     - ``tests/test_primitives.py`` dummy tests on the GDS, with a case of the dummy's inner side on the drain, which must fail; LVS of every cell against schematics with the dummies on the source.
+     - fixed
+   * - 16
+     - Two neighbouring pins could not both take a via2 in one column, because the pins sat on met2 at the left edge 0.5 um apart.
+     - serious
+     - The pins of neighbouring tracks alternate between two columns 0.8 um apart.
+     - ``tests/test_pins.py``: ``habitgrid.checks.pins`` lands a via2 and a met3 pad on every pin of every cell and checks the spacing and enclosure rules of ``habitgrid.tech.rules``; pins 0.795 um apart, stacked pins and a narrow bus must fail.
      - fixed

@@ -33,11 +33,45 @@ The MOS template is a laygo2 ``UserDefinedTemplate`` with one instance per diffu
 Cell assembly
 -------------
 
-A cell is built from one or two rows of islands. The islands of a row are placed left to right on the placement grid, 1.2 um apart, with dummies at each end. Above the lower row lies a band of horizontal met2 buses, one per net, at the met2 track pitch. Every met1 stub or gate pad rises to the bus of its net and lands on it with a via1. A second row, where a cell has one, is mirrored and placed above the band, and it is shifted along the placement grid until its met1 risers clear those of the lower row. Ports leave on their met2 bus to the left edge of the cell, where the pin shape and label are drawn.
+A cell is built from one or two rows of islands. The islands of a row are placed left to right on the placement grid, 1.2 um apart, with dummies at each end. Above the lower row lies a band of horizontal met2 buses, one per net, at the met2 track pitch. Every met1 stub or gate pad rises to the bus of its net and lands on it with a via1. A second row, where a cell has one, is mirrored and placed above the band, and it is shifted along the placement grid until its met1 risers clear those of the lower row. Risers of one net from both rows may meet only where they stand in the same column.
 
-Dummy fingers have the length and finger width of their row, and their gate, source and drain sit on the body rail. In a mirror row the end columns are sources on the body rail, so the dummies share the diffusion of the mirror at the finger pitch and take their gates from the bottom bar, and every mirror finger sees the same diffusion on both sides. In the other rows the end columns carry signals, so the dummies stand on islands of their own, whose gate bar, contact columns and stubs are joined on li1 and met1 to the body net. The schematic lists the dummies as a device group with all four terminals on the body rail, and LVS drops them as shorted devices.
+Dummy fingers have the length and finger width of their row, and their gates sit on the body rail. Where both end columns of a row are sources, the dummies share the diffusion of the row at the finger pitch, so every active finger sees the same diffusion on both sides. In a mirror row the end columns are sources on the body rail and the dummies take their gates from a bar of their own under the row. In a MOS row with an even finger count, and in a pair row that ends on the common source, the innermost dummy shares the source column, its gate bar is joined on li1 to the body columns beside it, and it is an off device from the source to the body. Each dummy bar takes the side of the row that no gate strip crosses on its way to its pad, and a dummy bar on the same side as its neighbour's gate bar needs a length of 0.36 um or more, for the npc spacing. The other rows keep their dummies on islands of their own, with the gate bar, contact columns and stubs joined on li1 and met1 to the body net.
 
-The guard rings enclose the whole content of the cell at 0.6 um. An nfet cell has one p-tap ring tied to VSS. A pfet cell has an n-tap ring tied to VDD inside an n-well that covers the devices, and a p-tap ring tied to VSS outside the well. Each ring is 0.41 um wide, closed on the tap layer, and strapped on li1 and met1 with contacts all round. The body bus lands on the ring with a via1.
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Dummies
+     - Reason
+   * - mirror row
+     - on the row's diffusion
+     - both end columns are sources on the body rail
+   * - MOS row, even finger count
+     - on the row's diffusion, the innermost on the source
+     - both end columns are sources
+   * - MOS row, odd finger count
+     - islands of their own
+     - one end column is the drain
+   * - pair row ending on the common source (two fingers a half per row or a multiple of it)
+     - on the row's diffusion where the length allows, the innermost on the source
+     - both end columns are the common source
+   * - pair row ending on drains (odd fingers, or one finger a half per row)
+     - islands of their own
+     - the end columns are DP and DN
+   * - cascode row, switch array
+     - islands of their own
+     - the end columns carry the output, the cascode sources or the switch terminals
+
+The schematic lists the dummies as device groups with their gates on the body rail: those on the source as devices from the source to the body, the others with all four terminals on the body rail, which LVS drops as shorted devices. The dummies of ``input_pair`` leak 2 pA from the tail node to VSS at tt and 16 pA at ff and 85 C (an ngspice operating point of four 2 um by 3.5 um fingers at 0.45 V), under 0.1 % of the 20 nA tail.
+
+In the MOS rows, pairs and switch arrays the met1 stubs of the body columns run straight to the body ring, away from the band, so no body bus lies beside a signal bus. The mirrors keep a body bus in the band, because their sources carry the mirrored current.
+
+The guard rings enclose the whole content of the cell at 0.6 um. An nfet cell has one p-tap ring tied to VSS. A pfet cell has an n-tap ring tied to VDD inside an n-well that covers the devices, and a p-tap ring tied to VSS outside the well. Each ring is 0.41 um wide, closed on the tap layer, and strapped on li1 and met1 with contacts all round. The body bus of a mirror lands on the ring with a via1.
+
+Pins
+----
+
+Every signal port leaves on its met2 bus to the left of the cell, where the pin shape and label are drawn. The buses are 0.5 um apart, too close for two met3 landings side by side, so the pins of neighbouring tracks alternate between two columns 0.8 um apart. The supply pins are the bottom sides of the rings on met1. ``habitgrid.checks.pins`` lands on every pin a via2 and a 0.5 um met3 pad, with a via1 and a met2 pad under them on a met1 pin, and fails on a met2 or met3 spacing error, a cut not enclosed by the distances of ``habitgrid.tech.rules``, two pads of different nets that touch, a label without a pin shape, or a cell without pins. ``tests/test_pins.py`` runs it on every cell of ``sizes/primitives.toml`` and on cases of pins 0.795 um apart, stacked pins and a narrow bus, which must fail.
 
 Primitives
 ----------
@@ -56,11 +90,11 @@ Primitives
    * - differential pair
      - ``differential_pair``
      - device, finger width, length, fingers per half, interdigitated or common-centroid, dummies
-     - the halves share the source; each half has the same kinds of neighbours (dummy, own half, other half); the common-centroid pair is drawn in two rows with the halves exchanged in the upper one, so the centroids coincide in x and y, and its upper row takes the gates from the other sides, so each half has one gate bar toward the bus band and one toward the ring; the interdigitated pair is one row whose half centroids lie two finger pitches apart
+     - the halves share the source; each half has the same kinds of neighbours (dummy, own half, other half); the common-centroid pair is drawn in two rows with the halves exchanged in the upper one, so the centroids coincide in x and y, its upper row takes the gates from the other sides, so each half has one gate bar toward the bus band and one toward the ring, and its pads lie at the other ends, so each half has one ring-side riser beside an end of the ring; the buses run to the same end; the interdigitated pair is one row whose half centroids lie two finger pitches apart
    * - simple mirror
      - ``simple_mirror``
      - device, unit width, length, ratio, dummies
-     - a unit is two fingers sharing a drain; the reference unit sits in the middle of the output units, so the ratio is exact in whole units and every source column is shared
+     - a unit is two fingers sharing a drain; the reference sits in the middle of the output units, one unit for an even ratio and two units with twice the output units for an odd ratio, so the centroids coincide, the ratio is exact in whole units and every source column is shared
    * - cascode mirror
      - ``cascode_mirror``
      - device, unit width and length, cascode width and length, ratio, dummies
@@ -122,43 +156,43 @@ The cells in ``signoff/primitives.toml`` are generated from ``sizes/primitives.t
    * - ``nmos_row``
      - MOS row, nfet
      - 4 fingers of 1.0 um by 0.5 um
-     - 74.3
+     - 57.5
    * - ``pmos_row``
      - MOS row, pfet
      - 2 fingers of 2.0 um by 0.15 um
-     - 104.8
+     - 78.9
    * - ``input_pair``
      - differential pair, common-centroid
      - 4 fingers of 2.0 um by 3.5 um per half
-     - 389.9
+     - 338.7
    * - ``small_pair``
      - differential pair, interdigitated
      - 2 fingers of 1.0 um by 1.0 um per half
-     - 117.1
+     - 91.0
    * - ``simple_mirror``
      - simple mirror, nfet, 1:2
-     - units of 2 x 1.0 um by 2.0 um
-     - 140.8
+     - units of 2 x 3.5 um by 10.0 um
+     - 770.5
    * - ``simple_mirror_pmos``
      - simple mirror, pfet, 1:3
-     - units of 2 x 1.0 um by 1.0 um
-     - 161.1
+     - units of 2 x 1.5 um by 16.0 um, reference doubled
+     - 2712.6
    * - ``cascode_mirror``
      - cascode mirror, 1:4
-     - units of 2 x 1.0 um by 2.0 um, cascodes 2 x 1.0 um by 1.0 um
-     - 349.3
+     - units of 2 x 3.0 um by 10.0 um, cascodes 2 x 1.0 um by 1.0 um
+     - 1551.1
    * - ``cascode_mirror_small``
      - cascode mirror, 1:2
      - units of 2 x 0.5 um by 2.0 um, cascodes 2 x 0.5 um by 0.5 um
-     - 239.7
+     - 247.0
    * - ``reset_switches``
      - switch array, pfet, shared source
      - 2 switches of 1.0 um by 0.5 um
-     - 127.6
+     - 128.9
    * - ``nmos_switches``
      - switch array, nfet, separate sources
      - 4 switches of 0.42 um by 0.15 um
-     - 165.4
+     - 165.0
 
 The cells below are drawn at the edges of the parameter ranges (minimum width and length, one finger, odd finger counts, long devices, pfet versions of every primitive) and signed off in the same configuration, so that each generator is tried beyond the sizes the blocks use. They have no bench.
 
@@ -172,71 +206,71 @@ The cells below are drawn at the edges of the parameter ranges (minimum width an
    * - ``nmos_row_minimum``
      - MOS row, nfet
      - 1 x 0.42 um by 0.15 um, 1 dummy a side
-     - 48.3
+     - 48.2
    * - ``nmos_row_wide``
      - MOS row, nfet
      - 8 x 5.0 um by 0.15 um, 2 dummies a side
-     - 126.8
+     - 98.7
    * - ``pmos_row_long``
      - MOS row, pfet
      - 3 x 0.42 um by 4.0 um, 1 dummy a side
-     - 243.2
+     - 233.7
    * - ``pmos_row_single``
      - MOS row, pfet
      - 1 x 3.3 um by 0.5 um, 3 dummies a side
-     - 162.9
+     - 163.6
    * - ``pair_minimum``
      - differential pair, nfet
      - 1 x 0.42 um by 0.15 um a half, interdigitated
-     - 64.7
+     - 65.7
    * - ``pair_odd``
      - differential pair, nfet
      - 3 x 0.42 um by 0.15 um a half, interdigitated
-     - 77.3
+     - 77.4
    * - ``pmos_pair``
      - differential pair, pfet
      - 5 x 1.5 um by 0.6 um a half, interdigitated
-     - 225.9
+     - 223.2
    * - ``centroid_pair_wide``
      - differential pair, nfet
      - 4 x 2.0 um by 0.5 um a half, common-centroid
-     - 264.5
+     - 166.4
    * - ``pmos_centroid_pair``
      - differential pair, pfet
      - 2 x 0.5 um by 0.15 um a half, common-centroid
-     - 182.4
+     - 154.5
    * - ``mirror_unity``
      - simple mirror, nfet
-     - 1:1, units of 2 x 0.42 um by 0.15 um
-     - 37.3
+     - 1:1, units of 2 x 0.42 um by 0.15 um, reference doubled
+     - 51.9
    * - ``mirror_ratio5``
      - simple mirror, nfet
-     - 1:5, units of 2 x 2.5 um by 1.0 um
-     - 171.4
+     - 1:5, units of 2 x 2.5 um by 1.0 um, reference doubled
+     - 298.5
    * - ``pmos_mirror_ratio4``
      - simple mirror, pfet
      - 1:4, units of 2 x 0.6 um by 0.15 um
-     - 98.4
+     - 104.9
    * - ``cascode_mirror_unity``
      - cascode mirror, nfet
-     - 1:1, units of 2 x 0.42 um by 0.15 um, cascodes 0.42 um by 4.0 um
-     - 314.3
+     - 1:1, units of 2 x 0.42 um by 0.15 um, cascodes 0.42 um by 4.0 um, reference doubled
+     - 494.7
    * - ``cascode_mirror_long``
      - cascode mirror, nfet
-     - 1:3, units of 2 x 3.0 um by 8.0 um, cascodes 3.0 um by 0.15 um
-     - 1223.4
+     - 1:3, units of 2 x 3.0 um by 8.0 um, cascodes 3.0 um by 0.15 um, reference doubled
+     - 2169.7
    * - ``pmos_cascode_mirror``
      - cascode mirror, pfet
      - 1:2, units of 2 x 1.0 um by 1.0 um, cascodes 1.0 um by 0.5 um
-     - 392.4
+     - 381.1
    * - ``pmos_switches_shared``
      - switch array, pfet
      - 4 x 0.42 um by 0.15 um, shared source
-     - 161.4
+     - 163.1
    * - ``nmos_switch_single``
      - switch array, nfet
      - 1 x 3.0 um by 2.0 um, separate source
-     - 154.2
+     - 151.2
 
 The areas are those of the ``signoff run signoff/primitives.toml`` in the CI run described under Run times.
 
@@ -260,58 +294,112 @@ Every schematic device group carries ``mult`` equal to ``m``, because the kit sc
 
 The prediction is compared in ``tests/test_benches.py`` with a 30-sample ngspice Monte Carlo of the pair at tt_mm (30 copies in one deck, each with its own draw), within 15 %. It gave 0.955 mV against 0.99 mV predicted.
 
+Device tables
+-------------
+
+``make tables`` runs ``python -m habitgrid.sizing.tables``, which sweeps the gate of one 1 um wide nfet_01v8 and pfet_01v8 at a drain-source voltage of 0.9 V, at lengths from 0.15 um to 20 um and at the seven corners of ``signoff/primitives.limits.toml``. It writes ``sizes/tables/nfet_01v8.csv`` and ``sizes/tables/pfet_01v8.csv`` with the gate-source voltage, ID/W, gm/ID and intrinsic gain, thinned to the points that keep a linear interpolation in log ID/W within 0.5 % of gm/ID. The kit's pfet model fails ngspice's parameter check at 1 um width and lengths of 6 um and more at the ss corners ("Pclm is not positive"), and the tables record those lengths as refused. A lookup there, at a corner or length that the table lacks, or outside its range of ID/W, fails with a message naming the table. ``tests/test_tables.py`` compares gm/ID and the gate-source voltage of both devices at 10 nA per um, 2 um long, at ss and 85 C, with a fresh ngspice operating point, within 2 % and 3 mV.
+
+Sizing of the mirrors
+---------------------
+
+A mirror's random ratio error is gm/ID times the threshold difference of its reference and output. Each finger is its own kit instance with its own draw, so the sigma of the signed ratio error is gm/ID times the threshold sigma of one finger times sqrt(1/n_ref + 1/n_out), with n the finger counts. ``habitgrid.sizing.primitives`` takes gm/ID from the tables at tt at the finger current (10 nA for a unit of 20 nA) and the threshold sigma from ``habitgrid.sizing.mismatch``, tries unit widths from 0.5 um to 4 um in 0.5 um steps at the table lengths up to 20 um, and keeps the least gate area whose prediction is at most 1.2 %. The target leaves room under the 2 % ``mirror_match`` limit, because the locked seeds of ``pair_offset`` read 1.3 times its prediction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Unit
+     - Fingers, reference to output
+     - Predicted sigma (%)
+   * - ``cascode_mirror``
+     - 2 x 3.0 um by 10 um
+     - 2 to 8
+     - 1.17
+   * - ``simple_mirror``
+     - 2 x 3.5 um by 10 um
+     - 2 to 4
+     - 1.18
+   * - ``simple_mirror_pmos``
+     - 2 x 1.5 um by 16 um
+     - 4 to 12
+     - 1.15
+
+The sizing prints the prediction of every mirror and writes it to ``sizes/primitives.toml`` as ``sigma_pct``. The range cells are not sized for matching and predict 0.97 % (``cascode_mirror_long``) to 97 % (``mirror_unity``, where the linear estimate means no more than a very large error). Three units of 30 um2 meet the target for ``cascode_mirror`` (1.5 um by 20 um, 2.5 um by 12 um and 3 um by 10 um), and the search keeps the one of least sigma. ``simple_mirror_pmos`` is a row about 300 um long.
+
+``tests/test_benches.py`` compares the prediction for ``cascode_mirror`` with ngspice Monte Carlo of its schematic at tt_mm, many copies in one deck each with its own draws. 300 copies of seed 1 read 1.29 %, within the 15 % of the test. The first 30 copies of seed 1 read 1.49 %, 27 % over the prediction, which fails the 20 % of its test, and that case stays in as a listed failure. Seeds 2 to 5 read 1.18 % to 1.30 % over 30 copies, and 1000 copies read 1.23 %, so the prediction is about 5 % low.
+
+Pair wiring balance
+-------------------
+
+``habitgrid.checks.balance`` reads the netlist that ``signoff extract`` writes and fails when the wiring capacitance of two nets, to one other net or to all nets, differs by more than a tolerance, in percent of the larger or in fF. A net split by resistance extraction into pieces ``NET__N`` counts as one. ``make balance`` runs it on ``input_pair`` and ``centroid_pair_wide``, GP and GN to VSS and DP and DN to all nets, within 5 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - GP to VSS (fF)
+     - GN to VSS (fF)
+     - DP in all (fF)
+     - DN in all (fF)
+   * - ``input_pair``
+     - 7.045
+     - 7.279
+     - 7.625
+     - 7.649
+   * - ``centroid_pair_wide``
+     - 2.750
+     - 2.781
+     - 4.947
+     - 4.977
+
+The two rows of a common-centroid pair are offset along the placement grid where their risers cannot interleave, as in ``centroid_pair_wide``, so the lower row ends near the left side of the ring and the upper row near the right side. The upper row therefore has its gate pads at the other ends, and each half has one long ring-side riser beside an end of the ring. The interdigitated pairs are one row with GP on the band side and GN on the ring side, and they are not balanced: ``small_pair`` gives 1.59 fF against 2.49 fF to VSS. ``pmos_centroid_pair``, with dummies on islands of their own at 0.15 um, gives DP 3.69 fF against DN 3.48 fF in all, 5.7 % apart. These figures come from ``signoff extract`` of the cells as committed here, and only the two cells above are checked.
+
 Results
 -------
 
-The two binding rows of ``signoff/primitives.limits.toml`` were met after extraction at all seven corners in the ``signoff run signoff/primitives.toml`` of the ``.ci/run`` below, which ended in SIGNOFF PASS.
+The three binding rows of ``signoff/primitives.limits.toml`` were met after extraction in the ``signoff run signoff/primitives.toml`` of the ``.ci/run`` below, which ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - ``mirror_ratio`` (%, at most 2)
+     - Output compliance (V)
    * - tt
-     - 0.125
+     - 0.062
+     - 0.101
    * - ss_cold
-     - 0.128
+     - 0.069
+     - 0.091
    * - ss_hot
-     - 0.116
+     - 0.052
+     - 0.112
    * - ff_cold
-     - 0.149
+     - 0.083
+     - 0.089
    * - ff_hot
-     - 0.137
-   * - sf
-     - 0.142
-   * - fs
+     - 0.063
      - 0.110
+   * - sf
+     - 0.071
+     - 0.101
+   * - fs
+     - 0.055
+     - 0.102
 
-The ``pair_offset`` row gave a sigma of 1.069 mV over 30 fixed-seed samples at tt (at most 1.5 mV). On the schematic, ``signoff sim signoff/primitives.toml pair --schematic --corner tt`` gave 1.293 mV. In 30-sample schematic runs the seeds of the row, 1 to 30, read about 1.3 times the predicted sigma, while seeds 31 to 60 and 61 to 90 read 0.99 and 0.97 times, so the row has less margin than the prediction suggests. The extracted netlist draws one sample per finger instance, in another order than the schematic, so its 30 samples differ from the schematic's.
+The output compliance is the lowest output voltage at which the magnitude of the ratio error stays under 2 %, printed by the ``mirror`` bench as ``compliance_v`` from a sweep of the output from 0 V to 0.9 V in 5 mV steps. The bench prints the magnitude of the error, ``ratio_error_pct``, for ``mirror_ratio``, so an output that is too low fails the row as surely as one too high, and the signed ``ratio_deviation_pct`` for ``mirror_match``.
 
-Diffusion length and well proximity are not simulated, because the extracted netlist gives no sa, sb or sc values. The abutted mirror dummies and the common-centroid input pair are drawn for those effects, and no run here shows their benefit.
+``mirror_match`` gave a sigma of 0.957 % over 30 fixed-seed samples at tt (at most 2 %). On the schematic, ``signoff sim signoff/primitives.toml mirror --schematic`` gave 1.44 %. The extracted netlist draws one sample per finger instance, in another order than the schematic, so its 30 samples differ from the schematic's.
 
-The ``mirror`` bench biases VCASC from a diode-connected nfet_01v8 of 0.42 um by 10 um fed with three times the reference current. An ngspice operating point of this bench on ``cells/cascode_mirror.spice``, at the process and temperature of each of the seven corners, put the mirror drains between 0.13 V and 0.20 V and the drain-source voltage of the reference cascode between 0.20 V and 0.42 V. The bench prints the magnitude of the ratio error, so an output that is too low fails the row as surely as one too high. The fault ``mirror_output_low`` removes one output unit from the layout and the schematic alike and is caught by ``spec:mirror_ratio`` at every corner (24.6 % to 24.7 %).
+``pair_offset`` gave a sigma of 1.146 mV over 30 fixed-seed samples at tt (at most 1.5 mV). On the schematic it gave 1.293 mV. In 30-sample schematic runs the seeds of the row, 1 to 30, read about 1.3 times the predicted sigma, while seeds 31 to 60 and 61 to 90 read 0.99 and 0.97 times, so the row has less margin than the prediction suggests.
+
+Diffusion length and well proximity are not simulated, because the extracted netlist gives no sa, sb or sc values. The abutted dummies and the common-centroid input pair are drawn for those effects, and no run here shows their benefit.
+
+The ``mirror`` bench biases VCASC from a diode-connected nfet_01v8 of 0.42 um by 10 um fed with three times the reference current. The fault ``mirror_output_low`` removes one output unit from the layout and the schematic alike and is caught by ``spec:mirror_ratio`` at every corner (24.8 % to 24.9 %).
 
 The guard ring check ``python -m habitgrid.checks.rings`` passes on every cell (``make rings``). It fails a device unless the innermost closed ring of its own body tap around it, judged on the tap layer alone, lies within 5 um of its diffusion on the nearest side, and unless that ring holds no other ring of the same tap. The second condition catches a device whose own ring is missing inside a block ring that passes close by it, because the block ring holds the rings of the other primitives. The distance is not required on every side, because a row of islands in one ring puts the far side of an end island more than 5 um away.
 
 Run times
 ---------
 
-The times below are from ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone of main at commit b65f6a0, beside a copy of the locked files, on two cores of the development machine. The results above come from the sign-off run of the same CI run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Stage
-     - Seconds
-   * - ``make setup`` (Debian packages, virtual environment)
-     - 45
-   * - ``make`` (schematics, layouts, abstracts)
-     - 10
-   * - pytest
-     - 14
-   * - guard ring check
-     - 10
-   * - ``signoff run signoff/primitives.toml``, with the fault
-     - 53
-
-In that sign-off run a ``mirror`` run took 0.89 s on average (1.12 s at most) and a ``pair`` sample 1.02 s (1.60 s at most), by the elapsed times in the ngspice logs. signoff loads the models from the files of the kit's combined library directly, which takes well under a second, where loading them through ``.lib`` of ``sky130.lib.spice`` takes 10 s to 13 s per run.
+RUNTIMES

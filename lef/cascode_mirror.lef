@@ -5,13 +5,13 @@ MACRO cascode_mirror
   CLASS BLOCK ;
   FOREIGN cascode_mirror ;
   ORIGIN 0.000 0.000 ;
-  SIZE 34.535 BY 10.115 ;
+  SIZE 128.035 BY 12.115 ;
   PIN IN
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 4.345 0.400 4.645 ;
+        RECT 0.000 6.345 0.400 6.645 ;
     END
   END IN
   PIN OUT
@@ -19,7 +19,7 @@ MACRO cascode_mirror
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 5.845 0.400 6.145 ;
+        RECT 0.800 7.845 1.200 8.145 ;
     END
   END OUT
   PIN VCASC
@@ -27,7 +27,7 @@ MACRO cascode_mirror
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 6.345 0.400 6.645 ;
+        RECT 0.000 8.345 0.400 8.645 ;
     END
   END VCASC
   PIN VSS
@@ -35,98 +35,98 @@ MACRO cascode_mirror
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.600 0.125 34.410 0.535 ;
+        RECT 1.400 0.125 127.910 0.535 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 1.655 1.180 28.560 1.510 ;
-      RECT 2.085 1.835 2.255 2.845 ;
-      RECT 4.370 1.835 4.540 2.845 ;
-      RECT 6.650 1.835 6.820 2.845 ;
-      RECT 8.930 1.835 9.100 2.845 ;
-      RECT 11.210 1.835 11.380 2.845 ;
-      RECT 13.490 1.835 13.660 2.845 ;
-      RECT 15.770 1.835 15.940 2.845 ;
-      RECT 18.050 1.835 18.220 2.845 ;
-      RECT 20.330 1.835 20.500 2.845 ;
-      RECT 22.610 1.835 22.780 2.845 ;
-      RECT 24.890 1.835 25.060 2.845 ;
-      RECT 27.170 1.835 27.340 2.845 ;
-      RECT 29.455 1.835 29.625 2.845 ;
-      RECT 5.430 3.170 30.055 3.500 ;
-      RECT 12.970 7.190 18.135 7.520 ;
-      RECT 20.280 7.190 22.885 7.520 ;
-      RECT 25.010 7.190 30.175 7.520 ;
-      RECT 9.395 7.190 10.855 7.520 ;
-      RECT 9.395 7.520 9.565 8.855 ;
-      RECT 10.685 7.520 10.855 8.855 ;
-      RECT 12.405 7.845 12.575 8.855 ;
-      RECT 13.690 7.845 13.860 8.855 ;
-      RECT 14.970 7.845 15.140 8.855 ;
-      RECT 16.250 7.845 16.420 8.855 ;
-      RECT 17.535 7.845 17.705 8.855 ;
-      RECT 19.715 7.845 19.885 8.855 ;
-      RECT 21.000 7.845 21.170 8.855 ;
-      RECT 22.285 7.845 22.455 8.855 ;
-      RECT 24.445 7.845 24.615 8.855 ;
-      RECT 25.730 7.845 25.900 8.855 ;
-      RECT 27.010 7.845 27.180 8.855 ;
-      RECT 28.290 7.845 28.460 8.855 ;
-      RECT 29.575 7.845 29.745 8.855 ;
-      RECT 31.755 7.190 33.215 7.520 ;
-      RECT 31.755 7.520 31.925 8.855 ;
-      RECT 33.045 7.520 33.215 8.855 ;
-      RECT 0.600 0.125 34.410 0.535 ;
-      RECT 0.600 0.535 1.010 9.580 ;
-      RECT 34.000 0.535 34.410 9.580 ;
-      RECT 0.600 9.580 34.410 9.990 ;
+      RECT 2.455 1.180 121.360 1.510 ;
+      RECT 2.885 1.985 3.055 4.695 ;
+      RECT 13.170 1.985 13.340 4.695 ;
+      RECT 23.450 1.985 23.620 4.695 ;
+      RECT 33.730 1.985 33.900 4.695 ;
+      RECT 44.010 1.985 44.180 4.695 ;
+      RECT 54.290 1.985 54.460 4.695 ;
+      RECT 64.570 1.985 64.740 4.695 ;
+      RECT 74.850 1.985 75.020 4.695 ;
+      RECT 85.130 1.985 85.300 4.695 ;
+      RECT 95.410 1.985 95.580 4.695 ;
+      RECT 105.690 1.985 105.860 4.695 ;
+      RECT 115.970 1.985 116.140 4.695 ;
+      RECT 126.255 1.985 126.425 4.695 ;
+      RECT 18.230 5.170 126.855 5.500 ;
+      RECT 57.200 9.190 62.365 9.520 ;
+      RECT 64.510 9.190 67.115 9.520 ;
+      RECT 69.240 9.190 74.405 9.520 ;
+      RECT 53.625 9.190 55.085 9.520 ;
+      RECT 53.625 9.520 53.795 10.855 ;
+      RECT 54.915 9.520 55.085 10.855 ;
+      RECT 56.635 9.845 56.805 10.855 ;
+      RECT 57.920 9.845 58.090 10.855 ;
+      RECT 59.200 9.845 59.370 10.855 ;
+      RECT 60.480 9.845 60.650 10.855 ;
+      RECT 61.765 9.845 61.935 10.855 ;
+      RECT 63.945 9.845 64.115 10.855 ;
+      RECT 65.230 9.845 65.400 10.855 ;
+      RECT 66.515 9.845 66.685 10.855 ;
+      RECT 68.675 9.845 68.845 10.855 ;
+      RECT 69.960 9.845 70.130 10.855 ;
+      RECT 71.240 9.845 71.410 10.855 ;
+      RECT 72.520 9.845 72.690 10.855 ;
+      RECT 73.805 9.845 73.975 10.855 ;
+      RECT 75.985 9.190 77.445 9.520 ;
+      RECT 75.985 9.520 76.155 10.855 ;
+      RECT 77.275 9.520 77.445 10.855 ;
+      RECT 1.400 0.125 127.910 0.535 ;
+      RECT 1.400 0.535 1.810 11.580 ;
+      RECT 127.500 0.535 127.910 11.580 ;
+      RECT 1.400 11.580 127.910 11.990 ;
     LAYER met1 ;
-      RECT 1.610 1.135 1.870 4.230 ;
-      RECT 2.040 1.835 2.300 4.230 ;
-      RECT 4.325 1.835 4.585 4.230 ;
-      RECT 8.885 1.835 9.145 4.230 ;
-      RECT 13.445 1.835 13.705 4.230 ;
-      RECT 18.005 1.835 18.265 4.230 ;
-      RECT 22.565 1.835 22.825 4.230 ;
-      RECT 27.125 1.835 27.385 4.230 ;
-      RECT 29.410 1.835 29.670 4.230 ;
-      RECT 29.840 3.125 30.100 4.730 ;
-      RECT 15.725 1.835 15.985 5.230 ;
-      RECT 6.605 1.835 6.865 5.730 ;
-      RECT 11.165 1.835 11.425 5.730 ;
-      RECT 20.285 1.835 20.545 5.730 ;
-      RECT 24.845 1.835 25.105 5.730 ;
-      RECT 17.920 6.260 18.180 7.565 ;
-      RECT 22.670 6.260 22.930 7.565 ;
-      RECT 29.960 6.260 30.220 7.565 ;
-      RECT 9.350 3.760 9.610 8.855 ;
-      RECT 10.640 3.760 10.900 8.855 ;
-      RECT 12.360 5.260 12.620 8.855 ;
-      RECT 13.645 5.760 13.905 8.855 ;
-      RECT 14.925 5.260 15.185 8.855 ;
-      RECT 16.205 5.760 16.465 8.855 ;
-      RECT 17.490 5.260 17.750 8.855 ;
-      RECT 19.670 4.760 19.930 8.855 ;
-      RECT 20.955 4.260 21.215 8.855 ;
-      RECT 22.240 4.760 22.500 8.855 ;
-      RECT 24.400 5.260 24.660 8.855 ;
-      RECT 25.685 5.760 25.945 8.855 ;
-      RECT 26.965 5.260 27.225 8.855 ;
-      RECT 28.245 5.760 28.505 8.855 ;
-      RECT 29.530 5.260 29.790 8.855 ;
-      RECT 31.710 3.760 31.970 8.855 ;
-      RECT 33.000 3.760 33.260 8.855 ;
-      RECT 0.600 0.535 1.010 9.580 ;
-      RECT 34.000 0.535 34.410 9.580 ;
-      RECT 0.600 9.580 34.410 9.990 ;
+      RECT 2.410 1.135 2.670 6.230 ;
+      RECT 2.840 1.935 3.100 6.230 ;
+      RECT 13.125 1.935 13.385 6.230 ;
+      RECT 33.685 1.935 33.945 6.230 ;
+      RECT 54.245 1.935 54.505 6.230 ;
+      RECT 74.805 1.935 75.065 6.230 ;
+      RECT 95.365 1.935 95.625 6.230 ;
+      RECT 115.925 1.935 116.185 6.230 ;
+      RECT 126.210 1.935 126.470 6.230 ;
+      RECT 126.640 5.125 126.900 6.730 ;
+      RECT 64.525 1.935 64.785 7.230 ;
+      RECT 23.405 1.935 23.665 7.730 ;
+      RECT 43.965 1.935 44.225 7.730 ;
+      RECT 85.085 1.935 85.345 7.730 ;
+      RECT 105.645 1.935 105.905 7.730 ;
+      RECT 62.150 8.260 62.410 9.565 ;
+      RECT 66.900 8.260 67.160 9.565 ;
+      RECT 74.190 8.260 74.450 9.565 ;
+      RECT 53.580 5.760 53.840 10.855 ;
+      RECT 54.870 5.760 55.130 10.855 ;
+      RECT 56.590 7.260 56.850 10.855 ;
+      RECT 57.875 7.760 58.135 10.855 ;
+      RECT 59.155 7.260 59.415 10.855 ;
+      RECT 60.435 7.760 60.695 10.855 ;
+      RECT 61.720 7.260 61.980 10.855 ;
+      RECT 63.900 6.760 64.160 10.855 ;
+      RECT 65.185 6.260 65.445 10.855 ;
+      RECT 66.470 6.760 66.730 10.855 ;
+      RECT 68.630 7.260 68.890 10.855 ;
+      RECT 69.915 7.760 70.175 10.855 ;
+      RECT 71.195 7.260 71.455 10.855 ;
+      RECT 72.475 7.760 72.735 10.855 ;
+      RECT 73.760 7.260 74.020 10.855 ;
+      RECT 75.940 5.760 76.200 10.855 ;
+      RECT 77.230 5.760 77.490 10.855 ;
+      RECT 1.400 0.535 1.810 11.580 ;
+      RECT 127.500 0.535 127.910 11.580 ;
+      RECT 1.400 11.580 127.910 11.990 ;
     LAYER met2 ;
-      RECT 0.635 3.845 33.330 4.145 ;
-      RECT 0.400 4.345 30.170 4.645 ;
-      RECT 15.655 4.845 22.570 5.145 ;
-      RECT 6.535 5.345 29.860 5.645 ;
-      RECT 0.400 5.845 28.575 6.145 ;
-      RECT 0.400 6.345 30.290 6.645 ;
+      RECT 1.435 5.845 126.540 6.145 ;
+      RECT 0.400 6.345 126.970 6.645 ;
+      RECT 63.830 6.845 66.800 7.145 ;
+      RECT 23.335 7.345 105.975 7.645 ;
+      RECT 1.200 7.845 72.805 8.145 ;
+      RECT 0.400 8.345 74.520 8.645 ;
   END
 END cascode_mirror
 END LIBRARY

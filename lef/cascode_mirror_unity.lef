@@ -5,7 +5,7 @@ MACRO cascode_mirror_unity
   CLASS BLOCK ;
   FOREIGN cascode_mirror_unity ;
   ORIGIN 0.000 0.000 ;
-  SIZE 35.095 BY 8.955 ;
+  SIZE 55.245 BY 8.955 ;
   PIN IN
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -19,7 +19,7 @@ MACRO cascode_mirror_unity
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 5.265 0.400 5.565 ;
+        RECT 0.800 5.265 1.200 5.565 ;
     END
   END OUT
   PIN VCASC
@@ -35,70 +35,90 @@ MACRO cascode_mirror_unity
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.600 0.125 34.970 0.535 ;
+        RECT 1.400 0.125 55.120 0.535 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 15.985 1.180 19.035 1.510 ;
-      RECT 16.415 1.885 16.585 2.215 ;
-      RECT 16.850 1.885 17.020 2.215 ;
-      RECT 17.280 1.885 17.450 2.215 ;
-      RECT 17.710 1.885 17.880 2.215 ;
-      RECT 18.140 1.885 18.310 2.215 ;
-      RECT 18.570 1.885 18.740 2.215 ;
-      RECT 19.005 1.885 19.175 2.215 ;
-      RECT 16.985 2.590 19.605 2.920 ;
-      RECT 9.880 6.610 16.985 6.940 ;
-      RECT 20.630 6.610 27.735 6.940 ;
-      RECT 1.795 6.610 6.255 6.940 ;
-      RECT 1.795 6.940 1.965 7.645 ;
-      RECT 6.085 6.940 6.255 7.645 ;
-      RECT 7.815 7.315 7.985 7.645 ;
-      RECT 12.100 7.315 12.270 7.645 ;
-      RECT 16.385 7.315 16.555 7.645 ;
-      RECT 18.565 7.315 18.735 7.645 ;
-      RECT 22.850 7.315 23.020 7.645 ;
-      RECT 27.135 7.315 27.305 7.645 ;
-      RECT 29.315 6.610 33.775 6.940 ;
-      RECT 29.315 6.940 29.485 7.645 ;
-      RECT 33.605 6.940 33.775 7.645 ;
-      RECT 0.600 0.125 34.970 0.535 ;
-      RECT 0.600 0.535 1.010 8.420 ;
-      RECT 34.560 0.535 34.970 8.420 ;
-      RECT 0.600 8.420 34.970 8.830 ;
+      RECT 17.645 1.180 22.415 1.510 ;
+      RECT 18.075 1.885 18.245 2.215 ;
+      RECT 18.510 1.885 18.680 2.215 ;
+      RECT 18.940 1.885 19.110 2.215 ;
+      RECT 19.370 1.885 19.540 2.215 ;
+      RECT 19.800 1.885 19.970 2.215 ;
+      RECT 20.230 1.885 20.400 2.215 ;
+      RECT 20.660 1.885 20.830 2.215 ;
+      RECT 21.090 1.885 21.260 2.215 ;
+      RECT 21.520 1.885 21.690 2.215 ;
+      RECT 21.950 1.885 22.120 2.215 ;
+      RECT 22.385 1.885 22.555 2.215 ;
+      RECT 18.645 2.590 22.985 2.920 ;
+      RECT 10.680 6.610 17.785 6.940 ;
+      RECT 21.430 6.610 37.095 6.940 ;
+      RECT 40.780 6.610 47.885 6.940 ;
+      RECT 2.595 6.610 7.055 6.940 ;
+      RECT 2.595 6.940 2.765 7.645 ;
+      RECT 6.885 6.940 7.055 7.645 ;
+      RECT 8.615 7.315 8.785 7.645 ;
+      RECT 12.900 7.315 13.070 7.645 ;
+      RECT 17.185 7.315 17.355 7.645 ;
+      RECT 19.365 7.315 19.535 7.645 ;
+      RECT 23.650 7.315 23.820 7.645 ;
+      RECT 27.930 7.315 28.100 7.645 ;
+      RECT 32.210 7.315 32.380 7.645 ;
+      RECT 36.495 7.315 36.665 7.645 ;
+      RECT 38.715 7.315 38.885 7.645 ;
+      RECT 43.000 7.315 43.170 7.645 ;
+      RECT 47.285 7.315 47.455 7.645 ;
+      RECT 49.465 6.610 53.925 6.940 ;
+      RECT 49.465 6.940 49.635 7.645 ;
+      RECT 53.755 6.940 53.925 7.645 ;
+      RECT 1.400 0.125 55.120 0.535 ;
+      RECT 1.400 0.535 1.810 8.420 ;
+      RECT 54.710 0.535 55.120 8.420 ;
+      RECT 1.400 8.420 55.120 8.830 ;
     LAYER met1 ;
-      RECT 15.940 1.135 16.200 3.650 ;
-      RECT 16.370 1.885 16.630 3.650 ;
-      RECT 16.805 1.885 17.065 3.650 ;
-      RECT 17.665 1.885 17.925 3.650 ;
-      RECT 18.525 1.885 18.785 3.650 ;
-      RECT 18.960 1.885 19.220 3.650 ;
-      RECT 19.390 2.545 19.650 4.150 ;
-      RECT 17.235 1.885 17.495 4.650 ;
-      RECT 18.095 1.885 18.355 5.150 ;
-      RECT 16.770 5.680 17.030 6.985 ;
-      RECT 27.520 5.680 27.780 6.985 ;
-      RECT 1.750 3.180 2.010 7.645 ;
-      RECT 6.040 3.180 6.300 7.645 ;
-      RECT 7.770 4.180 8.030 7.645 ;
-      RECT 12.055 3.680 12.315 7.645 ;
-      RECT 16.340 4.180 16.600 7.645 ;
-      RECT 18.520 4.680 18.780 7.645 ;
-      RECT 22.805 5.180 23.065 7.645 ;
-      RECT 27.090 4.680 27.350 7.645 ;
-      RECT 29.270 3.180 29.530 7.645 ;
-      RECT 33.560 3.180 33.820 7.645 ;
-      RECT 0.600 0.535 1.010 8.420 ;
-      RECT 34.560 0.535 34.970 8.420 ;
-      RECT 0.600 8.420 34.970 8.830 ;
+      RECT 17.600 1.135 17.860 3.650 ;
+      RECT 18.030 1.885 18.290 3.650 ;
+      RECT 18.465 1.885 18.725 3.650 ;
+      RECT 19.325 1.885 19.585 3.650 ;
+      RECT 20.185 1.885 20.445 3.650 ;
+      RECT 21.045 1.885 21.305 3.650 ;
+      RECT 21.905 1.885 22.165 3.650 ;
+      RECT 22.340 1.885 22.600 3.650 ;
+      RECT 22.770 2.545 23.030 4.150 ;
+      RECT 19.755 1.885 20.015 4.650 ;
+      RECT 20.615 1.885 20.875 4.650 ;
+      RECT 18.895 1.885 19.155 5.150 ;
+      RECT 21.475 1.885 21.735 5.150 ;
+      RECT 17.570 5.680 17.830 6.985 ;
+      RECT 36.880 5.680 37.140 6.985 ;
+      RECT 47.670 5.680 47.930 6.985 ;
+      RECT 2.550 3.180 2.810 7.645 ;
+      RECT 6.840 3.180 7.100 7.645 ;
+      RECT 8.570 4.680 8.830 7.645 ;
+      RECT 12.855 5.180 13.115 7.645 ;
+      RECT 17.140 4.680 17.400 7.645 ;
+      RECT 19.320 4.180 19.580 7.645 ;
+      RECT 23.605 3.680 23.865 7.645 ;
+      RECT 27.885 4.180 28.145 7.645 ;
+      RECT 32.165 3.680 32.425 7.645 ;
+      RECT 36.450 4.180 36.710 7.645 ;
+      RECT 38.670 4.680 38.930 7.645 ;
+      RECT 42.955 5.180 43.215 7.645 ;
+      RECT 47.240 4.680 47.500 7.645 ;
+      RECT 49.420 3.180 49.680 7.645 ;
+      RECT 53.710 3.180 53.970 7.645 ;
+      RECT 1.400 0.535 1.810 8.420 ;
+      RECT 54.710 0.535 55.120 8.420 ;
+      RECT 1.400 8.420 55.120 8.830 ;
     LAYER met2 ;
-      RECT 0.635 3.265 33.890 3.565 ;
-      RECT 0.400 3.765 19.720 4.065 ;
-      RECT 7.700 4.265 17.565 4.565 ;
-      RECT 18.025 4.765 27.420 5.065 ;
-      RECT 0.400 5.265 23.135 5.565 ;
-      RECT 0.400 5.765 27.850 6.065 ;
+      RECT 1.435 3.265 54.040 3.565 ;
+      RECT 0.400 3.765 32.495 4.065 ;
+      RECT 19.250 4.265 36.780 4.565 ;
+      RECT 8.500 4.765 47.570 5.065 ;
+      RECT 1.200 5.265 43.285 5.565 ;
+      RECT 0.400 5.765 48.000 6.065 ;
   END
 END cascode_mirror_unity
 END LIBRARY

@@ -5,7 +5,7 @@ MACRO input_pair
   CLASS BLOCK ;
   FOREIGN input_pair ;
   ORIGIN 0.000 0.000 ;
-  SIZE 30.725 BY 12.690 ;
+  SIZE 27.785 BY 12.190 ;
   PIN DP
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -27,7 +27,7 @@ MACRO input_pair
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 4.845 0.400 5.145 ;
+        RECT 0.800 4.845 1.200 5.145 ;
     END
   END GP
   PIN GN
@@ -35,7 +35,7 @@ MACRO input_pair
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 6.845 0.400 7.145 ;
+        RECT 0.800 6.845 1.200 7.145 ;
     END
   END GN
   PIN S
@@ -43,7 +43,7 @@ MACRO input_pair
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 5.845 0.400 6.145 ;
+        RECT 0.800 5.845 1.200 6.145 ;
     END
   END S
   PIN VSS
@@ -51,74 +51,65 @@ MACRO input_pair
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.600 0.125 30.600 0.535 ;
+        RECT 1.400 0.125 27.660 0.535 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 6.955 1.180 20.870 1.510 ;
-      RECT 7.385 1.825 7.555 3.855 ;
-      RECT 11.170 1.825 11.340 3.855 ;
-      RECT 14.950 1.825 15.120 3.855 ;
-      RECT 18.730 1.825 18.900 3.855 ;
-      RECT 22.515 1.825 22.685 3.855 ;
-      RECT 1.795 1.825 1.965 4.170 ;
-      RECT 5.585 1.825 5.755 4.170 ;
-      RECT 1.795 4.170 5.755 4.500 ;
-      RECT 9.200 4.170 23.115 4.500 ;
-      RECT 24.585 1.825 24.755 4.170 ;
-      RECT 28.375 1.825 28.545 4.170 ;
-      RECT 24.585 4.170 28.545 4.500 ;
-      RECT 10.060 8.190 23.975 8.520 ;
-      RECT 2.655 8.190 6.615 8.520 ;
-      RECT 2.655 8.520 2.825 10.865 ;
-      RECT 6.445 8.520 6.615 10.865 ;
-      RECT 8.245 8.835 8.415 10.865 ;
-      RECT 12.030 8.835 12.200 10.865 ;
-      RECT 15.810 8.835 15.980 10.865 ;
-      RECT 19.590 8.835 19.760 10.865 ;
-      RECT 23.375 8.835 23.545 10.865 ;
-      RECT 25.445 8.190 29.405 8.520 ;
-      RECT 25.445 8.520 25.615 10.865 ;
-      RECT 29.235 8.520 29.405 10.865 ;
-      RECT 7.815 11.180 21.730 11.510 ;
-      RECT 0.600 0.125 30.600 0.535 ;
-      RECT 0.600 0.535 1.010 12.155 ;
-      RECT 30.190 0.535 30.600 12.155 ;
-      RECT 0.600 12.155 30.600 12.565 ;
+      RECT 2.455 1.180 20.150 1.510 ;
+      RECT 6.670 1.825 6.840 3.855 ;
+      RECT 10.450 1.825 10.620 3.855 ;
+      RECT 14.230 1.825 14.400 3.855 ;
+      RECT 18.010 1.825 18.180 3.855 ;
+      RECT 21.790 1.825 21.960 3.855 ;
+      RECT 23.600 1.180 25.745 1.510 ;
+      RECT 25.575 1.510 25.745 3.855 ;
+      RECT 2.885 1.825 3.055 4.170 ;
+      RECT 2.885 4.170 5.030 4.500 ;
+      RECT 8.480 4.170 26.175 4.500 ;
+      RECT 2.885 7.690 13.020 8.020 ;
+      RECT 7.100 8.335 7.270 10.365 ;
+      RECT 10.880 8.335 11.050 10.365 ;
+      RECT 14.660 8.335 14.830 10.365 ;
+      RECT 18.440 8.335 18.610 10.365 ;
+      RECT 22.220 8.335 22.390 10.365 ;
+      RECT 24.030 7.690 26.175 8.020 ;
+      RECT 26.005 8.020 26.175 10.365 ;
+      RECT 3.315 8.335 3.485 10.680 ;
+      RECT 3.315 10.680 5.460 11.010 ;
+      RECT 16.470 10.680 26.605 11.010 ;
+      RECT 1.400 0.125 27.660 0.535 ;
+      RECT 1.400 0.535 1.810 11.655 ;
+      RECT 27.250 0.535 27.660 11.655 ;
+      RECT 1.400 11.655 27.660 12.065 ;
     LAYER met1 ;
-      RECT 22.900 4.125 23.160 5.230 ;
-      RECT 11.125 1.795 11.385 5.730 ;
-      RECT 7.340 1.795 7.600 6.230 ;
-      RECT 14.905 1.795 15.165 6.230 ;
-      RECT 22.470 1.795 22.730 6.230 ;
-      RECT 18.685 1.795 18.945 6.730 ;
-      RECT 6.910 1.135 7.170 7.230 ;
-      RECT 1.750 1.795 2.010 7.730 ;
-      RECT 5.540 1.795 5.800 7.730 ;
-      RECT 24.540 1.795 24.800 7.730 ;
-      RECT 28.330 1.795 28.590 7.730 ;
-      RECT 23.760 6.760 24.020 8.565 ;
-      RECT 2.610 7.260 2.870 10.895 ;
-      RECT 6.400 7.260 6.660 10.895 ;
-      RECT 8.200 5.760 8.460 10.895 ;
-      RECT 11.985 6.260 12.245 10.895 ;
-      RECT 15.765 5.760 16.025 10.895 ;
-      RECT 19.545 5.260 19.805 10.895 ;
-      RECT 23.330 5.760 23.590 10.895 ;
-      RECT 25.400 7.260 25.660 10.895 ;
-      RECT 29.190 7.260 29.450 10.895 ;
-      RECT 7.770 4.760 8.030 11.555 ;
-      RECT 0.600 0.535 1.010 12.155 ;
-      RECT 30.190 0.535 30.600 12.155 ;
-      RECT 0.600 12.155 30.600 12.565 ;
+      RECT 2.840 0.535 3.100 3.885 ;
+      RECT 25.530 0.535 25.790 3.885 ;
+      RECT 25.960 4.125 26.220 5.230 ;
+      RECT 10.405 1.795 10.665 5.730 ;
+      RECT 6.625 1.795 6.885 6.230 ;
+      RECT 14.185 1.795 14.445 6.230 ;
+      RECT 21.745 1.795 22.005 6.230 ;
+      RECT 17.965 1.795 18.225 6.730 ;
+      RECT 2.410 1.135 2.670 7.230 ;
+      RECT 2.840 6.760 3.100 8.065 ;
+      RECT 7.055 5.760 7.315 10.395 ;
+      RECT 10.835 6.260 11.095 10.395 ;
+      RECT 14.615 5.760 14.875 10.395 ;
+      RECT 18.395 5.260 18.655 10.395 ;
+      RECT 22.175 5.760 22.435 10.395 ;
+      RECT 26.390 4.760 26.650 11.055 ;
+      RECT 1.400 0.535 1.810 11.655 ;
+      RECT 3.270 8.305 3.530 11.655 ;
+      RECT 25.960 8.305 26.220 11.655 ;
+      RECT 27.250 0.535 27.660 11.655 ;
+      RECT 1.400 11.655 27.660 12.065 ;
     LAYER met2 ;
-      RECT 0.400 4.845 23.230 5.145 ;
-      RECT 0.400 5.345 19.875 5.645 ;
-      RECT 0.400 5.845 23.660 6.145 ;
-      RECT 0.400 6.345 19.015 6.645 ;
-      RECT 0.400 6.845 24.090 7.145 ;
-      RECT 0.635 7.345 29.520 7.645 ;
+      RECT 1.200 4.845 26.720 5.145 ;
+      RECT 0.400 5.345 26.720 5.645 ;
+      RECT 1.200 5.845 26.720 6.145 ;
+      RECT 0.400 6.345 26.720 6.645 ;
+      RECT 1.200 6.845 26.720 7.145 ;
   END
 END input_pair
 END LIBRARY

@@ -5,13 +5,13 @@ MACRO nmos_row
   CLASS BLOCK ;
   FOREIGN nmos_row ;
   ORIGIN 0.000 0.000 ;
-  SIZE 11.815 BY 6.290 ;
+  SIZE 9.065 BY 6.340 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 3.770 0.400 4.070 ;
+        RECT 0.000 4.320 0.400 4.620 ;
     END
   END D
   PIN G
@@ -19,7 +19,7 @@ MACRO nmos_row
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 3.270 0.400 3.570 ;
+        RECT 0.800 3.820 1.200 4.120 ;
     END
   END G
   PIN S
@@ -27,7 +27,7 @@ MACRO nmos_row
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 4.270 0.400 4.570 ;
+        RECT 0.800 4.820 1.200 5.120 ;
     END
   END S
   PIN VSS
@@ -35,46 +35,41 @@ MACRO nmos_row
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.600 0.125 11.690 0.535 ;
+        RECT 1.400 0.125 8.940 0.535 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 4.375 1.260 4.545 2.270 ;
-      RECT 5.160 1.260 5.330 2.270 ;
-      RECT 5.940 1.260 6.110 2.270 ;
-      RECT 6.720 1.260 6.890 2.270 ;
-      RECT 7.505 1.260 7.675 2.270 ;
-      RECT 1.795 1.260 1.965 2.595 ;
-      RECT 2.585 1.260 2.755 2.595 ;
-      RECT 1.795 2.595 2.755 2.925 ;
-      RECT 4.690 2.595 8.105 2.925 ;
-      RECT 9.535 1.260 9.705 2.595 ;
-      RECT 10.325 1.260 10.495 2.595 ;
-      RECT 9.535 2.595 10.495 2.925 ;
-      RECT 0.600 0.125 11.690 0.535 ;
-      RECT 0.600 0.535 1.010 5.755 ;
-      RECT 11.280 0.535 11.690 5.755 ;
-      RECT 0.600 5.755 11.690 6.165 ;
+      RECT 2.595 1.155 3.240 1.485 ;
+      RECT 2.595 1.485 2.765 2.820 ;
+      RECT 3.380 1.810 3.550 2.820 ;
+      RECT 4.160 1.810 4.330 2.820 ;
+      RECT 4.940 1.810 5.110 2.820 ;
+      RECT 5.720 1.810 5.890 2.820 ;
+      RECT 6.500 1.810 6.670 2.820 ;
+      RECT 6.810 1.155 7.455 1.485 ;
+      RECT 7.285 1.485 7.455 2.820 ;
+      RECT 3.690 3.145 7.885 3.475 ;
+      RECT 1.400 0.125 8.940 0.535 ;
+      RECT 1.400 0.535 1.810 5.805 ;
+      RECT 8.530 0.535 8.940 5.805 ;
+      RECT 1.400 5.805 8.940 6.215 ;
     LAYER met1 ;
-      RECT 7.890 2.550 8.150 3.655 ;
-      RECT 5.115 1.260 5.375 4.155 ;
-      RECT 6.675 1.260 6.935 4.155 ;
-      RECT 4.330 1.260 4.590 4.655 ;
-      RECT 5.895 1.260 6.155 4.655 ;
-      RECT 7.460 1.260 7.720 4.655 ;
-      RECT 1.750 1.260 2.010 5.155 ;
-      RECT 2.540 1.260 2.800 5.155 ;
-      RECT 9.490 1.260 9.750 5.155 ;
-      RECT 10.280 1.260 10.540 5.155 ;
-      RECT 0.600 0.535 1.010 5.755 ;
-      RECT 11.280 0.535 11.690 5.755 ;
-      RECT 0.600 5.755 11.690 6.165 ;
+      RECT 2.550 0.535 2.810 2.820 ;
+      RECT 7.240 0.535 7.500 2.820 ;
+      RECT 7.670 3.100 7.930 4.205 ;
+      RECT 4.115 1.810 4.375 4.705 ;
+      RECT 5.675 1.810 5.935 4.705 ;
+      RECT 3.335 1.810 3.595 5.205 ;
+      RECT 4.895 1.810 5.155 5.205 ;
+      RECT 6.455 1.810 6.715 5.205 ;
+      RECT 1.400 0.535 1.810 5.805 ;
+      RECT 8.530 0.535 8.940 5.805 ;
+      RECT 1.400 5.805 8.940 6.215 ;
     LAYER met2 ;
-      RECT 0.400 3.270 8.220 3.570 ;
-      RECT 0.400 3.770 7.005 4.070 ;
-      RECT 0.400 4.270 7.790 4.570 ;
-      RECT 0.635 4.770 10.610 5.070 ;
+      RECT 1.200 3.820 8.000 4.120 ;
+      RECT 0.400 4.320 6.005 4.620 ;
+      RECT 1.200 4.820 6.785 5.120 ;
   END
 END nmos_row
 END LIBRARY

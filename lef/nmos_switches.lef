@@ -5,13 +5,13 @@ MACRO nmos_switches
   CLASS BLOCK ;
   FOREIGN nmos_switches ;
   ORIGIN 0.000 0.000 ;
-  SIZE 16.195 BY 10.210 ;
+  SIZE 16.995 BY 9.710 ;
   PIN G0
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 2.690 0.400 2.990 ;
+        RECT 0.800 2.690 1.200 2.990 ;
     END
   END G0
   PIN G1
@@ -27,7 +27,7 @@ MACRO nmos_switches
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 3.690 0.400 3.990 ;
+        RECT 0.800 3.690 1.200 3.990 ;
     END
   END G2
   PIN G3
@@ -43,7 +43,7 @@ MACRO nmos_switches
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 4.690 0.400 4.990 ;
+        RECT 0.800 4.690 1.200 4.990 ;
     END
   END D0
   PIN D1
@@ -59,7 +59,7 @@ MACRO nmos_switches
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 5.690 0.400 5.990 ;
+        RECT 0.800 5.690 1.200 5.990 ;
     END
   END D2
   PIN D3
@@ -75,7 +75,7 @@ MACRO nmos_switches
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 6.690 0.400 6.990 ;
+        RECT 0.800 6.690 1.200 6.990 ;
     END
   END S0
   PIN S1
@@ -91,7 +91,7 @@ MACRO nmos_switches
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 7.690 0.400 7.990 ;
+        RECT 0.800 7.690 1.200 7.990 ;
     END
   END S2
   PIN S3
@@ -107,67 +107,66 @@ MACRO nmos_switches
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.600 0.125 16.070 0.535 ;
+        RECT 1.400 0.125 16.870 0.535 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 3.945 1.310 4.115 1.640 ;
-      RECT 4.385 1.310 4.555 1.640 ;
-      RECT 6.525 1.310 6.695 1.640 ;
-      RECT 6.965 1.310 7.135 1.640 ;
-      RECT 9.105 1.310 9.275 1.640 ;
-      RECT 9.545 1.310 9.715 1.640 ;
-      RECT 11.685 1.310 11.855 1.640 ;
-      RECT 12.125 1.310 12.295 1.640 ;
-      RECT 1.795 1.310 1.965 2.015 ;
-      RECT 2.235 1.310 2.405 2.015 ;
-      RECT 1.795 2.015 2.405 2.345 ;
-      RECT 4.085 2.015 4.985 2.345 ;
-      RECT 6.665 2.015 7.565 2.345 ;
-      RECT 9.245 2.015 10.145 2.345 ;
-      RECT 11.825 2.015 12.725 2.345 ;
-      RECT 14.265 1.310 14.435 2.015 ;
-      RECT 14.705 1.310 14.875 2.015 ;
-      RECT 14.265 2.015 14.875 2.345 ;
-      RECT 0.600 0.125 16.070 0.535 ;
-      RECT 0.600 0.535 1.010 9.675 ;
-      RECT 15.660 0.535 16.070 9.675 ;
-      RECT 0.600 9.675 16.070 10.085 ;
+      RECT 4.745 1.310 4.915 1.640 ;
+      RECT 5.185 1.310 5.355 1.640 ;
+      RECT 7.325 1.310 7.495 1.640 ;
+      RECT 7.765 1.310 7.935 1.640 ;
+      RECT 9.905 1.310 10.075 1.640 ;
+      RECT 10.345 1.310 10.515 1.640 ;
+      RECT 12.485 1.310 12.655 1.640 ;
+      RECT 12.925 1.310 13.095 1.640 ;
+      RECT 2.595 1.310 2.765 2.015 ;
+      RECT 3.035 1.310 3.205 2.015 ;
+      RECT 2.595 2.015 3.205 2.345 ;
+      RECT 4.885 2.015 5.785 2.345 ;
+      RECT 7.465 2.015 8.365 2.345 ;
+      RECT 10.045 2.015 10.945 2.345 ;
+      RECT 12.625 2.015 13.525 2.345 ;
+      RECT 15.065 1.310 15.235 2.015 ;
+      RECT 15.505 1.310 15.675 2.015 ;
+      RECT 15.065 2.015 15.675 2.345 ;
+      RECT 1.400 0.125 16.870 0.535 ;
+      RECT 1.400 0.535 1.810 9.175 ;
+      RECT 16.460 0.535 16.870 9.175 ;
+      RECT 1.400 9.175 16.870 9.585 ;
     LAYER met1 ;
-      RECT 4.770 1.970 5.030 3.075 ;
-      RECT 7.350 1.970 7.610 3.575 ;
-      RECT 9.930 1.970 10.190 4.075 ;
-      RECT 12.510 1.970 12.770 4.575 ;
-      RECT 4.340 1.310 4.600 5.075 ;
-      RECT 6.920 1.310 7.180 5.575 ;
-      RECT 9.500 1.310 9.760 6.075 ;
-      RECT 12.080 1.310 12.340 6.575 ;
-      RECT 3.900 1.310 4.160 7.075 ;
-      RECT 6.480 1.310 6.740 7.575 ;
-      RECT 9.060 1.310 9.320 8.075 ;
-      RECT 11.640 1.310 11.900 8.575 ;
-      RECT 1.750 1.310 2.010 9.075 ;
-      RECT 2.190 1.310 2.450 9.075 ;
-      RECT 14.220 1.310 14.480 9.075 ;
-      RECT 14.660 1.310 14.920 9.075 ;
-      RECT 0.600 0.535 1.010 9.675 ;
-      RECT 15.660 0.535 16.070 9.675 ;
-      RECT 0.600 9.675 16.070 10.085 ;
+      RECT 2.550 0.535 2.810 1.640 ;
+      RECT 2.990 0.535 3.250 1.640 ;
+      RECT 15.020 0.535 15.280 1.640 ;
+      RECT 15.460 0.535 15.720 1.640 ;
+      RECT 5.570 1.970 5.830 3.075 ;
+      RECT 8.150 1.970 8.410 3.575 ;
+      RECT 10.730 1.970 10.990 4.075 ;
+      RECT 13.310 1.970 13.570 4.575 ;
+      RECT 5.140 1.310 5.400 5.075 ;
+      RECT 7.720 1.310 7.980 5.575 ;
+      RECT 10.300 1.310 10.560 6.075 ;
+      RECT 12.880 1.310 13.140 6.575 ;
+      RECT 4.700 1.310 4.960 7.075 ;
+      RECT 7.280 1.310 7.540 7.575 ;
+      RECT 9.860 1.310 10.120 8.075 ;
+      RECT 12.440 1.310 12.700 8.575 ;
+      RECT 1.400 0.535 1.810 9.175 ;
+      RECT 16.460 0.535 16.870 9.175 ;
+      RECT 1.400 9.175 16.870 9.585 ;
     LAYER met2 ;
-      RECT 0.400 2.690 5.100 2.990 ;
-      RECT 0.400 3.190 7.680 3.490 ;
-      RECT 0.400 3.690 10.260 3.990 ;
-      RECT 0.400 4.190 12.840 4.490 ;
-      RECT 0.400 4.690 4.670 4.990 ;
-      RECT 0.400 5.190 7.250 5.490 ;
-      RECT 0.400 5.690 9.830 5.990 ;
-      RECT 0.400 6.190 12.410 6.490 ;
-      RECT 0.400 6.690 4.230 6.990 ;
-      RECT 0.400 7.190 6.810 7.490 ;
-      RECT 0.400 7.690 9.390 7.990 ;
-      RECT 0.400 8.190 11.970 8.490 ;
-      RECT 0.635 8.690 14.990 8.990 ;
+      RECT 1.200 2.690 5.900 2.990 ;
+      RECT 0.400 3.190 8.480 3.490 ;
+      RECT 1.200 3.690 11.060 3.990 ;
+      RECT 0.400 4.190 13.640 4.490 ;
+      RECT 1.200 4.690 5.470 4.990 ;
+      RECT 0.400 5.190 8.050 5.490 ;
+      RECT 1.200 5.690 10.630 5.990 ;
+      RECT 0.400 6.190 13.210 6.490 ;
+      RECT 1.200 6.690 5.030 6.990 ;
+      RECT 0.400 7.190 7.610 7.490 ;
+      RECT 1.200 7.690 10.190 7.990 ;
+      RECT 0.400 8.190 12.770 8.490 ;
   END
 END nmos_switches
 END LIBRARY

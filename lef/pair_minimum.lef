@@ -5,7 +5,7 @@ MACRO pair_minimum
   CLASS BLOCK ;
   FOREIGN pair_minimum ;
   ORIGIN 0.000 0.000 ;
-  SIZE 8.885 BY 7.285 ;
+  SIZE 9.685 BY 6.785 ;
   PIN DP
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -27,7 +27,7 @@ MACRO pair_minimum
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 3.265 0.400 3.565 ;
+        RECT 0.800 3.265 1.200 3.565 ;
     END
   END GP
   PIN GN
@@ -35,7 +35,7 @@ MACRO pair_minimum
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 5.265 0.400 5.565 ;
+        RECT 0.800 5.265 1.200 5.565 ;
     END
   END GN
   PIN S
@@ -43,7 +43,7 @@ MACRO pair_minimum
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 4.265 0.400 4.565 ;
+        RECT 0.800 4.265 1.200 4.565 ;
     END
   END S
   PIN VSS
@@ -51,46 +51,45 @@ MACRO pair_minimum
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.600 0.125 8.760 0.535 ;
+        RECT 1.400 0.125 9.560 0.535 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 3.515 1.180 4.845 1.510 ;
-      RECT 3.945 1.885 4.115 2.215 ;
-      RECT 4.380 1.885 4.550 2.215 ;
-      RECT 4.815 1.885 4.985 2.215 ;
-      RECT 1.795 1.885 1.965 2.590 ;
-      RECT 2.235 1.885 2.405 2.590 ;
-      RECT 1.795 2.590 2.405 2.920 ;
-      RECT 4.085 2.590 5.415 2.920 ;
-      RECT 6.955 1.885 7.125 2.590 ;
-      RECT 7.395 1.885 7.565 2.590 ;
-      RECT 6.955 2.590 7.565 2.920 ;
-      RECT 0.600 0.125 8.760 0.535 ;
-      RECT 0.600 0.535 1.010 6.750 ;
-      RECT 8.350 0.535 8.760 6.750 ;
-      RECT 0.600 6.750 8.760 7.160 ;
+      RECT 4.315 1.180 5.645 1.510 ;
+      RECT 4.745 1.885 4.915 2.215 ;
+      RECT 5.180 1.885 5.350 2.215 ;
+      RECT 5.615 1.885 5.785 2.215 ;
+      RECT 2.595 1.885 2.765 2.590 ;
+      RECT 3.035 1.885 3.205 2.590 ;
+      RECT 2.595 2.590 3.205 2.920 ;
+      RECT 4.885 2.590 6.215 2.920 ;
+      RECT 7.755 1.885 7.925 2.590 ;
+      RECT 8.195 1.885 8.365 2.590 ;
+      RECT 7.755 2.590 8.365 2.920 ;
+      RECT 1.400 0.125 9.560 0.535 ;
+      RECT 1.400 0.535 1.810 6.250 ;
+      RECT 9.150 0.535 9.560 6.250 ;
+      RECT 1.400 6.250 9.560 6.660 ;
     LAYER met1 ;
-      RECT 5.200 2.545 5.460 3.650 ;
-      RECT 3.900 1.885 4.160 4.150 ;
-      RECT 4.335 1.885 4.595 4.650 ;
-      RECT 4.770 1.885 5.030 5.150 ;
-      RECT 3.470 1.135 3.730 5.650 ;
-      RECT 1.750 1.885 2.010 6.150 ;
-      RECT 2.190 1.885 2.450 6.150 ;
-      RECT 6.910 1.885 7.170 6.150 ;
-      RECT 7.350 1.885 7.610 6.150 ;
-      RECT 0.600 0.535 1.010 6.750 ;
-      RECT 8.350 0.535 8.760 6.750 ;
-      RECT 0.600 6.750 8.760 7.160 ;
+      RECT 2.550 0.535 2.810 2.215 ;
+      RECT 2.990 0.535 3.250 2.215 ;
+      RECT 7.710 0.535 7.970 2.215 ;
+      RECT 8.150 0.535 8.410 2.215 ;
+      RECT 6.000 2.545 6.260 3.650 ;
+      RECT 4.700 1.885 4.960 4.150 ;
+      RECT 5.135 1.885 5.395 4.650 ;
+      RECT 5.570 1.885 5.830 5.150 ;
+      RECT 4.270 1.135 4.530 5.650 ;
+      RECT 1.400 0.535 1.810 6.250 ;
+      RECT 9.150 0.535 9.560 6.250 ;
+      RECT 1.400 6.250 9.560 6.660 ;
     LAYER met2 ;
-      RECT 0.400 3.265 5.530 3.565 ;
-      RECT 0.400 3.765 4.230 4.065 ;
-      RECT 0.400 4.265 4.665 4.565 ;
-      RECT 0.400 4.765 5.100 5.065 ;
-      RECT 0.400 5.265 3.800 5.565 ;
-      RECT 0.635 5.765 7.680 6.065 ;
+      RECT 1.200 3.265 6.330 3.565 ;
+      RECT 0.400 3.765 6.330 4.065 ;
+      RECT 1.200 4.265 6.330 4.565 ;
+      RECT 0.400 4.765 6.330 5.065 ;
+      RECT 1.200 5.265 6.330 5.565 ;
   END
 END pair_minimum
 END LIBRARY

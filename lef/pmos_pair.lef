@@ -5,7 +5,7 @@ MACRO pmos_pair
   CLASS BLOCK ;
   FOREIGN pmos_pair ;
   ORIGIN 0.000 0.000 ;
-  SIZE 21.425 BY 10.545 ;
+  SIZE 22.225 BY 10.045 ;
   PIN DP
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -27,7 +27,7 @@ MACRO pmos_pair
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 5.435 0.400 5.735 ;
+        RECT 0.800 5.435 1.200 5.735 ;
     END
   END GP
   PIN GN
@@ -35,7 +35,7 @@ MACRO pmos_pair
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 7.435 0.400 7.735 ;
+        RECT 0.800 7.435 1.200 7.735 ;
     END
   END GN
   PIN S
@@ -43,7 +43,7 @@ MACRO pmos_pair
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 6.435 0.400 6.735 ;
+        RECT 0.800 6.435 1.200 6.735 ;
     END
   END S
   PIN VDD
@@ -51,7 +51,7 @@ MACRO pmos_pair
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 1.690 1.215 20.210 1.625 ;
+        RECT 2.490 1.215 21.010 1.625 ;
     END
   END VDD
   PIN VSS
@@ -59,73 +59,72 @@ MACRO pmos_pair
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.600 0.125 21.300 0.535 ;
+        RECT 1.400 0.125 22.100 0.535 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 5.895 2.270 14.940 2.600 ;
-      RECT 6.325 3.005 6.495 4.355 ;
-      RECT 7.210 3.005 7.380 4.355 ;
-      RECT 8.090 3.005 8.260 4.355 ;
-      RECT 8.970 3.005 9.140 4.355 ;
-      RECT 9.850 3.005 10.020 4.355 ;
-      RECT 10.730 3.005 10.900 4.355 ;
-      RECT 11.610 3.005 11.780 4.355 ;
-      RECT 12.490 3.005 12.660 4.355 ;
-      RECT 13.370 3.005 13.540 4.355 ;
-      RECT 14.250 3.005 14.420 4.355 ;
-      RECT 15.135 3.005 15.305 4.355 ;
-      RECT 2.885 3.005 3.055 4.760 ;
-      RECT 3.770 3.005 3.940 4.760 ;
-      RECT 4.655 3.005 4.825 4.760 ;
-      RECT 2.885 4.760 4.825 5.090 ;
-      RECT 6.690 4.760 15.735 5.090 ;
-      RECT 17.075 3.005 17.245 4.760 ;
-      RECT 17.960 3.005 18.130 4.760 ;
-      RECT 18.845 3.005 19.015 4.760 ;
-      RECT 17.075 4.760 19.015 5.090 ;
-      RECT 1.690 1.215 20.210 1.625 ;
-      RECT 1.690 1.625 2.100 8.920 ;
-      RECT 19.800 1.625 20.210 8.920 ;
-      RECT 1.690 8.920 20.210 9.330 ;
-      RECT 0.600 0.125 21.300 0.535 ;
-      RECT 0.600 0.535 1.010 10.010 ;
-      RECT 20.890 0.535 21.300 10.010 ;
-      RECT 0.600 10.010 21.300 10.420 ;
+      RECT 6.695 2.270 15.740 2.600 ;
+      RECT 7.125 3.005 7.295 4.355 ;
+      RECT 8.010 3.005 8.180 4.355 ;
+      RECT 8.890 3.005 9.060 4.355 ;
+      RECT 9.770 3.005 9.940 4.355 ;
+      RECT 10.650 3.005 10.820 4.355 ;
+      RECT 11.530 3.005 11.700 4.355 ;
+      RECT 12.410 3.005 12.580 4.355 ;
+      RECT 13.290 3.005 13.460 4.355 ;
+      RECT 14.170 3.005 14.340 4.355 ;
+      RECT 15.050 3.005 15.220 4.355 ;
+      RECT 15.935 3.005 16.105 4.355 ;
+      RECT 3.685 3.005 3.855 4.760 ;
+      RECT 4.570 3.005 4.740 4.760 ;
+      RECT 5.455 3.005 5.625 4.760 ;
+      RECT 3.685 4.760 5.625 5.090 ;
+      RECT 7.490 4.760 16.535 5.090 ;
+      RECT 17.875 3.005 18.045 4.760 ;
+      RECT 18.760 3.005 18.930 4.760 ;
+      RECT 19.645 3.005 19.815 4.760 ;
+      RECT 17.875 4.760 19.815 5.090 ;
+      RECT 2.490 1.215 21.010 1.625 ;
+      RECT 2.490 1.625 2.900 8.420 ;
+      RECT 20.600 1.625 21.010 8.420 ;
+      RECT 2.490 8.420 21.010 8.830 ;
+      RECT 1.400 0.125 22.100 0.535 ;
+      RECT 1.400 0.535 1.810 9.510 ;
+      RECT 21.690 0.535 22.100 9.510 ;
+      RECT 1.400 9.510 22.100 9.920 ;
     LAYER met1 ;
-      RECT 15.520 4.715 15.780 5.820 ;
-      RECT 6.280 2.995 6.540 6.320 ;
-      RECT 9.805 2.995 10.065 6.320 ;
-      RECT 13.325 2.995 13.585 6.320 ;
-      RECT 7.165 2.995 7.425 6.820 ;
-      RECT 8.925 2.995 9.185 6.820 ;
-      RECT 10.685 2.995 10.945 6.820 ;
-      RECT 12.445 2.995 12.705 6.820 ;
-      RECT 14.205 2.995 14.465 6.820 ;
-      RECT 8.045 2.995 8.305 7.320 ;
-      RECT 11.565 2.995 11.825 7.320 ;
-      RECT 15.090 2.995 15.350 7.320 ;
-      RECT 5.850 2.225 6.110 7.820 ;
-      RECT 2.840 2.995 3.100 8.320 ;
-      RECT 3.725 2.995 3.985 8.320 ;
-      RECT 4.610 2.995 4.870 8.320 ;
-      RECT 17.030 2.995 17.290 8.320 ;
-      RECT 17.915 2.995 18.175 8.320 ;
-      RECT 18.800 2.995 19.060 8.320 ;
-      RECT 1.690 1.625 2.100 8.920 ;
-      RECT 19.800 1.625 20.210 8.920 ;
-      RECT 1.690 8.920 20.210 9.330 ;
-      RECT 0.600 0.535 1.010 10.010 ;
-      RECT 20.890 0.535 21.300 10.010 ;
-      RECT 0.600 10.010 21.300 10.420 ;
+      RECT 3.640 1.625 3.900 4.365 ;
+      RECT 4.525 1.625 4.785 4.365 ;
+      RECT 5.410 1.625 5.670 4.365 ;
+      RECT 17.830 1.625 18.090 4.365 ;
+      RECT 18.715 1.625 18.975 4.365 ;
+      RECT 19.600 1.625 19.860 4.365 ;
+      RECT 16.320 4.715 16.580 5.820 ;
+      RECT 7.080 2.995 7.340 6.320 ;
+      RECT 10.605 2.995 10.865 6.320 ;
+      RECT 14.125 2.995 14.385 6.320 ;
+      RECT 7.965 2.995 8.225 6.820 ;
+      RECT 9.725 2.995 9.985 6.820 ;
+      RECT 11.485 2.995 11.745 6.820 ;
+      RECT 13.245 2.995 13.505 6.820 ;
+      RECT 15.005 2.995 15.265 6.820 ;
+      RECT 8.845 2.995 9.105 7.320 ;
+      RECT 12.365 2.995 12.625 7.320 ;
+      RECT 15.890 2.995 16.150 7.320 ;
+      RECT 6.650 2.225 6.910 7.820 ;
+      RECT 2.490 1.625 2.900 8.420 ;
+      RECT 20.600 1.625 21.010 8.420 ;
+      RECT 2.490 8.420 21.010 8.830 ;
+      RECT 1.400 0.535 1.810 9.510 ;
+      RECT 21.690 0.535 22.100 9.510 ;
+      RECT 1.400 9.510 22.100 9.920 ;
     LAYER met2 ;
-      RECT 0.400 5.435 15.850 5.735 ;
-      RECT 0.400 5.935 13.655 6.235 ;
-      RECT 0.400 6.435 14.535 6.735 ;
-      RECT 0.400 6.935 15.420 7.235 ;
-      RECT 0.400 7.435 6.180 7.735 ;
-      RECT 1.725 7.935 19.130 8.235 ;
+      RECT 1.200 5.435 16.650 5.735 ;
+      RECT 0.400 5.935 16.650 6.235 ;
+      RECT 1.200 6.435 16.650 6.735 ;
+      RECT 0.400 6.935 16.650 7.235 ;
+      RECT 1.200 7.435 16.650 7.735 ;
   END
 END pmos_pair
 END LIBRARY

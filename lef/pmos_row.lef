@@ -5,13 +5,13 @@ MACRO pmos_row
   CLASS BLOCK ;
   FOREIGN pmos_row ;
   ORIGIN 0.000 0.000 ;
-  SIZE 11.065 BY 9.470 ;
+  SIZE 8.285 BY 9.520 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 5.860 0.400 6.160 ;
+        RECT 0.000 6.410 0.400 6.710 ;
     END
   END D
   PIN G
@@ -19,7 +19,7 @@ MACRO pmos_row
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 5.360 0.400 5.660 ;
+        RECT 0.800 5.910 1.200 6.210 ;
     END
   END G
   PIN S
@@ -27,7 +27,7 @@ MACRO pmos_row
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 6.360 0.400 6.660 ;
+        RECT 0.800 6.910 1.200 7.210 ;
     END
   END S
   PIN VDD
@@ -35,7 +35,7 @@ MACRO pmos_row
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 1.690 1.215 9.850 1.625 ;
+        RECT 2.490 1.215 7.070 1.625 ;
     END
   END VDD
   PIN VSS
@@ -43,49 +43,44 @@ MACRO pmos_row
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.600 0.125 10.940 0.535 ;
+        RECT 1.400 0.125 8.160 0.535 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 5.035 2.340 5.205 4.370 ;
-      RECT 5.470 2.340 5.640 4.370 ;
-      RECT 5.905 2.340 6.075 4.370 ;
-      RECT 2.885 2.340 3.055 4.685 ;
-      RECT 3.325 2.340 3.495 4.685 ;
-      RECT 2.885 4.685 3.495 5.015 ;
-      RECT 5.175 4.685 6.505 5.015 ;
-      RECT 8.045 2.340 8.215 4.685 ;
-      RECT 8.485 2.340 8.655 4.685 ;
-      RECT 8.045 4.685 8.655 5.015 ;
-      RECT 1.690 1.215 9.850 1.625 ;
-      RECT 1.690 1.625 2.100 7.845 ;
-      RECT 9.440 1.625 9.850 7.845 ;
-      RECT 1.690 7.845 9.850 8.255 ;
-      RECT 0.600 0.125 10.940 0.535 ;
-      RECT 0.600 0.535 1.010 8.935 ;
-      RECT 10.530 0.535 10.940 8.935 ;
-      RECT 0.600 8.935 10.940 9.345 ;
+      RECT 3.685 2.245 4.155 2.575 ;
+      RECT 3.685 2.575 3.855 4.920 ;
+      RECT 4.120 2.890 4.290 4.920 ;
+      RECT 4.550 2.890 4.720 4.920 ;
+      RECT 4.980 2.890 5.150 4.920 ;
+      RECT 5.115 2.245 5.585 2.575 ;
+      RECT 5.415 2.575 5.585 4.920 ;
+      RECT 4.255 5.235 6.015 5.565 ;
+      RECT 2.490 1.215 7.070 1.625 ;
+      RECT 2.490 1.625 2.900 7.895 ;
+      RECT 6.660 1.625 7.070 7.895 ;
+      RECT 2.490 7.895 7.070 8.305 ;
+      RECT 1.400 0.125 8.160 0.535 ;
+      RECT 1.400 0.535 1.810 8.985 ;
+      RECT 7.750 0.535 8.160 8.985 ;
+      RECT 1.400 8.985 8.160 9.395 ;
     LAYER met1 ;
-      RECT 6.290 4.640 6.550 5.745 ;
-      RECT 5.425 2.310 5.685 6.245 ;
-      RECT 4.990 2.310 5.250 6.745 ;
-      RECT 5.860 2.310 6.120 6.745 ;
-      RECT 2.840 2.310 3.100 7.245 ;
-      RECT 3.280 2.310 3.540 7.245 ;
-      RECT 8.000 2.310 8.260 7.245 ;
-      RECT 8.440 2.310 8.700 7.245 ;
-      RECT 1.690 1.625 2.100 7.845 ;
-      RECT 9.440 1.625 9.850 7.845 ;
-      RECT 1.690 7.845 9.850 8.255 ;
-      RECT 0.600 0.535 1.010 8.935 ;
-      RECT 10.530 0.535 10.940 8.935 ;
-      RECT 0.600 8.935 10.940 9.345 ;
+      RECT 3.640 1.625 3.900 4.950 ;
+      RECT 5.370 1.625 5.630 4.950 ;
+      RECT 5.800 5.190 6.060 6.295 ;
+      RECT 4.505 2.860 4.765 6.795 ;
+      RECT 4.075 2.860 4.335 7.295 ;
+      RECT 4.935 2.860 5.195 7.295 ;
+      RECT 2.490 1.625 2.900 7.895 ;
+      RECT 6.660 1.625 7.070 7.895 ;
+      RECT 2.490 7.895 7.070 8.305 ;
+      RECT 1.400 0.535 1.810 8.985 ;
+      RECT 7.750 0.535 8.160 8.985 ;
+      RECT 1.400 8.985 8.160 9.395 ;
     LAYER met2 ;
-      RECT 0.400 5.360 6.620 5.660 ;
-      RECT 0.400 5.860 5.755 6.160 ;
-      RECT 0.400 6.360 6.190 6.660 ;
-      RECT 1.725 6.860 8.770 7.160 ;
+      RECT 1.200 5.910 6.130 6.210 ;
+      RECT 0.400 6.410 4.835 6.710 ;
+      RECT 1.200 6.910 5.265 7.210 ;
   END
 END pmos_row
 END LIBRARY

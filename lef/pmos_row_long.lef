@@ -5,7 +5,7 @@ MACRO pmos_row_long
   CLASS BLOCK ;
   FOREIGN pmos_row_long ;
   ORIGIN 0.000 0.000 ;
-  SIZE 30.825 BY 7.890 ;
+  SIZE 31.625 BY 7.390 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -19,7 +19,7 @@ MACRO pmos_row_long
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 3.780 0.400 4.080 ;
+        RECT 0.800 3.780 1.200 4.080 ;
     END
   END G
   PIN S
@@ -27,7 +27,7 @@ MACRO pmos_row_long
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 4.780 0.400 5.080 ;
+        RECT 0.800 4.780 1.200 5.080 ;
     END
   END S
   PIN VDD
@@ -35,7 +35,7 @@ MACRO pmos_row_long
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 1.690 1.215 29.610 1.625 ;
+        RECT 2.490 1.215 30.410 1.625 ;
     END
   END VDD
   PIN VSS
@@ -43,51 +43,50 @@ MACRO pmos_row_long
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.600 0.125 30.700 0.535 ;
+        RECT 1.400 0.125 31.500 0.535 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 8.905 2.400 9.075 2.730 ;
-      RECT 13.190 2.400 13.360 2.730 ;
-      RECT 17.470 2.400 17.640 2.730 ;
-      RECT 21.755 2.400 21.925 2.730 ;
-      RECT 2.885 2.400 3.055 3.105 ;
-      RECT 7.175 2.400 7.345 3.105 ;
-      RECT 2.885 3.105 7.345 3.435 ;
-      RECT 10.970 3.105 22.355 3.435 ;
-      RECT 23.955 2.400 24.125 3.105 ;
-      RECT 28.245 2.400 28.415 3.105 ;
-      RECT 23.955 3.105 28.415 3.435 ;
-      RECT 1.690 1.215 29.610 1.625 ;
-      RECT 1.690 1.625 2.100 6.265 ;
-      RECT 29.200 1.625 29.610 6.265 ;
-      RECT 1.690 6.265 29.610 6.675 ;
-      RECT 0.600 0.125 30.700 0.535 ;
-      RECT 0.600 0.535 1.010 7.355 ;
-      RECT 30.290 0.535 30.700 7.355 ;
-      RECT 0.600 7.355 30.700 7.765 ;
+      RECT 9.705 2.400 9.875 2.730 ;
+      RECT 13.990 2.400 14.160 2.730 ;
+      RECT 18.270 2.400 18.440 2.730 ;
+      RECT 22.555 2.400 22.725 2.730 ;
+      RECT 3.685 2.400 3.855 3.105 ;
+      RECT 7.975 2.400 8.145 3.105 ;
+      RECT 3.685 3.105 8.145 3.435 ;
+      RECT 11.770 3.105 23.155 3.435 ;
+      RECT 24.755 2.400 24.925 3.105 ;
+      RECT 29.045 2.400 29.215 3.105 ;
+      RECT 24.755 3.105 29.215 3.435 ;
+      RECT 2.490 1.215 30.410 1.625 ;
+      RECT 2.490 1.625 2.900 5.765 ;
+      RECT 30.000 1.625 30.410 5.765 ;
+      RECT 2.490 5.765 30.410 6.175 ;
+      RECT 1.400 0.125 31.500 0.535 ;
+      RECT 1.400 0.535 1.810 6.855 ;
+      RECT 31.090 0.535 31.500 6.855 ;
+      RECT 1.400 6.855 31.500 7.265 ;
     LAYER met1 ;
-      RECT 22.140 3.060 22.400 4.165 ;
-      RECT 13.145 2.400 13.405 4.665 ;
-      RECT 21.710 2.400 21.970 4.665 ;
-      RECT 8.860 2.400 9.120 5.165 ;
-      RECT 17.425 2.400 17.685 5.165 ;
-      RECT 2.840 2.400 3.100 5.665 ;
-      RECT 7.130 2.400 7.390 5.665 ;
-      RECT 23.910 2.400 24.170 5.665 ;
-      RECT 28.200 2.400 28.460 5.665 ;
-      RECT 1.690 1.625 2.100 6.265 ;
-      RECT 29.200 1.625 29.610 6.265 ;
-      RECT 1.690 6.265 29.610 6.675 ;
-      RECT 0.600 0.535 1.010 7.355 ;
-      RECT 30.290 0.535 30.700 7.355 ;
-      RECT 0.600 7.355 30.700 7.765 ;
+      RECT 3.640 1.625 3.900 2.730 ;
+      RECT 7.930 1.625 8.190 2.730 ;
+      RECT 24.710 1.625 24.970 2.730 ;
+      RECT 29.000 1.625 29.260 2.730 ;
+      RECT 22.940 3.060 23.200 4.165 ;
+      RECT 13.945 2.400 14.205 4.665 ;
+      RECT 22.510 2.400 22.770 4.665 ;
+      RECT 9.660 2.400 9.920 5.165 ;
+      RECT 18.225 2.400 18.485 5.165 ;
+      RECT 2.490 1.625 2.900 5.765 ;
+      RECT 30.000 1.625 30.410 5.765 ;
+      RECT 2.490 5.765 30.410 6.175 ;
+      RECT 1.400 0.535 1.810 6.855 ;
+      RECT 31.090 0.535 31.500 6.855 ;
+      RECT 1.400 6.855 31.500 7.265 ;
     LAYER met2 ;
-      RECT 0.400 3.780 22.470 4.080 ;
-      RECT 0.400 4.280 22.040 4.580 ;
-      RECT 0.400 4.780 17.755 5.080 ;
-      RECT 1.725 5.280 28.530 5.580 ;
+      RECT 1.200 3.780 23.270 4.080 ;
+      RECT 0.400 4.280 22.840 4.580 ;
+      RECT 1.200 4.780 18.555 5.080 ;
   END
 END pmos_row_long
 END LIBRARY

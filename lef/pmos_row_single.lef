@@ -5,7 +5,7 @@ MACRO pmos_row_single
   CLASS BLOCK ;
   FOREIGN pmos_row_single ;
   ORIGIN 0.000 0.000 ;
-  SIZE 15.125 BY 10.770 ;
+  SIZE 15.925 BY 10.270 ;
   PIN D
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -19,7 +19,7 @@ MACRO pmos_row_single
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 6.660 0.400 6.960 ;
+        RECT 0.800 6.660 1.200 6.960 ;
     END
   END G
   PIN S
@@ -27,7 +27,7 @@ MACRO pmos_row_single
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 7.660 0.400 7.960 ;
+        RECT 0.800 7.660 1.200 7.960 ;
     END
   END S
   PIN VDD
@@ -35,7 +35,7 @@ MACRO pmos_row_single
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 1.690 1.215 13.910 1.625 ;
+        RECT 2.490 1.215 14.710 1.625 ;
     END
   END VDD
   PIN VSS
@@ -43,55 +43,54 @@ MACRO pmos_row_single
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.600 0.125 15.000 0.535 ;
+        RECT 1.400 0.125 15.800 0.535 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 7.185 2.480 7.355 5.530 ;
-      RECT 7.975 2.480 8.145 5.530 ;
-      RECT 2.885 2.480 3.055 5.985 ;
-      RECT 3.670 2.480 3.840 5.985 ;
-      RECT 4.450 2.480 4.620 5.985 ;
-      RECT 5.235 2.480 5.405 5.985 ;
-      RECT 2.885 5.985 5.405 6.315 ;
-      RECT 7.500 5.985 8.575 6.315 ;
-      RECT 10.195 2.480 10.365 5.985 ;
-      RECT 10.980 2.480 11.150 5.985 ;
-      RECT 11.760 2.480 11.930 5.985 ;
-      RECT 12.545 2.480 12.715 5.985 ;
-      RECT 10.195 5.985 12.715 6.315 ;
-      RECT 1.690 1.215 13.910 1.625 ;
-      RECT 1.690 1.625 2.100 9.145 ;
-      RECT 13.500 1.625 13.910 9.145 ;
-      RECT 1.690 9.145 13.910 9.555 ;
-      RECT 0.600 0.125 15.000 0.535 ;
-      RECT 0.600 0.535 1.010 10.235 ;
-      RECT 14.590 0.535 15.000 10.235 ;
-      RECT 0.600 10.235 15.000 10.645 ;
+      RECT 7.985 2.480 8.155 5.530 ;
+      RECT 8.775 2.480 8.945 5.530 ;
+      RECT 3.685 2.480 3.855 5.985 ;
+      RECT 4.470 2.480 4.640 5.985 ;
+      RECT 5.250 2.480 5.420 5.985 ;
+      RECT 6.035 2.480 6.205 5.985 ;
+      RECT 3.685 5.985 6.205 6.315 ;
+      RECT 8.300 5.985 9.375 6.315 ;
+      RECT 10.995 2.480 11.165 5.985 ;
+      RECT 11.780 2.480 11.950 5.985 ;
+      RECT 12.560 2.480 12.730 5.985 ;
+      RECT 13.345 2.480 13.515 5.985 ;
+      RECT 10.995 5.985 13.515 6.315 ;
+      RECT 2.490 1.215 14.710 1.625 ;
+      RECT 2.490 1.625 2.900 8.645 ;
+      RECT 14.300 1.625 14.710 8.645 ;
+      RECT 2.490 8.645 14.710 9.055 ;
+      RECT 1.400 0.125 15.800 0.535 ;
+      RECT 1.400 0.535 1.810 9.735 ;
+      RECT 15.390 0.535 15.800 9.735 ;
+      RECT 1.400 9.735 15.800 10.145 ;
     LAYER met1 ;
-      RECT 8.360 5.940 8.620 7.045 ;
-      RECT 7.930 2.420 8.190 7.545 ;
-      RECT 7.140 2.420 7.400 8.045 ;
-      RECT 2.840 2.420 3.100 8.545 ;
-      RECT 3.625 2.420 3.885 8.545 ;
-      RECT 4.405 2.420 4.665 8.545 ;
-      RECT 5.190 2.420 5.450 8.545 ;
-      RECT 10.150 2.420 10.410 8.545 ;
-      RECT 10.935 2.420 11.195 8.545 ;
-      RECT 11.715 2.420 11.975 8.545 ;
-      RECT 12.500 2.420 12.760 8.545 ;
-      RECT 1.690 1.625 2.100 9.145 ;
-      RECT 13.500 1.625 13.910 9.145 ;
-      RECT 1.690 9.145 13.910 9.555 ;
-      RECT 0.600 0.535 1.010 10.235 ;
-      RECT 14.590 0.535 15.000 10.235 ;
-      RECT 0.600 10.235 15.000 10.645 ;
+      RECT 3.640 1.625 3.900 5.590 ;
+      RECT 4.425 1.625 4.685 5.590 ;
+      RECT 5.205 1.625 5.465 5.590 ;
+      RECT 5.990 1.625 6.250 5.590 ;
+      RECT 10.950 1.625 11.210 5.590 ;
+      RECT 11.735 1.625 11.995 5.590 ;
+      RECT 12.515 1.625 12.775 5.590 ;
+      RECT 13.300 1.625 13.560 5.590 ;
+      RECT 9.160 5.940 9.420 7.045 ;
+      RECT 8.730 2.420 8.990 7.545 ;
+      RECT 7.940 2.420 8.200 8.045 ;
+      RECT 2.490 1.625 2.900 8.645 ;
+      RECT 14.300 1.625 14.710 8.645 ;
+      RECT 2.490 8.645 14.710 9.055 ;
+      RECT 1.400 0.535 1.810 9.735 ;
+      RECT 15.390 0.535 15.800 9.735 ;
+      RECT 1.400 9.735 15.800 10.145 ;
     LAYER met2 ;
-      RECT 0.400 6.660 8.690 6.960 ;
-      RECT 0.400 7.160 8.260 7.460 ;
-      RECT 0.400 7.660 7.470 7.960 ;
-      RECT 1.725 8.160 12.830 8.460 ;
+      RECT 1.200 6.660 9.490 6.960 ;
+      RECT 0.400 7.160 9.060 7.460 ;
+      RECT 1.200 7.660 8.270 7.960 ;
   END
 END pmos_row_single
 END LIBRARY

@@ -5,13 +5,13 @@ MACRO reset_switches
   CLASS BLOCK ;
   FOREIGN reset_switches ;
   ORIGIN 0.000 0.000 ;
-  SIZE 12.705 BY 10.045 ;
+  SIZE 13.505 BY 9.545 ;
   PIN G0
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 4.935 0.400 5.235 ;
+        RECT 0.800 4.935 1.200 5.235 ;
     END
   END G0
   PIN G1
@@ -27,7 +27,7 @@ MACRO reset_switches
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 5.935 0.400 6.235 ;
+        RECT 0.800 5.935 1.200 6.235 ;
     END
   END D0
   PIN D1
@@ -43,7 +43,7 @@ MACRO reset_switches
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 6.935 0.400 7.235 ;
+        RECT 0.800 6.935 1.200 7.235 ;
     END
   END S
   PIN VDD
@@ -51,7 +51,7 @@ MACRO reset_switches
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 1.690 1.215 11.490 1.625 ;
+        RECT 2.490 1.215 12.290 1.625 ;
     END
   END VDD
   PIN VSS
@@ -59,53 +59,52 @@ MACRO reset_switches
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.600 0.125 12.580 0.535 ;
+        RECT 1.400 0.125 13.380 0.535 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 5.035 2.270 6.890 2.600 ;
-      RECT 5.465 2.925 5.635 3.935 ;
-      RECT 6.250 2.925 6.420 3.935 ;
-      RECT 7.035 2.925 7.205 3.935 ;
-      RECT 2.885 2.925 3.055 4.260 ;
-      RECT 3.675 2.925 3.845 4.260 ;
-      RECT 2.885 4.260 3.845 4.590 ;
-      RECT 5.780 4.260 7.635 4.590 ;
-      RECT 9.335 2.925 9.505 4.260 ;
-      RECT 10.125 2.925 10.295 4.260 ;
-      RECT 9.335 4.260 10.295 4.590 ;
-      RECT 1.690 1.215 11.490 1.625 ;
-      RECT 1.690 1.625 2.100 8.420 ;
-      RECT 11.080 1.625 11.490 8.420 ;
-      RECT 1.690 8.420 11.490 8.830 ;
-      RECT 0.600 0.125 12.580 0.535 ;
-      RECT 0.600 0.535 1.010 9.510 ;
-      RECT 12.170 0.535 12.580 9.510 ;
-      RECT 0.600 9.510 12.580 9.920 ;
+      RECT 5.835 2.270 7.690 2.600 ;
+      RECT 6.265 2.925 6.435 3.935 ;
+      RECT 7.050 2.925 7.220 3.935 ;
+      RECT 7.835 2.925 8.005 3.935 ;
+      RECT 3.685 2.925 3.855 4.260 ;
+      RECT 4.475 2.925 4.645 4.260 ;
+      RECT 3.685 4.260 4.645 4.590 ;
+      RECT 6.580 4.260 8.435 4.590 ;
+      RECT 10.135 2.925 10.305 4.260 ;
+      RECT 10.925 2.925 11.095 4.260 ;
+      RECT 10.135 4.260 11.095 4.590 ;
+      RECT 2.490 1.215 12.290 1.625 ;
+      RECT 2.490 1.625 2.900 7.920 ;
+      RECT 11.880 1.625 12.290 7.920 ;
+      RECT 2.490 7.920 12.290 8.330 ;
+      RECT 1.400 0.125 13.380 0.535 ;
+      RECT 1.400 0.535 1.810 9.010 ;
+      RECT 12.970 0.535 13.380 9.010 ;
+      RECT 1.400 9.010 13.380 9.420 ;
     LAYER met1 ;
-      RECT 7.420 4.215 7.680 5.320 ;
-      RECT 4.990 2.225 5.250 5.820 ;
-      RECT 5.420 2.925 5.680 6.320 ;
-      RECT 6.990 2.925 7.250 6.820 ;
-      RECT 6.205 2.925 6.465 7.320 ;
-      RECT 2.840 2.925 3.100 7.820 ;
-      RECT 3.630 2.925 3.890 7.820 ;
-      RECT 9.290 2.925 9.550 7.820 ;
-      RECT 10.080 2.925 10.340 7.820 ;
-      RECT 1.690 1.625 2.100 8.420 ;
-      RECT 11.080 1.625 11.490 8.420 ;
-      RECT 1.690 8.420 11.490 8.830 ;
-      RECT 0.600 0.535 1.010 9.510 ;
-      RECT 12.170 0.535 12.580 9.510 ;
-      RECT 0.600 9.510 12.580 9.920 ;
+      RECT 3.640 1.625 3.900 3.935 ;
+      RECT 4.430 1.625 4.690 3.935 ;
+      RECT 10.090 1.625 10.350 3.935 ;
+      RECT 10.880 1.625 11.140 3.935 ;
+      RECT 8.220 4.215 8.480 5.320 ;
+      RECT 5.790 2.225 6.050 5.820 ;
+      RECT 6.220 2.925 6.480 6.320 ;
+      RECT 7.790 2.925 8.050 6.820 ;
+      RECT 7.005 2.925 7.265 7.320 ;
+      RECT 2.490 1.625 2.900 7.920 ;
+      RECT 11.880 1.625 12.290 7.920 ;
+      RECT 2.490 7.920 12.290 8.330 ;
+      RECT 1.400 0.535 1.810 9.010 ;
+      RECT 12.970 0.535 13.380 9.010 ;
+      RECT 1.400 9.010 13.380 9.420 ;
     LAYER met2 ;
-      RECT 0.400 4.935 7.750 5.235 ;
-      RECT 0.400 5.435 5.320 5.735 ;
-      RECT 0.400 5.935 5.750 6.235 ;
-      RECT 0.400 6.435 7.320 6.735 ;
-      RECT 0.400 6.935 6.535 7.235 ;
-      RECT 1.725 7.435 10.410 7.735 ;
+      RECT 1.200 4.935 8.550 5.235 ;
+      RECT 0.400 5.435 6.120 5.735 ;
+      RECT 1.200 5.935 6.550 6.235 ;
+      RECT 0.400 6.435 8.120 6.735 ;
+      RECT 1.200 6.935 7.335 7.235 ;
   END
 END reset_switches
 END LIBRARY

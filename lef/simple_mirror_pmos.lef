@@ -5,13 +5,13 @@ MACRO simple_mirror_pmos
   CLASS BLOCK ;
   FOREIGN simple_mirror_pmos ;
   ORIGIN 0.000 0.000 ;
-  SIZE 18.855 BY 8.545 ;
+  SIZE 299.895 BY 9.045 ;
   PIN IN
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 4.935 0.400 5.235 ;
+        RECT 0.800 5.435 1.200 5.735 ;
     END
   END IN
   PIN OUT
@@ -19,7 +19,7 @@ MACRO simple_mirror_pmos
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 5.435 0.400 5.735 ;
+        RECT 0.000 5.935 0.400 6.235 ;
     END
   END OUT
   PIN VDD
@@ -27,7 +27,7 @@ MACRO simple_mirror_pmos
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 1.690 1.215 17.640 1.625 ;
+        RECT 2.490 1.215 298.680 1.625 ;
     END
   END VDD
   PIN VSS
@@ -35,56 +35,72 @@ MACRO simple_mirror_pmos
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.600 0.125 18.730 0.535 ;
+        RECT 1.400 0.125 299.770 0.535 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 2.745 2.270 15.590 2.600 ;
-      RECT 3.175 2.925 3.345 3.935 ;
-      RECT 4.460 2.925 4.630 3.935 ;
-      RECT 5.740 2.925 5.910 3.935 ;
-      RECT 7.020 2.925 7.190 3.935 ;
-      RECT 8.300 2.925 8.470 3.935 ;
-      RECT 9.580 2.925 9.750 3.935 ;
-      RECT 10.860 2.925 11.030 3.935 ;
-      RECT 12.140 2.925 12.310 3.935 ;
-      RECT 13.420 2.925 13.590 3.935 ;
-      RECT 14.700 2.925 14.870 3.935 ;
-      RECT 15.985 2.925 16.155 3.935 ;
-      RECT 5.020 4.260 16.585 4.590 ;
-      RECT 1.690 1.215 17.640 1.625 ;
-      RECT 1.690 1.625 2.100 6.920 ;
-      RECT 17.230 1.625 17.640 6.920 ;
-      RECT 1.690 6.920 17.640 7.330 ;
-      RECT 0.600 0.125 18.730 0.535 ;
-      RECT 0.600 0.535 1.010 8.010 ;
-      RECT 18.320 0.535 18.730 8.010 ;
-      RECT 0.600 8.010 18.730 8.420 ;
+      RECT 3.545 2.270 289.130 2.600 ;
+      RECT 3.975 3.005 4.145 4.355 ;
+      RECT 20.260 3.005 20.430 4.355 ;
+      RECT 36.540 3.005 36.710 4.355 ;
+      RECT 52.820 3.005 52.990 4.355 ;
+      RECT 69.100 3.005 69.270 4.355 ;
+      RECT 85.380 3.005 85.550 4.355 ;
+      RECT 101.660 3.005 101.830 4.355 ;
+      RECT 117.940 3.005 118.110 4.355 ;
+      RECT 134.220 3.005 134.390 4.355 ;
+      RECT 150.500 3.005 150.670 4.355 ;
+      RECT 166.780 3.005 166.950 4.355 ;
+      RECT 183.060 3.005 183.230 4.355 ;
+      RECT 199.340 3.005 199.510 4.355 ;
+      RECT 215.620 3.005 215.790 4.355 ;
+      RECT 231.900 3.005 232.070 4.355 ;
+      RECT 248.180 3.005 248.350 4.355 ;
+      RECT 264.460 3.005 264.630 4.355 ;
+      RECT 280.740 3.005 280.910 4.355 ;
+      RECT 297.025 3.005 297.195 4.355 ;
+      RECT 28.320 4.760 297.625 5.090 ;
+      RECT 2.490 1.215 298.680 1.625 ;
+      RECT 2.490 1.625 2.900 7.420 ;
+      RECT 298.270 1.625 298.680 7.420 ;
+      RECT 2.490 7.420 298.680 7.830 ;
+      RECT 1.400 0.125 299.770 0.535 ;
+      RECT 1.400 0.535 1.810 8.510 ;
+      RECT 299.360 0.535 299.770 8.510 ;
+      RECT 1.400 8.510 299.770 8.920 ;
     LAYER met1 ;
-      RECT 8.255 2.925 8.515 5.320 ;
-      RECT 16.370 4.215 16.630 5.320 ;
-      RECT 5.695 2.925 5.955 5.820 ;
-      RECT 10.815 2.925 11.075 5.820 ;
-      RECT 13.375 2.925 13.635 5.820 ;
-      RECT 2.700 2.225 2.960 6.320 ;
-      RECT 3.130 2.925 3.390 6.320 ;
-      RECT 4.415 2.925 4.675 6.320 ;
-      RECT 6.975 2.925 7.235 6.320 ;
-      RECT 9.535 2.925 9.795 6.320 ;
-      RECT 12.095 2.925 12.355 6.320 ;
-      RECT 14.655 2.925 14.915 6.320 ;
-      RECT 15.940 2.925 16.200 6.320 ;
-      RECT 1.690 1.625 2.100 6.920 ;
-      RECT 17.230 1.625 17.640 6.920 ;
-      RECT 1.690 6.920 17.640 7.330 ;
-      RECT 0.600 0.535 1.010 8.010 ;
-      RECT 18.320 0.535 18.730 8.010 ;
-      RECT 0.600 8.010 18.730 8.420 ;
+      RECT 134.175 2.995 134.435 5.820 ;
+      RECT 166.735 2.995 166.995 5.820 ;
+      RECT 297.410 4.715 297.670 5.820 ;
+      RECT 36.495 2.995 36.755 6.320 ;
+      RECT 69.055 2.995 69.315 6.320 ;
+      RECT 101.615 2.995 101.875 6.320 ;
+      RECT 199.295 2.995 199.555 6.320 ;
+      RECT 231.855 2.995 232.115 6.320 ;
+      RECT 264.415 2.995 264.675 6.320 ;
+      RECT 3.500 2.225 3.760 6.820 ;
+      RECT 3.930 2.995 4.190 6.820 ;
+      RECT 20.215 2.995 20.475 6.820 ;
+      RECT 52.775 2.995 53.035 6.820 ;
+      RECT 85.335 2.995 85.595 6.820 ;
+      RECT 117.895 2.995 118.155 6.820 ;
+      RECT 150.455 2.995 150.715 6.820 ;
+      RECT 183.015 2.995 183.275 6.820 ;
+      RECT 215.575 2.995 215.835 6.820 ;
+      RECT 248.135 2.995 248.395 6.820 ;
+      RECT 280.695 2.995 280.955 6.820 ;
+      RECT 296.980 2.995 297.240 6.820 ;
+      RECT 2.490 1.625 2.900 7.420 ;
+      RECT 298.270 1.625 298.680 7.420 ;
+      RECT 2.490 7.420 298.680 7.830 ;
+      RECT 1.400 0.535 1.810 8.510 ;
+      RECT 299.360 0.535 299.770 8.510 ;
+      RECT 1.400 8.510 299.770 8.920 ;
     LAYER met2 ;
-      RECT 0.400 4.935 16.700 5.235 ;
-      RECT 0.400 5.435 13.705 5.735 ;
-      RECT 1.725 5.935 16.270 6.235 ;
+      RECT 1.200 5.435 297.740 5.735 ;
+      RECT 0.400 5.935 264.745 6.235 ;
+      RECT 2.525 6.435 297.310 6.735 ;
   END
 END simple_mirror_pmos
 END LIBRARY

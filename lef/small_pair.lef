@@ -5,7 +5,7 @@ MACRO small_pair
   CLASS BLOCK ;
   FOREIGN small_pair ;
   ORIGIN 0.000 0.000 ;
-  SIZE 14.895 BY 7.865 ;
+  SIZE 12.355 BY 7.365 ;
   PIN DP
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -27,7 +27,7 @@ MACRO small_pair
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 3.845 0.400 4.145 ;
+        RECT 0.800 3.845 1.200 4.145 ;
     END
   END GP
   PIN GN
@@ -35,7 +35,7 @@ MACRO small_pair
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 5.845 0.400 6.145 ;
+        RECT 0.800 5.845 1.200 6.145 ;
     END
   END GN
   PIN S
@@ -43,7 +43,7 @@ MACRO small_pair
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 4.845 0.400 5.145 ;
+        RECT 0.800 4.845 1.200 5.145 ;
     END
   END S
   PIN VSS
@@ -51,50 +51,45 @@ MACRO small_pair
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.600 0.125 14.770 0.535 ;
+        RECT 1.400 0.125 12.230 0.535 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 4.375 1.180 9.540 1.510 ;
-      RECT 4.805 1.835 4.975 2.845 ;
-      RECT 6.090 1.835 6.260 2.845 ;
-      RECT 7.370 1.835 7.540 2.845 ;
-      RECT 8.650 1.835 8.820 2.845 ;
-      RECT 9.935 1.835 10.105 2.845 ;
-      RECT 1.795 1.835 1.965 3.170 ;
-      RECT 3.085 1.835 3.255 3.170 ;
-      RECT 1.795 3.170 3.255 3.500 ;
-      RECT 5.370 3.170 10.535 3.500 ;
-      RECT 12.115 1.835 12.285 3.170 ;
-      RECT 13.405 1.835 13.575 3.170 ;
-      RECT 12.115 3.170 13.575 3.500 ;
-      RECT 0.600 0.125 14.770 0.535 ;
-      RECT 0.600 0.535 1.010 7.330 ;
-      RECT 14.360 0.535 14.770 7.330 ;
-      RECT 0.600 7.330 14.770 7.740 ;
+      RECT 2.455 1.180 8.900 1.510 ;
+      RECT 4.170 1.835 4.340 2.845 ;
+      RECT 5.450 1.835 5.620 2.845 ;
+      RECT 6.730 1.835 6.900 2.845 ;
+      RECT 8.010 1.835 8.180 2.845 ;
+      RECT 9.290 1.835 9.460 2.845 ;
+      RECT 9.850 1.180 10.745 1.510 ;
+      RECT 10.575 1.510 10.745 2.845 ;
+      RECT 2.885 1.835 3.055 3.170 ;
+      RECT 2.885 3.170 3.780 3.500 ;
+      RECT 4.730 3.170 11.175 3.500 ;
+      RECT 1.400 0.125 12.230 0.535 ;
+      RECT 1.400 0.535 1.810 6.830 ;
+      RECT 11.820 0.535 12.230 6.830 ;
+      RECT 1.400 6.830 12.230 7.240 ;
     LAYER met1 ;
-      RECT 10.320 3.125 10.580 4.230 ;
-      RECT 6.045 1.835 6.305 4.730 ;
-      RECT 4.760 1.835 5.020 5.230 ;
-      RECT 7.325 1.835 7.585 5.230 ;
-      RECT 9.890 1.835 10.150 5.230 ;
-      RECT 8.605 1.835 8.865 5.730 ;
-      RECT 4.330 1.135 4.590 6.230 ;
-      RECT 1.750 1.835 2.010 6.730 ;
-      RECT 3.040 1.835 3.300 6.730 ;
-      RECT 12.070 1.835 12.330 6.730 ;
-      RECT 13.360 1.835 13.620 6.730 ;
-      RECT 0.600 0.535 1.010 7.330 ;
-      RECT 14.360 0.535 14.770 7.330 ;
-      RECT 0.600 7.330 14.770 7.740 ;
+      RECT 2.840 0.535 3.100 2.845 ;
+      RECT 10.530 0.535 10.790 2.845 ;
+      RECT 10.960 3.125 11.220 4.230 ;
+      RECT 5.405 1.835 5.665 4.730 ;
+      RECT 4.125 1.835 4.385 5.230 ;
+      RECT 6.685 1.835 6.945 5.230 ;
+      RECT 9.245 1.835 9.505 5.230 ;
+      RECT 7.965 1.835 8.225 5.730 ;
+      RECT 2.410 1.135 2.670 6.230 ;
+      RECT 1.400 0.535 1.810 6.830 ;
+      RECT 11.820 0.535 12.230 6.830 ;
+      RECT 1.400 6.830 12.230 7.240 ;
     LAYER met2 ;
-      RECT 0.400 3.845 10.650 4.145 ;
-      RECT 0.400 4.345 6.375 4.645 ;
-      RECT 0.400 4.845 10.220 5.145 ;
-      RECT 0.400 5.345 8.935 5.645 ;
-      RECT 0.400 5.845 4.660 6.145 ;
-      RECT 0.635 6.345 13.690 6.645 ;
+      RECT 1.200 3.845 11.290 4.145 ;
+      RECT 0.400 4.345 11.290 4.645 ;
+      RECT 1.200 4.845 11.290 5.145 ;
+      RECT 0.400 5.345 11.290 5.645 ;
+      RECT 1.200 5.845 11.290 6.145 ;
   END
 END small_pair
 END LIBRARY

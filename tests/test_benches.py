@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import statistics
@@ -30,7 +29,7 @@ def model_lines(section):
     return lines
 
 
-def simulate(folder, section, body, seed=None):
+def simulate(folder, section, body, seed=None, may_fail=()):
     """Run a deck at 27 C and return its log."""
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     deck = ["* test deck", *model_lines(section), ".temp 27"]
@@ -40,7 +39,11 @@ def simulate(folder, section, body, seed=None):
     done = subprocess.run(["ngspice", "-b", "test.sp"], cwd=folder, capture_output=True, text=True,
                           env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
     log = done.stdout + done.stderr
-    assert done.returncode == 0 and not re.search(r"(?im)^\s*(error|fatal)", log), log[-3000:]
+
+    # a measure named in may_fail may fail and then prints no figure
+    checked = "\n".join(line for line in log.splitlines()
+                        if not any(re.match(rf"Error: measure\s+{name}\s", line) for name in may_fail))
+    assert done.returncode == 0 and not re.search(r"(?im)^\s*(error|fatal)", checked), log[-3000:]
     return log
 
 
@@ -50,20 +53,40 @@ def figure(log, name):
     return float(found[-1])
 
 
-def bench(folder, deck, cell_file):
-    return simulate(folder, "tt", [f".include {cell_file}", f".include {ROOT / 'benches' / deck}"])
+def bench(folder, deck, cell_file, may_fail=(), **parameters):
+    text = (ROOT / "benches" / deck).read_text()
+    for name, value in parameters.items():
+        text, count = re.subn(rf"(?m)^\.param {name}=.*$", f".param {name}={value}", text)
+        assert count == 1, f"{deck} has no .param {name}"
+    (folder / deck).write_text(text)
+    return simulate(folder, "tt", [f".include {cell_file}", f".include {folder / deck}"], may_fail=may_fail)
 
 
 def test_mirror_bench_on_schematic(tmp_path):
     log = bench(tmp_path, "mirror.sp", ROOT / "cells" / "cascode_mirror.spice")
     assert figure(log, "ratio_error_pct") < 2.0
+    assert figure(log, "ratio_deviation_pct") == pytest.approx(figure(log, "ratio_error_pct"), abs=1e-6)
     assert figure(log, "iout_na") == pytest.approx(80, rel=0.02)
+    assert 0.05 < figure(log, "compliance_v") < 0.3
 
 
 def test_mirror_bench_fails_an_output_3pct_low(tmp_path):
-    log = bench(tmp_path, "mirror.sp", CASES / "bench_mirror_3pct_low.spice")
+    log = bench(tmp_path, "mirror.sp", CASES / "bench_mirror_3pct_low.spice", may_fail=["compliance_v"])
     assert figure(log, "iout_na") < 80
+    assert figure(log, "ratio_deviation_pct") < -2.0
+    assert figure(log, "ratio_error_pct") == pytest.approx(-figure(log, "ratio_deviation_pct"), abs=1e-6)
     assert figure(log, "ratio_error_pct") > 2.0
+
+    # the error never gets under 2 %, so there is no compliance voltage
+    assert not re.search(r"(?m)^compliance_v\s*=", log)
+
+
+@pytest.mark.parametrize("step, under", [(0.01, True), (-0.01, False)])
+def test_mirror_compliance_just_past(tmp_path, step, under):
+    cell = ROOT / "cells" / "cascode_mirror.spice"
+    compliance = figure(bench(tmp_path, "mirror.sp", cell), "compliance_v")
+    log = bench(tmp_path, "mirror.sp", cell, may_fail=["compliance_v"], vout=round(compliance + step, 4))
+    assert (figure(log, "ratio_error_pct") < 2.0) == under
 
 
 def test_pair_bench_on_schematic(tmp_path):
@@ -98,17 +121,24 @@ def test_pair_sigma_against_monte_carlo(tmp_path):
     assert statistics.stdev(offsets) == pytest.approx(pair["sigma_mv"], rel=0.15)
 
 
-def test_mirror_unit_in_weak_inversion(tmp_path):
-    # gm/ID of the unit at 20 nA against its value at 0.2 nA, deep in weak inversion
+# seed 1 gives 1.49 % over its first 30 copies against 1.17 % predicted, while 300 and 1000 copies read 1.15 % to 1.29 %
+@pytest.mark.parametrize("copies, tolerance", [
+    pytest.param(30, 0.2, marks=pytest.mark.xfail(strict=True, reason="30 samples of seed 1 read 27 % over the prediction")),
+    (300, 0.15),
+])
+def test_mirror_sigma_against_monte_carlo(tmp_path, copies, tolerance):
+    # each copy of the mirror gets its own draws, so one run holds as many samples as copies
+    body = [f".include {ROOT / 'cells' / 'cascode_mirror.spice'}",
+            ".options gmin=1e-15 abstol=1e-15 reltol=1e-6 vntol=1e-8", "vsup vdd 0 1.8"]
+    for index in range(copies):
+        body += [f"iin{index} vdd in{index} 2e-8", f"ibias{index} vdd vcasc{index} 6e-8",
+                 f"xbias{index} vcasc{index} vcasc{index} 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=10 m=1 mult=1",
+                 f"vout{index} out{index} 0 0.9", f"x{index} in{index} out{index} vcasc{index} 0 cascode_mirror"]
+    body += [".control", "op", *(f"echo iout{index} $&i(vout{index})" for index in range(copies)), ".endc"]
+    log = simulate(tmp_path, "tt_mm", body, seed=1)
+    deviations = [100 * (-float(value) / 8e-8 - 1) for value in re.findall(r"(?m)^iout\d+ (\S+)$", log)]
+    assert len(deviations) == copies
+    # printed to six digits, so a few of 300 draws may coincide
+    assert len(set(deviations)) > 0.95 * copies
     cell = sizing.cells()["cascode_mirror"]
-    body = ["iunit 0 d 2e-8", f"xunit d d 0 0 sky130_fd_pr__nfet_01v8 W={cell['unit_width']} L={cell['length']}",
-            ".control", "op", "let high = @m.xunit.msky130_fd_pr__nfet_01v8[gm] / 2e-8", "echo high $&high",
-            "alter iunit dc=2e-10", "op", "let low = @m.xunit.msky130_fd_pr__nfet_01v8[gm] / 2e-10", "echo low $&low",
-            ".endc"]
-    log = simulate(tmp_path, "tt", body)
-    high, low = (float(re.search(rf"(?m)^{name} (\S+)$", log)[1]) for name in ("high", "low"))
-    fraction = high / low
-    assert fraction >= sizing.WEAK_INVERSION_GM_ID_FRACTION
-    predicted = sizing.gm_id_fraction(sizing.inversion_coefficient(20e-9, cell["unit_width"], cell["length"]))
-    assert fraction == pytest.approx(predicted, abs=0.03)
-    assert math.isfinite(low) and low > 20
+    assert statistics.stdev(deviations) == pytest.approx(cell["sigma_pct"], rel=tolerance)

@@ -14,13 +14,13 @@ EXPECTED = {
     "input_pair": (3, 12),
     "small_pair": (3, 6),
     "simple_mirror": (3, 8),
-    "simple_mirror_pmos": (3, 10),
+    "simple_mirror_pmos": (3, 18),
     "cascode_mirror": (6, 24),
     "cascode_mirror_small": (6, 16),
     "reset_switches": (3, 4),
     "nmos_switches": (5, 6),
     "nmos_row_minimum": (2, 3),
-    "nmos_row_wide": (2, 12),
+    "nmos_row_wide": (3, 12),
     "pmos_row_long": (2, 5),
     "pmos_row_single": (2, 7),
     "pair_minimum": (3, 4),
@@ -28,11 +28,11 @@ EXPECTED = {
     "pmos_pair": (3, 14),
     "centroid_pair_wide": (3, 12),
     "pmos_centroid_pair": (3, 8),
-    "mirror_unity": (3, 6),
-    "mirror_ratio5": (3, 14),
+    "mirror_unity": (3, 10),
+    "mirror_ratio5": (3, 26),
     "pmos_mirror_ratio4": (3, 14),
-    "cascode_mirror_unity": (6, 12),
-    "cascode_mirror_long": (6, 20),
+    "cascode_mirror_unity": (6, 20),
+    "cascode_mirror_long": (6, 36),
     "pmos_cascode_mirror": (6, 16),
     "pmos_switches_shared": (5, 6),
     "nmos_switch_single": (2, 5),
@@ -93,3 +93,27 @@ def test_garbled_sizes_file_fails(tmp_path):
 def test_sizes_file_missing_a_key_fails(tmp_path):
     with pytest.raises(netlist.SizesError, match="sizing_missing_key.toml: cell nmos_row lacks or misnames 'length'"):
         netlist.write(CASES / "sizing_missing_key.toml", tmp_path)
+
+
+def test_abutted_dummies_sit_on_the_source():
+    text = netlist.subcircuit("input_pair", netlist.load()["input_pair"])
+    assert "XM3 S VSS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3.5 m=4 mult=4" in text
+    wide = netlist.subcircuit("nmos_row_wide", netlist.load()["nmos_row_wide"])
+    assert " m=2 mult=2" in wide.splitlines()[3] and wide.splitlines()[3].startswith("XM2 S VSS VSS VSS ")
+    assert wide.splitlines()[4].startswith("XM3 VSS VSS VSS VSS ")
+
+
+def test_dummies_on_islands_stay_shorted():
+    # odd finger counts end on a drain, so the dummies keep islands of their own
+    text = netlist.subcircuit("pair_odd", netlist.load()["pair_odd"])
+    assert "XM3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=2 mult=2" in text
+    assert " S VSS VSS VSS " not in text
+
+
+@pytest.mark.parametrize("ratio, reference, output", [(1, 4, 4), (2, 2, 4), (3, 4, 12), (4, 2, 8), (5, 4, 20)])
+def test_odd_ratio_doubles_the_reference(ratio, reference, output):
+    cell = {"primitive": "simple_mirror", "device": "nfet", "unit_width": 1.0, "length": 1.0, "ratio": ratio,
+            "dummies": 1, "ports": ["IN", "OUT", "VSS"]}
+    lines = netlist.subcircuit("mirror", cell).splitlines()
+    assert f" m={reference} mult={reference}" in lines[2] and lines[2].startswith("XM1 IN IN VSS VSS ")
+    assert f" m={output} mult={output}" in lines[3] and lines[3].startswith("XM2 OUT IN VSS VSS ")

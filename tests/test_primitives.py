@@ -84,11 +84,15 @@ class Nets:
 
 # dummies
 
-def dummy_ends(gds, body_name, dummies):
-    """Per row of fingers, the end finger pieces off the body net, the finger count, and whether an inner finger is on it."""
+def dummy_ends(gds, body_name, dummies, source_name=None):
+    """Per row of fingers, the end finger pieces off the body net, the finger count, and whether an inner finger is on it.
+
+    The inner side of the innermost dummy may sit on the source net, where the dummies share the source column.
+    """
     nets = Nets(gds)
     body = nets.label(body_name)
     assert body is not None
+    source = nets.label(source_name) if source_name else body
     layers = regions(gds)
     rows = {}
     for polygon in (layers["poly"] & layers["diff"]).merged().each():
@@ -98,17 +102,23 @@ def dummy_ends(gds, body_name, dummies):
     for _, row in sorted(rows.items()):
         row.sort(key=lambda box: box.left)
         stray = []
-        for box in row[:dummies] + row[-dummies:]:
+        for index, box in enumerate(row[:dummies] + row[-dummies:]):
             middle = box.center().y
-            points = [("poly", box.center()), ("sd", kdb.Point(box.left - 20, middle)), ("sd", kdb.Point(box.right + 20, middle))]
-            stray += [(layer, str(point)) for layer, point in points if nets.at(layer, point) != body]
+            outer, inner = kdb.Point(box.left - 20, middle), kdb.Point(box.right + 20, middle)
+            if index >= dummies:
+                outer, inner = inner, outer
+            innermost = index in (dummies - 1, dummies)
+            stray += [(layer, str(point)) for layer, point in [("poly", box.center()), ("sd", outer)] if nets.at(layer, point) != body]
+            if nets.at("sd", inner) not in ({body, source} if innermost else {body}):
+                stray.append(("sd", str(inner)))
         inner = {nets.at("poly", box.center()) for box in row[dummies:-dummies]}
         found.append((stray, len(row), body in inner or None in inner))
     return found
 
 
 def test_end_fingers_are_dummies_tied_to_body(cell):
-    rows = dummy_ends(cell.gds, body_net_name(cell), cell.parameters["dummies"])
+    source = "S" if cell.kind in ("mos_row", "differential_pair") else None
+    rows = dummy_ends(cell.gds, body_net_name(cell), cell.parameters["dummies"], source)
     two_rows = cell.kind == "cascode_mirror" or cell.parameters.get("arrangement") == "common_centroid"
     assert len(rows) == (2 if two_rows else 1)
     for stray, count, inner_on_body in rows:
@@ -119,10 +129,16 @@ def test_end_fingers_are_dummies_tied_to_body(cell):
 
 def test_untied_dummy_is_caught(tmp_path, cells):
     layout, top = read(cells["nmos_row"].gds)
-    top.shapes(layout.layer(*gds_number("via"))).clear()
+    top.shapes(layout.layer(*gds_number("mcon"))).clear()
     layout.write(str(tmp_path / "untied.gds"))
-    [(stray, _, _)] = dummy_ends(tmp_path / "untied.gds", "VSS", 1)
+    [(stray, _, _)] = dummy_ends(tmp_path / "untied.gds", "VSS", 1, "S")
     assert {layer for layer, _ in stray} == {"poly", "sd"}
+
+
+def test_dummy_on_the_drain_is_caught(cells):
+    # the inner side of an abutted dummy is the source column, never the drain
+    [(stray, _, _)] = dummy_ends(cells["nmos_row"].gds, "VSS", 1, "D")
+    assert stray and {layer for layer, _ in stray} == {"sd"}
 
 
 def test_end_fingers_tied_in_laygo2_shapes(cell):
@@ -422,9 +438,10 @@ def test_parameter_past_limit_refused(kind, parameter, on_limit, past, limit):
     assert limit in message
 
 
-@pytest.mark.parametrize("on_limit, past", [(2, 3), (2, 1), (4, 5)])
-def test_common_centroid_finger_count(on_limit, past):
-    assert diffusion_count(build_cell("differential_pair", arrangement="common_centroid", fingers=on_limit)) == 6
+@pytest.mark.parametrize("on_limit, past, diffusions", [(2, 3, 6), (2, 1, 6), (4, 5, 4)])
+def test_common_centroid_finger_count(on_limit, past, diffusions):
+    # four fingers end on sources, and at 0.15 um only the upper row's dummies can share them
+    assert diffusion_count(build_cell("differential_pair", arrangement="common_centroid", fingers=on_limit)) == diffusions
     with pytest.raises(ParameterError, match=f"fingers = {past} is odd"):
         build_cell("differential_pair", arrangement="common_centroid", fingers=past)
 
@@ -434,3 +451,60 @@ def test_shared_source_switch_count(on_limit, past):
     assert diffusion_count(build_cell("switch_array", shared_source=True, count=on_limit)) == on_limit // 2 + 2
     with pytest.raises(ParameterError, match=f"count = {past} is odd"):
         build_cell("switch_array", shared_source=True, count=past)
+
+
+# mirror centroids
+
+def mirror_centroids(design, body):
+    """Mean x of the reference fingers and of the output fingers of a mirror row, from the drain each finger drives."""
+    rects = [item for _, item in design.items() if type(item) is physical.Rect]
+    columns = [(item.xy[0][0], item.xy[1][0], item.xy[0][1], item.xy[1][1], item.netname)
+               for item in rects if item.layer[0] == "li1" and item.netname]
+    diffs = [item.xy.tolist() for item in rects if item.layer[0] == "diff"]
+    centres = {"reference": [], "output": []}
+    for item in rects:
+        if item.layer[0] != "poly" or item.netname != "IN":
+            continue
+        (x0, y0), (x1, y1) = item.xy.tolist()
+        crossed = [(b0, b1) for (a0, b0), (a1, b1) in diffs if a0 < x0 and x1 < a1 and y0 < b0 and b1 < y1]
+        if not crossed:
+            continue
+        middle = (crossed[0][0] + crossed[0][1]) / 2
+        beside = [column for column in columns if column[2] < middle < column[3] and column[1] - column[0] < x1 - x0 + 400]
+        left = max((column for column in beside if column[1] <= x0), key=lambda column: column[1])
+        right = min((column for column in beside if column[0] >= x1), key=lambda column: column[0])
+        drain = right[4] if left[4] == body else left[4]
+        centres["reference" if drain in ("IN", "XR") else "output"].append((x0 + x1) / 2)
+    return {kind: sum(xs) / len(xs) for kind, xs in centres.items()}, {kind: len(xs) for kind, xs in centres.items()}
+
+
+MIRRORS = [("simple_mirror", dict(device="nfet", unit_width=1.0, length=1.0, ratio=ratio, dummies=1)) for ratio in (1, 2, 3, 4, 5)] + \
+          [("cascode_mirror", dict(device="pfet", unit_width=0.5, length=0.5, cascode_width=0.5, cascode_length=0.5, ratio=ratio, dummies=2))
+           for ratio in (1, 3, 4)]
+
+
+@pytest.mark.parametrize("kind, parameters", MIRRORS)
+def test_mirror_centroids_coincide(kind, parameters):
+    design = library.KINDS[kind]("mirror", **parameters)
+    centres, counts = mirror_centroids(design, "VDD" if parameters["device"] == "pfet" else "VSS")
+    assert counts["output"] == parameters["ratio"] * counts["reference"]
+    assert centres["reference"] == pytest.approx(centres["output"], abs=1)
+
+
+def test_sized_mirror_centroids_coincide():
+    table = build.read_sizes(Path(__file__).resolve().parents[1] / "sizes" / "primitives.toml")
+    mirrors = {name: spec for name, spec in table.items() if spec["primitive"] in ("simple_mirror", "cascode_mirror")}
+    assert len(mirrors) >= 8
+    for name, spec in mirrors.items():
+        centres, counts = mirror_centroids(build.layout(name, spec), "VDD" if spec["device"] == "pfet" else "VSS")
+        assert counts["output"] == spec["ratio"] * counts["reference"], name
+        assert centres["reference"] == pytest.approx(centres["output"], abs=1), name
+
+
+def test_off_centre_mirror_is_caught(monkeypatch):
+    # the reference unit beside the middle, as odd ratios were once drawn
+    monkeypatch.setattr(library, "unit_order", lambda ratio: "O" * (ratio // 2) + "R" + "O" * (ratio - ratio // 2))
+    design = library.simple_mirror("mirror", "nfet", 1.0, 1.0, 3, 1)
+    centres, counts = mirror_centroids(design, "VSS")
+    assert counts == {"reference": 2, "output": 6}
+    assert abs(centres["reference"] - centres["output"]) > 500

@@ -39,10 +39,62 @@ def test_input_pair_meets_its_target():
         mismatch.pair_sigma_mv("nfet", pair["finger_width"], pair["length"], pair["fingers"]), abs=0.005)
 
 
-def test_unit_length_weak_inversion():
-    assert primitives.unit_length(20e-9, 1.0, 2.0) == 2.0
-    with pytest.raises(primitives.SizeError, match="gm/ID"):
-        primitives.unit_length(200e-9, 1.0, 2.0)
+def test_mirror_fingers_keep_the_ratio():
+    assert primitives.mirror_fingers(4) == (2, 8)
+    for ratio in range(1, 6):
+        reference, output = primitives.mirror_fingers(ratio)
+        assert output == ratio * reference and reference % 2 == 0
+
+
+def test_cascode_mirror_sigma_by_hand():
+    # gm/ID 23.2 /V at 3.33 nA/um and 10 um, 3.356 mV um / sqrt(30 um2) times the kit's 1.046, two against eight fingers
+    hand = 100 * 23.2 * 3.356e-3 / 30 ** 0.5 * 1.046 * (1 / 2 + 1 / 8) ** 0.5
+    assert primitives.mirror_sigma_pct("nfet", 3.0, 10.0, 4) == pytest.approx(hand, rel=0.03)
+
+
+@pytest.mark.parametrize("candidates, chosen", [
+    ([(2.0, 20.0, 1.0), (3.0, 10.0, 1.15)], (3.0, 10.0, 1.15)),
+    ([(3.0, 10.0, 1.15), (2.0, 20.0, 1.0)], (3.0, 10.0, 1.15)),
+    ([(1.5, 20.0, 1.18), (3.0, 10.0, 1.17)], (3.0, 10.0, 1.17)),
+    ([(3.0, 10.0, 1.17), (1.5, 20.0, 1.18)], (3.0, 10.0, 1.17)),
+    ([(1.0, 10.0, 1.2001), (2.0, 10.0, 1.2)], (2.0, 10.0, 1.2)),
+    ([(2.0, 10.0, 1.2), (1.0, 10.0, 1.2001)], (2.0, 10.0, 1.2)),
+])
+def test_least_area_meeting_the_target(candidates, chosen):
+    assert primitives.least_area(candidates, 1.2) == chosen
+
+
+def test_no_candidate_meeting_the_target_fails():
+    with pytest.raises(primitives.SizeError, match="no mirror unit of 2 meets 1.2 %, the best is 2.0 um by 20.0 um"):
+        primitives.least_area([(1.0, 20.0, 1.5), (2.0, 20.0, 1.25)], 1.2)
+    with pytest.raises(primitives.SizeError, match="no mirror unit to choose from"):
+        primitives.least_area([], 1.2)
+    with pytest.raises(primitives.SizeError, match="meets 0.1 %"):
+        primitives.mirror_unit("nfet", 4, target=0.1)
+
+
+def test_mirror_unit_is_the_least_area():
+    width, length, sigma = primitives.mirror_unit("nfet", 4)
+    assert sigma <= primitives.MIRROR_SIGMA_TARGET_PCT
+    for other_width, other_length, other_sigma in primitives.mirror_candidates("nfet", 4):
+        if other_width * other_length < width * length - 1e-9:
+            assert other_sigma > primitives.MIRROR_SIGMA_TARGET_PCT
+
+
+def test_pfet_candidates_skip_the_refused_bin():
+    units = [(width, length) for width, length, _ in primitives.mirror_candidates("pfet", 3)]
+    assert (1.0, 8.0) not in units and (1.5, 8.0) in units and (1.0, 4.0) in units
+
+
+def test_every_mirror_has_its_sigma():
+    table = primitives.cells()
+    mirrors = [name for name, cell in table.items() if cell["primitive"] in ("simple_mirror", "cascode_mirror")]
+    assert len(mirrors) == 10
+    for name in mirrors:
+        assert table[name]["sigma_pct"] > 0
+    for name in ("simple_mirror", "simple_mirror_pmos", "cascode_mirror"):
+        assert table[name]["sigma_pct"] <= primitives.MIRROR_SIGMA_TARGET_PCT
+    assert (table["cascode_mirror"]["cascode_width"], table["cascode_mirror"]["cascode_length"]) == (1.0, 1.0)
 
 
 def test_committed_sizes_equal_a_fresh_generation():

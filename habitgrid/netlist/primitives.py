@@ -4,6 +4,8 @@ import argparse
 import tomllib
 from pathlib import Path
 
+from habitgrid.primitives.library import abutted_dummies, unit_order
+
 ROOT = Path(__file__).resolve().parents[2]
 SIZES = ROOT / "sizes" / "primitives.toml"
 CELLS = ROOT / "cells"
@@ -31,13 +33,20 @@ def device_line(index, drain, gate, source, body, device, width, length, count):
             f"W={_number(width)} L={_number(length)} m={count} mult={count}")
 
 
+def dummies(cell, body, width, length, rows):
+    """Dummy groups: an abutted dummy shares the source column beside it, the others are shorted to the body."""
+    abutted = 2 * abutted_dummies(cell)
+    shorted = 2 * rows * cell["dummies"] - abutted
+    groups = [("S", body, body, body, width, length, abutted)] if abutted else []
+    if shorted:
+        groups.append((body, body, body, body, width, length, shorted))
+    return groups
+
+
 def mos_row(cell):
     body = BODY[cell["device"]]
     width, length = cell["finger_width"], cell["length"]
-    return [
-        ("D", "G", "S", body, width, length, cell["fingers"]),
-        (body, body, body, body, width, length, 2 * cell["dummies"]),
-    ]
+    return [("D", "G", "S", body, width, length, cell["fingers"]), *dummies(cell, body, width, length, 1)]
 
 
 def differential_pair(cell):
@@ -47,17 +56,24 @@ def differential_pair(cell):
     return [
         ("DP", "GP", "S", body, width, length, cell["fingers"]),
         ("DN", "GN", "S", body, width, length, cell["fingers"]),
-        (body, body, body, body, width, length, 2 * rows * cell["dummies"]),
+        *dummies(cell, body, width, length, rows),
     ]
 
 
 # a mirror unit is two fingers sharing their drain, so the ratio stays whole with shared sources
+def units(cell):
+    """Fingers of the reference and of the output."""
+    order = unit_order(cell["ratio"])
+    return UNIT_FINGERS * order.count("R"), UNIT_FINGERS * order.count("O")
+
+
 def simple_mirror(cell):
     body = BODY[cell["device"]]
     width, length = cell["unit_width"], cell["length"]
+    reference, output = units(cell)
     return [
-        ("IN", "IN", body, body, width, length, UNIT_FINGERS),
-        ("OUT", "IN", body, body, width, length, UNIT_FINGERS * cell["ratio"]),
+        ("IN", "IN", body, body, width, length, reference),
+        ("OUT", "IN", body, body, width, length, output),
         (body, body, body, body, width, length, 2 * cell["dummies"]),
     ]
 
@@ -66,12 +82,12 @@ def cascode_mirror(cell):
     body = BODY[cell["device"]]
     width, length = cell["unit_width"], cell["length"]
     cascode_width, cascode_length = cell["cascode_width"], cell["cascode_length"]
-    ratio = cell["ratio"]
+    reference, output = units(cell)
     return [
-        ("mid_ref", "IN", body, body, width, length, UNIT_FINGERS),
-        ("mid_out", "IN", body, body, width, length, UNIT_FINGERS * ratio),
-        ("IN", "VCASC", "mid_ref", body, cascode_width, cascode_length, UNIT_FINGERS),
-        ("OUT", "VCASC", "mid_out", body, cascode_width, cascode_length, UNIT_FINGERS * ratio),
+        ("mid_ref", "IN", body, body, width, length, reference),
+        ("mid_out", "IN", body, body, width, length, output),
+        ("IN", "VCASC", "mid_ref", body, cascode_width, cascode_length, reference),
+        ("OUT", "VCASC", "mid_out", body, cascode_width, cascode_length, output),
         (body, body, body, body, width, length, 2 * cell["dummies"]),
         (body, body, body, body, cascode_width, cascode_length, 2 * cell["dummies"]),
     ]

@@ -15,7 +15,8 @@ class Island:
     length: int
     gates: list
     columns: list
-    dummy: bool = False
+    ties: tuple = ()
+    swap_pads: bool = False
 
 
 @dataclass
@@ -26,10 +27,12 @@ class Plan:
     rows: list
     ports: list
     tracks: list = field(default_factory=list)
+    body_to_ring: bool = False
+    equal_buses: bool = False
 
 
 def dummy_island(device, width, length, count, body):
-    return Island(device, width, length, [(body, "top")] * count, [body] * (count + 1), dummy=True)
+    return Island(device, width, length, [(body, "top")] * count, [body] * (count + 1), tuple(range(count)))
 
 
 def _row(islands, placement):
@@ -37,7 +40,7 @@ def _row(islands, placement):
     shapes, points, x = Shapes(), [], 0
     for index, spec in enumerate(islands):
         params = {"device": spec.device, "width": spec.width, "length": spec.length,
-                  "gates": spec.gates, "columns": spec.columns, "dummy": spec.dummy}
+                  "gates": spec.gates, "columns": spec.columns, "ties": spec.ties, "swap_pads": spec.swap_pads}
         instance = TEMPLATES[spec.device].generate(name=f"island{index}", params=params)
         placement.place(instance, [0, 0])
         left = grids.place_x(placement, x + (rules.ISLAND_GAP // 2 if index else 0))
@@ -79,15 +82,19 @@ def _riser(rect, y):
 
 
 def _clear_offset(lower_points, upper_points, centres, centre):
-    """Shift of the upper row on the placement grid, nearest centre, that keeps its met1 risers clear of the lower row's."""
-    lower = [_riser(rect, centres[net]) for net, rect in lower_points]
+    """Shift of the upper row on the placement grid, nearest centre, that keeps its met1 risers clear of the lower row's.
+
+    Risers of one net may meet only where they stand in the same column, so that they merge into one.
+    """
+    lower = [(net, _riser(rect, centres[net])) for net, rect in lower_points]
     upper = [(net, _riser(rect, centres[net])) for net, rect in upper_points]
     pitch = grids.CONTACTED_POLY_PITCH
     centre = round(centre / pitch) * pitch
     for step in range(0, 200):
         for dx in (centre + step * pitch, centre - step * pitch):
-            if all(x1 + dx + rules.MET1_SPACE <= a0 or a1 + rules.MET1_SPACE <= x0 + dx or y1 + rules.MET1_SPACE <= b0 or b1 + rules.MET1_SPACE <= y0
-                   for _, (x0, y0, x1, y1) in upper for a0, b0, a1, b1 in lower):
+            if all((net == other and (x0 + dx, x1 + dx) == (a0, a1)) or x1 + dx + rules.MET1_SPACE <= a0 or a1 + rules.MET1_SPACE <= x0 + dx
+                   or y1 + rules.MET1_SPACE <= b0 or b1 + rules.MET1_SPACE <= y0
+                   for net, (x0, y0, x1, y1) in upper for other, (a0, b0, a1, b1) in lower):
                 return dx
     raise ValueError("no offset of the upper row keeps the met1 risers apart")
 
@@ -105,23 +112,31 @@ def build(plan):
     if len(plan.rows) > 1:
         upper, upper_points = _row(plan.rows[1], placement)
     nets = _track_order(plan.tracks, [net for net, _ in lower_points], [net for net, _ in upper_points])
+    if plan.body_to_ring:
+        nets = [net for net in nets if net != body]
 
     band_bottom = top + rules.BAND_GAP
     centres = {net: grids.track_y(routing, index, band_bottom + rules.BUS_WIDTH // 2) for index, net in enumerate(nets)}
     band_top = band_bottom + len(nets) * rules.BUS_PITCH
 
+    def banded(row_points):
+        return [(net, rect) for net, rect in row_points if net in centres]
+
     # upper row, mirrored above the band
     shapes = Shapes()
     shapes.extend(lower)
-    points = list(lower_points)
+    ring_ties = [(net, rect, "down") for net, rect in lower_points if net not in centres]
+    points = banded(lower_points)
     if upper is not None:
         flipped, flipped_points = _flip(upper, upper_points)
         dy = band_top + rules.BAND_GAP - flipped.extent()[1]
         centre = (lower.extent()[2] - flipped.extent()[2]) // 2
-        dx = _clear_offset(lower_points, [(net, (x0, y0 + dy, x1, y1 + dy)) for net, (x0, y0, x1, y1) in flipped_points], centres, centre)
+        raised = [(net, (x0, y0 + dy, x1, y1 + dy)) for net, (x0, y0, x1, y1) in flipped_points]
+        dx = _clear_offset(banded(lower_points), banded(raised), centres, centre)
         moved, moved_points = _shift(flipped, flipped_points, dx, dy)
         shapes.extend(moved)
-        points += moved_points
+        points += banded(moved_points)
+        ring_ties += [(net, rect, "up") for net, rect in moved_points if net not in centres]
 
     # risers and vias
     spans = {}
@@ -138,10 +153,18 @@ def build(plan):
     shapes.extend(ring_shapes)
     left_edge = edges["outer"][0]
 
+    # body stubs straight onto the body ring, so no body bus runs beside a signal bus
+    ring_bottom, ring_top = edges["body"][1] + rules.RING_WIDTH // 2, edges["body"][3] - rules.RING_WIDTH // 2
+    for net, (x0, y0, x1, y1), direction in ring_ties:
+        shapes.rect("met1", x0, ring_bottom if direction == "down" else y0, x1, y1 if direction == "down" else ring_top, net)
+
     # buses, the body tie and port pins
-    for net in nets:
+    for index, net in enumerate(nets):
         y = centres[net]
         xs = spans.get(net, [])
+        if plan.equal_buses:
+            # every bus runs to the same end, so matched nets see the same met2 length
+            xs = xs and [*xs, max(x for net_xs in spans.values() for x in net_xs)]
         x0 = min(xs) - rules.BUS_END if xs else content[0]
         x1 = max(xs) + rules.BUS_END if xs else content[2]
         if net == body:
@@ -149,7 +172,8 @@ def build(plan):
             x0 = ring_x - rules.VIA // 2 - rules.VIA_END - 10
             shapes.rect("via", ring_x - rules.VIA // 2, y - rules.VIA // 2, ring_x + rules.VIA // 2, y + rules.VIA // 2)
         elif net in plan.ports:
-            x0 = left_edge - rules.PIN_REACH
+            # pins of neighbouring tracks alternate between two columns, so each can take a met3 landing
+            x0 = left_edge - rules.PIN_REACH - (index % 2) * rules.PIN_STAGGER
             shapes.pin(net, "met2", x0, y - rules.BUS_WIDTH // 2, x0 + rules.PIN_LENGTH, y + rules.BUS_WIDTH // 2)
         shapes.rect("met2", x0, y - rules.BUS_WIDTH // 2, x1, y + rules.BUS_WIDTH // 2, net)
 

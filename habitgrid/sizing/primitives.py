@@ -4,7 +4,8 @@ import argparse
 import math
 from pathlib import Path
 
-from habitgrid.sizing import mismatch
+from habitgrid.primitives.library import unit_order
+from habitgrid.sizing import mismatch, tables
 from habitgrid.tech import mos, rules
 
 GRID = rules.GRID / 1000
@@ -20,14 +21,14 @@ PAIR_LENGTH_STEP = 0.25
 # 1 mV puts the 6 mV input of the sampler rows at six sigma
 PAIR_SIGMA_TARGET_MV = 1.0
 
-# cascode mirror unit
+# mirror units
 UNIT_CURRENT = 20e-9
-UNIT_MIN_LENGTH = 2.0
-# nfet_01v8 specific current per square, fitted to the gm/ID of a 1 um by 2 um
-# device at 20 nA against 0.1 nA, tt, 27 C
-NFET_SPECIFIC_CURRENT = 0.22e-6
-# gm/ID at least 85 % of its weak-inversion value, an inversion coefficient of about 0.2
-WEAK_INVERSION_GM_ID_FRACTION = 0.85
+UNIT_FINGERS = 2
+UNIT_WIDTHS = tuple(0.5 * step for step in range(1, 9))
+UNIT_MAX_LENGTH = 20.0
+MIRROR_CORNER = "tt"
+# the locked seeds of the pair row read 1.3 times its prediction, so 1.2 % keeps the 2 % row with room
+MIRROR_SIGMA_TARGET_PCT = 1.2
 
 PORTS = {
     "mos_row_nfet": ["D", "G", "S", "VSS"],
@@ -98,31 +99,65 @@ def input_pair():
     }
 
 
-def inversion_coefficient(current, width, length):
-    """EKV inversion coefficient of an nfet_01v8."""
-    return current * length / (NFET_SPECIFIC_CURRENT * width)
+def mirror_fingers(ratio):
+    """Fingers of the reference and of the output of a mirror, two to a unit."""
+    order = unit_order(ratio)
+    return UNIT_FINGERS * order.count("R"), UNIT_FINGERS * order.count("O")
 
 
-def gm_id_fraction(coefficient):
-    """gm/ID as a fraction of its weak-inversion value, EKV interpolation."""
-    return 2 / (1 + math.sqrt(1 + 4 * coefficient))
+def mirror_sigma_pct(device, width, length, ratio, current=UNIT_CURRENT, folder=tables.FOLDER):
+    """Sigma in % of the signed output ratio error of a mirror, every finger with its own threshold draw."""
+    reference, output = mirror_fingers(ratio)
+    gm_id = tables.gm_id(device, MIRROR_CORNER, length, current / UNIT_FINGERS / width, folder)
+    sigma = mismatch.device_sigma(device, width, length, 1)
+    return 100 * gm_id * sigma * math.sqrt(1 / reference + 1 / output)
 
 
-def unit_length(current, width, min_length):
-    """Shortest grid length of at least min_length at which the unit stays in weak inversion."""
-    length = on_grid(math.ceil(min_length / GRID - 1e-9) * GRID)
-    fraction = gm_id_fraction(inversion_coefficient(current, width, length))
-    if fraction < WEAK_INVERSION_GM_ID_FRACTION:
-        raise SizeError(
-            f"a {current * 1e9:g} nA unit of {width} um by {length} um has gm/ID at {fraction:.2f} of its "
-            f"weak-inversion value, under {WEAK_INVERSION_GM_ID_FRACTION}"
-        )
-    return length
+def mirror_candidates(device, ratio, current=UNIT_CURRENT, folder=tables.FOLDER):
+    """(width, length, sigma_pct) of every unit on the width steps at the table lengths."""
+    refused = {length for _, length in tables.refused(device, folder)}
+    candidates = []
+    for length in tables.lengths(device, MIRROR_CORNER, folder):
+        if length > UNIT_MAX_LENGTH:
+            continue
+        for width in UNIT_WIDTHS:
+            # a finger of the table's own width fails the kit's parameter check where the table was refused
+            if width == tables.WIDTH and length in refused:
+                continue
+            candidates.append((width, length, mirror_sigma_pct(device, width, length, ratio, current, folder)))
+    return candidates
+
+
+def least_area(candidates, target):
+    """The (width, length, sigma_pct) of least gate area meeting the target, the lower sigma between equal areas."""
+    candidates = list(candidates)
+    meeting = [candidate for candidate in candidates if candidate[2] <= target]
+    if not meeting:
+        if not candidates:
+            raise SizeError(f"no mirror unit to choose from for a target of {target} %")
+        width, length, sigma = min(candidates, key=lambda candidate: candidate[2])
+        raise SizeError(f"no mirror unit of {len(candidates)} meets {target} %, "
+                        f"the best is {width} um by {length} um at {sigma:.2f} %")
+    return min(meeting, key=lambda candidate: (round(candidate[0] * candidate[1], 6), candidate[2]))
+
+
+def mirror_unit(device, ratio, current=UNIT_CURRENT, target=MIRROR_SIGMA_TARGET_PCT, folder=tables.FOLDER):
+    """Unit width, length and predicted sigma in % of the least gate area that meets the target."""
+    return least_area(mirror_candidates(device, ratio, current, folder), target)
+
+
+def mirror(primitive, device, ratio, ports, cascode=None):
+    """A mirror cell sized by mirror_unit, with its cascodes as given."""
+    width, length, _ = mirror_unit(device, ratio)
+    cell = {"primitive": primitive, "device": device, "unit_width": width, "length": length}
+    if cascode:
+        cell["cascode_width"], cell["cascode_length"] = cascode
+    cell.update({"ratio": ratio, "dummies": 1, "ports": ports})
+    return cell
 
 
 def cells():
     """Every primitive cell and its sizes."""
-    mirror_length = unit_length(UNIT_CURRENT, 1.0, UNIT_MIN_LENGTH)
     table = {
         "nmos_row": {"primitive": "mos_row", "device": "nfet", "finger_width": 1.0, "length": 0.5, "fingers": 4,
                      "dummies": 1, "ports": PORTS["mos_row_nfet"]},
@@ -132,13 +167,9 @@ def cells():
         "small_pair": {"primitive": "differential_pair", "device": "nfet", "finger_width": 1.0, "length": 1.0,
                        "fingers": 2, "arrangement": "interdigitated", "dummies": 1,
                        "ports": PORTS["differential_pair"]},
-        "simple_mirror": {"primitive": "simple_mirror", "device": "nfet", "unit_width": 1.0, "length": 2.0,
-                          "ratio": 2, "dummies": 1, "ports": PORTS["simple_mirror_nfet"]},
-        "simple_mirror_pmos": {"primitive": "simple_mirror", "device": "pfet", "unit_width": 1.0, "length": 1.0,
-                               "ratio": 3, "dummies": 1, "ports": PORTS["simple_mirror_pfet"]},
-        "cascode_mirror": {"primitive": "cascode_mirror", "device": "nfet", "unit_width": 1.0,
-                           "length": mirror_length, "cascode_width": 1.0, "cascode_length": 1.0, "ratio": 4,
-                           "dummies": 1, "ports": PORTS["cascode_mirror"]},
+        "simple_mirror": mirror("simple_mirror", "nfet", 2, PORTS["simple_mirror_nfet"]),
+        "simple_mirror_pmos": mirror("simple_mirror", "pfet", 3, PORTS["simple_mirror_pfet"]),
+        "cascode_mirror": mirror("cascode_mirror", "nfet", 4, PORTS["cascode_mirror"], cascode=(1.0, 1.0)),
         "cascode_mirror_small": {"primitive": "cascode_mirror", "device": "nfet", "unit_width": 0.5, "length": 2.0,
                                  "cascode_width": 0.5, "cascode_length": 0.5, "ratio": 2, "dummies": 1,
                                  "ports": PORTS["cascode_mirror"]},
@@ -152,6 +183,12 @@ def cells():
     table.update(range_cells())
     for name, cell in table.items():
         check_cell(name, cell)
+
+    # predicted random ratio error of every mirror at the unit current
+    for cell in table.values():
+        if cell["primitive"] in ("simple_mirror", "cascode_mirror"):
+            sigma = mirror_sigma_pct(cell["device"], cell["unit_width"], cell["length"], cell["ratio"])
+            cell["sigma_pct"] = round(sigma, 2)
     return table
 
 
@@ -229,7 +266,12 @@ def main(argv=None):
     parser.add_argument("output", nargs="?", type=Path, default=OUTPUT)
     output = parser.parse_args(argv).output
     output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(render(cells()))
+    table = cells()
+    output.write_text(render(table))
+    for name, cell in table.items():
+        if "sigma_pct" in cell:
+            print(f"{name}: {cell['unit_width']} um by {cell['length']} um units, ratio {cell['ratio']}, "
+                  f"sigma {cell['sigma_pct']} %")
     print(f"wrote {output}")
 
 

@@ -90,7 +90,7 @@ def _column(shapes, x, width, net, reach=None):
     return shapes.rect("met1", x - rules.STUB_WIDTH // 2, stub_bottom, x + rules.STUB_WIDTH // 2, stub_top, net)
 
 
-def _bar(shapes, width, length, fingers, side, net, pad_at=None, span=None):
+def _bar(shapes, width, length, fingers, side, net, pad_at=None, span=None, pad_right=None):
     """Poly bar, contacts, npc and li1 strip joining the fingers of one gate net on one side."""
     bottom, top = _bar_y(width, side)
     centres = [finger_left(length, k) + length // 2 for k in fingers]
@@ -107,7 +107,7 @@ def _bar(shapes, width, length, fingers, side, net, pad_at=None, span=None):
         left, right = min(left, span[0]), max(right, span[1])
     pad = None
     if pad_at is not None:
-        if side == "top":
+        if pad_right if pad_right is not None else side == "top":
             pad_x = pad_at + rules.PAD_OFFSET
             right = pad_x + half
         else:
@@ -121,10 +121,23 @@ def _bar(shapes, width, length, fingers, side, net, pad_at=None, span=None):
     return (licon_bottom, licon_bottom + rules.LICON), pad
 
 
-def island(device, width, length, gates, columns, dummy=False):
+def _tie_runs(ties):
+    """Runs of neighbouring tied fingers."""
+    runs = []
+    for k in sorted(ties):
+        if runs and runs[-1][-1] == k - 1:
+            runs[-1].append(k)
+        else:
+            runs.append([k])
+    return runs
+
+
+def island(device, width, length, gates, columns, ties=(), swap_pads=False):
     """One diffusion island: fingers with their gate nets and sides, and source and drain columns.
 
     width and length in nm; gates is a list of (net, side) per finger; columns a list of nets, one more than gates.
+    The fingers listed in ties are dummies whose gate bar joins their own columns of the same net on li1, with no pad.
+    A bar's pad lies beyond the right end for the top bar and the left end for the bottom bar, or the other way with swap_pads.
     Returns the shapes and the met1 connection points as (net, rect).
     """
     if device not in DEVICES:
@@ -142,7 +155,8 @@ def island(device, width, length, gates, columns, dummy=False):
     points = []
     bars = {}
     for k, (net, side) in enumerate(gates):
-        bars.setdefault((side, net), []).append(k)
+        if k not in ties:
+            bars.setdefault((side, net), []).append(k)
     if len({side for side, _ in bars}) != len(bars):
         raise ValueError("one gate net per side of an island")
 
@@ -157,18 +171,28 @@ def island(device, width, length, gates, columns, dummy=False):
         shapes.rect("poly", x, bottom, x + length, top, net)
 
     # gate bars
-    strips = {}
+    centres = column_centres(length, fingers)
     for (side, net), fingers_of_net in bars.items():
-        centres = column_centres(length, fingers)
-        span = (centres[0] - rules.LICON // 2, centres[-1] + rules.LICON // 2) if dummy else None
-        strips[side], pad = _bar(shapes, width, length, fingers_of_net, side, net, None if dummy else total, span)
-        if pad is not None:
-            points.append((net, pad))
+        _, pad = _bar(shapes, width, length, fingers_of_net, side, net, total, pad_right=(side == "top") != swap_pads)
+        points.append((net, pad))
+
+    # tied dummy bars and the columns they reach
+    reaches = {}
+    for run in _tie_runs(ties):
+        net, side = gates[run[0]]
+        if any(gates[k] != (net, side) for k in run):
+            raise ValueError("the tied fingers of a run share one gate net and side")
+        own = [c for c in range(run[0], run[-1] + 2) if columns[c] == net]
+        if not own:
+            raise ValueError(f"tied fingers {run} have no column on {net}")
+        span = (min(centres[c] for c in own) - rules.LICON // 2, max(centres[c] for c in own) + rules.LICON // 2)
+        strip, _ = _bar(shapes, width, length, run, side, net, None, span)
+        for c in own:
+            reaches[c] = strip
 
     # source and drain columns
-    for x, net in zip(column_centres(length, fingers), columns):
-        reach = strips.get("top") if dummy else None
-        stub = _column(shapes, x, width, net, reach)
+    for c, (x, net) in enumerate(zip(centres, columns)):
+        stub = _column(shapes, x, width, net, reaches.get(c))
         points.append((net, stub))
     return shapes, points
 
@@ -179,12 +203,12 @@ def _bbox(params):
 
 
 def _pins(params):
-    shapes, _ = island(params["device"], params["width"], params["length"], params["gates"], params["columns"], params.get("dummy", False))
+    shapes, _ = island(params["device"], params["width"], params["length"], params["gates"], params["columns"], params.get("ties", ()), params.get("swap_pads", False))
     return {net: pins[0] for net, pins in shapes.pins.items()}
 
 
 def _generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
-    shapes, points = island(params["device"], params["width"], params["length"], params["gates"], params["columns"], params.get("dummy", False))
+    shapes, points = island(params["device"], params["width"], params["length"], params["gates"], params["columns"], params.get("ties", ()), params.get("swap_pads", False))
     size = _bbox(params)[1] - _bbox(params)[0]
     instance = VirtualInstance(name=name, libname="habitgrid", cellname=f"{params['device']}_island", xy=np.array([0, 0]),
                                native_elements=dict(shapes.elements), shape=shape, pitch=pitch, unit_size=size,

@@ -1,0 +1,38 @@
+* wiring capacitance cases for the balance check, values in the forms that Magic writes and a few others
+.subckt on_limit DP DN GP GN S VSS
+X0 DP GP S VSS sky130_fd_pr__nfet_01v8 w=2 l=3.5
+X1 DN GN S VSS sky130_fd_pr__nfet_01v8 w=2 l=3.5
+C0 GP VSS 9.5e-15
+C1 GN VSS 1e-14
+C2 DP S 2f
+C3 DN S 1.7f
+C4 DN VSS 0.3f
+.ends on_limit
+.subckt past_limit DP DN GP GN S VSS
+C0 GP VSS 9.49e-15
+C1 GN VSS 10f
+C2 DP S 2.301e-15
+C3 DN S 2e-15
+.ends past_limit
+.subckt past_limit_swapped DP DN GP GN S VSS
+C0 GP VSS 10f
+C1 GN VSS 9.49f
+C2 DP S 2e-15
+C3 DN S 2.301e-15
+.ends past_limit_swapped
+.subckt pieces P Q VSS
+C0 P__1 VSS 1f
+C1 P__2 VSS
++ 2f
+C2 Q VSS 3f
+R0 P__1 P__2 12.5
+C3 P__1 P__2 5f
+.ends pieces
+.subckt garbled P Q VSS
+C0 P VSS 1farad
+.ends garbled
+.subckt short_line P Q VSS
+C0 P VSS
+.ends short_line
+.subckt empty P Q VSS
+.ends empty

@@ -1,0 +1,61 @@
+from pathlib import Path
+
+import pytest
+
+from habitgrid.checks import balance
+
+CASES = Path(__file__).parent / "cases" / "balance_cases.spice"
+
+
+def run(cell, *arguments):
+    return balance.main([str(CASES), "--cell", cell, *arguments])
+
+
+def test_on_limit_passes():
+    assert run("on_limit", "--pair", "GP:GN:VSS", "--percent", "5") == 0
+    assert run("on_limit", "--pair", "DP:DN", "--femtofarads", "0.3") == 0
+
+
+@pytest.mark.parametrize("cell", ["past_limit", "past_limit_swapped"])
+def test_just_past_limit_fails_in_either_order(cell, capsys):
+    assert run(cell, "--pair", "GP:GN:VSS", "--percent", "5") == 1
+    assert "5.10 % apart, over 5 %" in capsys.readouterr().out
+    assert run(cell, "--pair", "DP:DN", "--femtofarads", "0.3") == 1
+    assert "0.301 fF apart, over 0.3 fF" in capsys.readouterr().out
+
+
+def test_totals_and_single_pair():
+    pairs, nets = balance.capacitances(CASES, "on_limit")
+    assert balance.capacitance(pairs, nets, "DN") == pytest.approx(2.0e-15)
+    assert balance.capacitance(pairs, nets, "DN", "VSS") == pytest.approx(0.3e-15)
+    assert balance.capacitance(pairs, nets, "GP", "S") == 0.0
+
+
+def test_pieces_of_a_net_are_summed_and_continuations_read():
+    pairs, nets = balance.capacitances(CASES, "pieces")
+    assert balance.capacitance(pairs, nets, "P", "VSS") == pytest.approx(3e-15)
+    assert balance.capacitance(pairs, nets, "P") == pytest.approx(3e-15)
+    assert run("pieces", "--pair", "P:Q:VSS", "--femtofarads", "0") == 0
+
+
+@pytest.mark.parametrize("cell, pair, words", [
+    ("on_limit", "GP:GX:VSS", "no net GX"),
+    ("on_limit", "GP:GN:VDD", "no net VDD"),
+    ("garbled", "P:Q", "'1farad' is not a capacitance"),
+    ("short_line", "P:Q", "capacitor line with too few fields"),
+    ("empty", "P:Q", "holds no wiring capacitance"),
+    ("absent", "P:Q", "no .subckt absent"),
+])
+def test_bad_input_fails(cell, pair, words, capsys):
+    assert run(cell, "--pair", pair, "--percent", "5") == 1
+    assert words in capsys.readouterr().out
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert balance.main([str(tmp_path / "absent.spice"), "--cell", "x", "--pair", "P:Q", "--percent", "5"]) == 1
+    assert "cannot read" in capsys.readouterr().out
+
+
+def test_bad_pair_argument_refused():
+    with pytest.raises(SystemExit):
+        run("on_limit", "--pair", "GP", "--percent", "5")

@@ -11,7 +11,7 @@ make setup
 make test
 ```
 
-`make setup` installs the Debian packages that the build uses and a Python environment in `.venv` with the package and its test tools. `make test` builds every layout, netlist and LEF from source, runs the unit tests and the guard ring check, and then runs `signoff run` on every configuration in `signoff/`.
+`make setup` installs the Debian packages that the build uses and a Python environment in `.venv` with the package and its test tools. `make test` builds every layout, netlist and LEF from source, runs the unit tests, the guard ring check and the wiring balance check of the pairs, and then runs `signoff run` on every configuration in `signoff/`.
 
 ## Tools
 
@@ -34,10 +34,10 @@ The process kit is read from `$PDK_ROOT/sky130A`.
 |---|---|
 | `habitgrid/tech/` | laygo2 technology for SKY130: layer map, rules, grids, MOS templates |
 | `habitgrid/primitives/` | MOS row, differential pair, simple and cascode mirrors, switch array, guard rings |
-| `habitgrid/sizing/` | mismatch model and the sizing of every cell |
+| `habitgrid/sizing/` | mismatch model, device tables and the sizing of every cell |
 | `habitgrid/netlist/` | topologies of every cell, written out with the sizes |
-| `habitgrid/checks/` | the guard ring check |
-| `cells/`, `sizes/`, `lef/` | committed generated views |
+| `habitgrid/checks/` | the guard ring, wiring balance and pin landing checks |
+| `cells/`, `sizes/`, `lef/` | committed generated views; `sizes/tables/` holds the device tables that `make tables` writes |
 | `benches/` | ngspice testbenches |
 | `signoff/` | configurations, locked limits and the pending list |
 | `doc/` | library manual and design review |
