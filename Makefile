@@ -1,10 +1,10 @@
 PYTHON ?= .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-RINGED := $(shell sed -n 's/^\[cell\.\(.*\)\]/\1/p' sizes/primitives.toml)
 
-.PHONY: all setup tables sizes netlists layouts lef rings balance pytest signoff test images clean
+.PHONY: all setup tables sizes netlists layouts views rings balance pytest signoff test images clean
 
-all: netlists layouts
+# every view is built under build/, and signoff compares the committed copies with it
+all: tables sizes netlists layouts
 
 setup:
 	apt-get update -qq
@@ -14,27 +14,28 @@ setup:
 	.venv/bin/pip install -q -e '.[test]'
 
 tables:
-	$(PYTHON) -m habitgrid.sizing.tables
+	$(PYTHON) -m habitgrid.sizing.tables build/tables
 
 sizes:
-	$(PYTHON) -m habitgrid.sizing.primitives
+	$(PYTHON) -m habitgrid.sizing.primitives build/sizes/primitives.toml
 
 netlists:
-	$(PYTHON) -m habitgrid.netlist.primitives
+	$(PYTHON) -m habitgrid.netlist.primitives sizes/primitives.toml build/cells
 
 layouts:
 	$(PYTHON) -m habitgrid.build
 
-lef: layouts
-	cp build/lef/*.lef lef/
+# committed views, each step built from the committed output of the one before
+views:
+	$(MAKE) tables && cp build/tables/*.csv sizes/tables/
+	$(MAKE) sizes && cp build/sizes/primitives.toml sizes/
+	$(MAKE) netlists layouts && cp build/cells/*.spice cells/ && cp build/lef/*.lef lef/
 
 images: layouts
 	$(PYTHON) -m habitgrid.images
 
 rings:
-	@for cell in $(RINGED); do \
-		$(PYTHON) -m habitgrid.checks.rings build/gds/$$cell.gds --cell $$cell --schematic cells/$$cell.spice || exit 1; \
-	done
+	$(PYTHON) -m habitgrid.checks.rings --config signoff/primitives.toml --sizes sizes/primitives.toml
 
 # wiring capacitance of the matched halves after extraction
 BALANCED := input_pair centroid_pair_wide

@@ -158,7 +158,7 @@ Review of the primitive library
      - ``.ci/run`` called its stage function from ``||``, where ``set -e`` is off, so a failing ``make test`` ended in exit 0.
      - blocker
      - The stage function keeps the status of its command and returns it.
-     - ``stage t false`` returns 1 in a shell with the same function.
+     - ``tests/test_ci.py`` runs ``.ci/run`` with a stub ``make`` that fails one stage, and the fault ``ci_stage_status_lost`` in ``signoff/primitives.toml`` plants the old stage function, which must fail it.
      - fixed
    * - L2
      - The guard ring check passed a device without a ring of its own when a block ring ran within 5 um of it on one side (1 um below, 30 um on the other sides).
@@ -200,7 +200,7 @@ Review of the primitive library
 Review of the block layout stage and audit of the library
 ---------------------------------------------------------
 
-The numbers follow those of the plan's review. Findings 10, 11 and 17 to 19 belong to later work and are listed when it is done.
+The numbers follow those of the plan's review. Findings 10 and 11 belong to the latch sampler and are listed when it is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -241,4 +241,22 @@ The numbers follow those of the plan's review. Findings 10, 11 and 17 to 19 belo
      - serious
      - The pins of neighbouring tracks alternate between two columns 0.8 um apart.
      - ``tests/test_pins.py``: ``habitgrid.checks.pins`` lands a via2 and a met3 pad on every pin of every cell and checks the spacing and enclosure rules of ``habitgrid.tech.rules``; pins 0.795 um apart, stacked pins and a narrow bus must fail.
+     - fixed
+   * - 17
+     - ``make`` rewrote the committed schematics before the test that compares them, so a committed ``cells/input_pair.spice`` with ``mult=1`` passed CI, and signoff's ``[[rebuilt]]`` covered only ``lef/``.
+     - serious
+     - Every generated view is built under ``build/``; ``[[rebuilt]]`` rows compare the committed tables, sizes, schematics and abstracts with the built ones, and ``make views`` copies them after a change.
+     - The faults ``committed_cell_mult_one`` and ``sizes_spaced_header`` in ``signoff/primitives.toml``, caught by ``rebuilt``; ``tests/test_netlist.py`` and ``tests/test_sizing.py`` compare the committed files with a fresh generation.
+     - fixed
+   * - 18
+     - ``make rings`` passed having checked nothing: a sizes header written ``[ cell.NAME ]`` is valid TOML, the Makefile's sed found no cell and the loop ran zero times.
+     - serious
+     - The ring check takes its cells from the configuration and compares the list with the one the build's loader reads from the sizes file; an empty list or two lists that differ fail.
+     - ``tests/test_rings.py``: a sizes file with a spaced header lists every cell, a list short of one cell or with one more fails, and a configuration without cells fails.
+     - fixed
+   * - 19
+     - Three mutations of the ring check left every test passing: the subckt device count replaced by 1, the n-well subtraction for p-tap rings dropped, and M element lines ignored.
+     - moderate
+     - New cases: a unit subckt of two devices instantiated twice (4 devices), an nfet whose p-tap ring lies in an n-well (must fail), and schematics of M element lines.
+     - ``tests/test_rings.py``; the faults ``rings_subckt_counted_once``, ``rings_ptap_in_well`` and ``rings_m_lines_ignored`` in ``signoff/primitives.toml`` plant each mutation, which the tests must catch.
      - fixed

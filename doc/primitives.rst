@@ -144,7 +144,28 @@ laygo2 holds every shape of the templates and cells, but three steps are done wi
 Signed-off cells
 ----------------
 
-The cells in ``signoff/primitives.toml`` are generated from ``sizes/primitives.toml``, which ``python -m habitgrid.sizing.primitives`` writes. The schematics in ``cells/`` are written by ``python -m habitgrid.netlist.primitives`` from topologies kept apart from the layout code, and the abstracts in ``lef/`` are checked against the rebuilt ones by signoff.
+The cells in ``signoff/primitives.toml`` are generated from ``sizes/primitives.toml``, which ``python -m habitgrid.sizing.primitives`` writes. The schematics in ``cells/`` are written by ``python -m habitgrid.netlist.primitives`` from topologies kept apart from the layout code.
+
+``make`` writes every generated view under ``build/`` and never into a committed folder: the device tables to ``build/tables``, the sizes to ``build/sizes``, the schematics to ``build/cells``, and the layouts and abstracts to ``build/gds`` and ``build/lef``. Each step reads the committed output of the step before it. The ``[[rebuilt]]`` rows of ``signoff/primitives.toml`` fail when a committed table, sizes file, schematic or abstract differs from the one just built, and ``make views`` copies the built views into the committed folders after a change. The pictures in ``doc/images`` are drawn by ``make images`` and are not compared.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Committed view
+     - Built by
+     - Compared with
+   * - ``sizes/tables/*.csv``
+     - ``make tables``
+     - ``build/tables/*.csv``
+   * - ``sizes/primitives.toml``
+     - ``make sizes``
+     - ``build/sizes/primitives.toml``
+   * - ``cells/*.spice``
+     - ``make netlists``
+     - ``build/cells/*.spice``
+   * - ``lef/*.lef``
+     - ``make layouts``
+     - ``build/lef/*.lef``
 
 .. list-table::
    :header-rows: 1
@@ -367,16 +388,16 @@ The three binding rows of ``signoff/primitives.limits.toml`` were met after extr
      - Output compliance (V)
    * - tt
      - 0.062
-     - 0.101
+     - 0.102
    * - ss_cold
      - 0.069
-     - 0.091
+     - 0.092
    * - ss_hot
      - 0.052
-     - 0.112
+     - 0.113
    * - ff_cold
      - 0.083
-     - 0.089
+     - 0.090
    * - ff_hot
      - 0.063
      - 0.110
@@ -385,9 +406,9 @@ The three binding rows of ``signoff/primitives.limits.toml`` were met after extr
      - 0.101
    * - fs
      - 0.055
-     - 0.102
+     - 0.103
 
-The output compliance is the lowest output voltage at which the magnitude of the ratio error stays under 2 %, printed by the ``mirror`` bench as ``compliance_v`` from a sweep of the output from 0 V to 0.9 V in 5 mV steps. The bench prints the magnitude of the error, ``ratio_error_pct``, for ``mirror_ratio``, so an output that is too low fails the row as surely as one too high, and the signed ``ratio_deviation_pct`` for ``mirror_match``.
+The output compliance is the lowest output voltage at which the magnitude of the ratio error stays under 2 %, printed by the ``mirror`` bench as ``compliance_v`` from a sweep of the output from 0 V to 0.3 V in 12 mV steps, before the last point sets it to 0.9 V. The bench prints the magnitude of the error, ``ratio_error_pct``, for ``mirror_ratio``, so an output that is too low fails the row as surely as one too high, and the signed ``ratio_deviation_pct`` for ``mirror_match``.
 
 ``mirror_match`` gave a sigma of 0.957 % over 30 fixed-seed samples at tt (at most 2 %). On the schematic, ``signoff sim signoff/primitives.toml mirror --schematic`` gave 1.44 %. The extracted netlist draws one sample per finger instance, in another order than the schematic, so its 30 samples differ from the schematic's.
 
@@ -397,7 +418,7 @@ Diffusion length and well proximity are not simulated, because the extracted net
 
 The ``mirror`` bench biases VCASC from a diode-connected nfet_01v8 of 0.42 um by 10 um fed with three times the reference current. The fault ``mirror_output_low`` removes one output unit from the layout and the schematic alike and is caught by ``spec:mirror_ratio`` at every corner (24.8 % to 24.9 %).
 
-The guard ring check ``python -m habitgrid.checks.rings`` passes on every cell (``make rings``). It fails a device unless the innermost closed ring of its own body tap around it, judged on the tap layer alone, lies within 5 um of its diffusion on the nearest side, and unless that ring holds no other ring of the same tap. The second condition catches a device whose own ring is missing inside a block ring that passes close by it, because the block ring holds the rings of the other primitives. The distance is not required on every side, because a row of islands in one ring puts the far side of an end island more than 5 um away.
+The guard ring check ``python -m habitgrid.checks.rings`` passes on every cell (``make rings``). Given ``--config`` and ``--sizes``, it takes the cells, their layouts and their schematics from the configuration, and it fails before checking anything when the configuration lists no cell or when its list differs from the cells that the build's loader reads from the sizes file. It fails a device unless the innermost closed ring of its own body tap around it, judged on the tap layer alone, lies within 5 um of its diffusion on the nearest side, and unless that ring holds no other ring of the same tap. The second condition catches a device whose own ring is missing inside a block ring that passes close by it, because the block ring holds the rings of the other primitives. The distance is not required on every side, because a row of islands in one ring puts the far side of an end island more than 5 um away.
 
 Run times
 ---------

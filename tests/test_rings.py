@@ -32,7 +32,7 @@ def run(case, cell=None, schematic=None):
 
 # cases that pass
 
-@pytest.mark.parametrize("case", ["nfet_good", "pfet_good", "fingers", "within", "hier", "block_good"])
+@pytest.mark.parametrize("case", ["nfet_good", "pfet_good", "fingers", "within", "hier", "hier_pairs", "block_good"])
 def test_good_case_passes(case):
     assert run(case) == []
 
@@ -53,6 +53,7 @@ def test_good_case_passes(case):
         ("block_bare_apart", "nfet at (20.500, 0.500) um: its innermost closed p-tap ring also encloses 1 other "
                              "p-tap ring(s), so the device has no ring of its own"),
         ("straddle", "device at (0.500, 0.500) um: gate crosses the nwell edge"),
+        ("nfet_ring_in_well", "nfet at (0.500, 0.500) um: no closed p-tap ring around its diffusion"),
         ("empty", "cell rings_empty: no MOS device found"),
     ],
 )
@@ -114,6 +115,19 @@ def test_bad_schematic_fails(schematic, reason):
 def test_schematic_count_multiplies_m_nf_and_subckts():
     assert rings.schematic_mos_count(CASES / "rings_fingers.spice", "rings_fingers") == 4
     assert rings.schematic_mos_count(CASES / "rings_hier.spice", "RINGS_HIER") == 2
+
+
+def test_unit_subckt_of_two_devices_instantiated_twice_counts_four():
+    assert rings.schematic_mos_count(CASES / "rings_hier_pairs.spice", "rings_hier_pairs") == 4
+    assert rings.schematic_mos_count(CASES / "rings_hier_pairs.spice", "rings_hier_pair") == 2
+
+
+def test_m_element_lines_are_counted():
+    assert rings.schematic_mos_count(CASES / "rings_m_element.spice", "rings_nfet_good") == 1
+    assert run("nfet_good", schematic="m_element") == []
+    assert run("nfet_good", schematic="m_element_two") == [
+        "device count 1 in the GDS differs from 2 in the schematic of rings_nfet_good"
+    ]
 
 
 # ring distance
@@ -186,3 +200,62 @@ def test_command_exit_status():
     assert bad.stdout.splitlines() == [
         "nfet at (6.500, 0.500) um: nearest closed p-tap ring is 10.000 um from its diffusion, limit 5 um"
     ]
+
+
+# cell list of the configuration
+
+CONFIG = ROOT / "signoff" / "primitives.toml"
+SIZES = ROOT / "sizes" / "primitives.toml"
+
+
+def test_configured_cells_are_the_sized_cells():
+    cells = rings.configured_cells(CONFIG, SIZES)
+    assert len(cells) == 27
+    assert cells[0] == ("nmos_row", "build/gds/nmos_row.gds", "cells/nmos_row.spice")
+
+
+def test_spaced_header_still_lists_every_cell(tmp_path):
+    # a header written [ cell.NAME ] is valid TOML, and once made a sed over the file list nothing
+    text = SIZES.read_text().replace("[cell.input_pair]", "[ cell.input_pair ]")
+    assert "[ cell.input_pair ]" in text
+    (tmp_path / "sizes.toml").write_text(text)
+    assert [cell for cell, _, _ in rings.configured_cells(CONFIG, tmp_path / "sizes.toml")] == \
+        [cell for cell, _, _ in rings.configured_cells(CONFIG, SIZES)]
+
+
+def test_cell_lists_that_differ_fail(tmp_path):
+    text = SIZES.read_text()
+    (tmp_path / "short.toml").write_text(text.replace("[cell.input_pair]", "[other.input_pair]"))
+    with pytest.raises(rings.CellListError, match=r"\['input_pair'\] only in the configuration, none only in the sizes"):
+        rings.configured_cells(CONFIG, tmp_path / "short.toml")
+    (tmp_path / "long.toml").write_text(text + "\n[cell.stray]\nprimitive = \"mos_row\"\n")
+    with pytest.raises(rings.CellListError, match=r"none only in the configuration, \['stray'\] only in the sizes"):
+        rings.configured_cells(CONFIG, tmp_path / "long.toml")
+
+
+@pytest.mark.parametrize("config, words", [
+    ("[library]\ncells = []\nlayout = \"a\"\nschematic = \"b\"\n", "lists no cell"),
+    ("[library]\nlayout = \"a\"\nschematic = \"b\"\n", "lists no cell"),
+    ("[library]\ncells = [\"nmos_row\"]\n", "no layout or schematic path"),
+    ("[library\ncells = 1\n", "is not valid TOML"),
+])
+def test_unusable_configuration_fails(tmp_path, config, words):
+    (tmp_path / "config.toml").write_text(config)
+    with pytest.raises(rings.CellListError, match=words):
+        rings.configured_cells(tmp_path / "config.toml", SIZES)
+
+
+def test_missing_files_fail(tmp_path):
+    with pytest.raises(rings.CellListError, match="cannot read configuration"):
+        rings.configured_cells(tmp_path / "absent.toml", SIZES)
+    with pytest.raises(rings.CellListError, match="cannot read sizes file"):
+        rings.configured_cells(CONFIG, tmp_path / "absent.toml")
+    (tmp_path / "empty.toml").write_text("# no cells\n")
+    with pytest.raises(rings.CellListError, match="no \\[cell.NAME\\] tables"):
+        rings.configured_cells(CONFIG, tmp_path / "empty.toml")
+
+
+def test_configured_command_fails_on_a_list_that_differs(tmp_path, capsys):
+    (tmp_path / "short.toml").write_text(SIZES.read_text().replace("[cell.input_pair]", "[other.input_pair]"))
+    assert rings.main(["--config", str(CONFIG), "--sizes", str(tmp_path / "short.toml")]) == 1
+    assert "differ" in capsys.readouterr().out

@@ -3,10 +3,12 @@
 import argparse
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as kdb
 
+from habitgrid.netlist.primitives import SizesError, load
 from habitgrid.tech.layers import gds_number
 
 LIMIT_UM = 5.0
@@ -282,23 +284,78 @@ def _multiplier(parameters, key, line):
     return int(value)
 
 
+# cell list
+
+class CellListError(Exception):
+    """The cells to check cannot be listed, or the two lists of them differ."""
+
+
+def configured_cells(config_path, sizes_path):
+    """(cell, GDS, schematic) of every cell of a signoff configuration, whose list must equal the sizes file's."""
+    try:
+        config = tomllib.loads(Path(config_path).read_text())
+    except OSError as error:
+        raise CellListError(f"cannot read configuration {config_path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CellListError(f"configuration {config_path} is not valid TOML: {error}") from None
+    library = config.get("library", {})
+    cells = library.get("cells") or []
+    layout, schematic = library.get("layout"), library.get("schematic")
+    if not isinstance(cells, list) or not cells:
+        raise CellListError(f"configuration {config_path} lists no cell")
+    if not layout or not schematic:
+        raise CellListError(f"configuration {config_path} gives no layout or schematic path for its cells")
+    # read by the loader of the build, so the list holds the cells that were drawn
+    try:
+        sized = list(load(sizes_path))
+    except SizesError as error:
+        raise CellListError(str(error)) from None
+
+    missing = [cell for cell in cells if cell not in sized]
+    extra = [cell for cell in sized if cell not in cells]
+    if missing or extra:
+        raise CellListError(f"cells of {config_path} and {sizes_path} differ: "
+                            f"{missing or 'none'} only in the configuration, {extra or 'none'} only in the sizes file")
+    return [(cell, layout.format(cell=cell), schematic.format(cell=cell)) for cell in cells]
+
+
 # command line
 
 def main(argv=None):
     """Command line entry, exit status 1 on any fault."""
     parser = argparse.ArgumentParser(prog="python -m habitgrid.checks.rings", description=__doc__)
-    parser.add_argument("gds")
-    parser.add_argument("--cell", required=True)
-    parser.add_argument("--schematic", required=True)
+    parser.add_argument("gds", nargs="?")
+    parser.add_argument("--cell")
+    parser.add_argument("--schematic")
+    parser.add_argument("--config", help="check every cell of a signoff configuration")
+    parser.add_argument("--sizes", help="sizes file whose cells the configuration must list")
     arguments = parser.parse_args(argv)
 
-    faults = check(arguments.gds, arguments.cell, arguments.schematic)
-    for fault in faults:
-        print(fault)
-    if faults:
-        return 1
-    print(f"{arguments.cell}: every device inside its own closed body tap ring")
-    return 0
+    if arguments.config:
+        if arguments.gds or arguments.cell or arguments.schematic or not arguments.sizes:
+            parser.error("--config takes --sizes and no GDS, --cell or --schematic")
+        try:
+            cells = configured_cells(arguments.config, arguments.sizes)
+        except CellListError as error:
+            print(error)
+            return 1
+    elif arguments.gds and arguments.cell and arguments.schematic:
+        cells = [(arguments.cell, arguments.gds, arguments.schematic)]
+    else:
+        parser.error("give a GDS with --cell and --schematic, or --config with --sizes")
+
+    failed = 0
+    for cell, gds, schematic in cells:
+        faults = check(gds, cell, schematic)
+        for fault in faults:
+            print(fault)
+        if faults:
+            failed += 1
+        else:
+            print(f"{cell}: every device inside its own closed body tap ring")
+    if arguments.config:
+        print(f"{len(cells)} cells checked, {failed} failed")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

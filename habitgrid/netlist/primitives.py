@@ -1,4 +1,4 @@
-"""Schematics of the primitive cells, written to cells/NAME.spice."""
+"""Schematics of the primitive cells, one SPICE file per cell."""
 
 import argparse
 import tomllib
@@ -9,6 +9,7 @@ from habitgrid.primitives.library import abutted_dummies, unit_order
 ROOT = Path(__file__).resolve().parents[2]
 SIZES = ROOT / "sizes" / "primitives.toml"
 CELLS = ROOT / "cells"
+BUILT = ROOT / "build" / "cells"
 COMMAND = "python -m habitgrid.netlist.primitives"
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
@@ -143,8 +144,8 @@ def subcircuit(name, cell, source=SIZES):
     return "\n".join(lines) + "\n"
 
 
-def write(sizes=SIZES, folder=CELLS):
-    """Write cells/NAME.spice for every cell of the sizes file."""
+def write(sizes=SIZES, folder=BUILT):
+    """Write NAME.spice for every cell of the sizes file into a folder."""
     table = load(sizes)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -159,7 +160,7 @@ def write(sizes=SIZES, folder=CELLS):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("sizes", nargs="?", type=Path, default=SIZES)
-    parser.add_argument("folder", nargs="?", type=Path, default=CELLS)
+    parser.add_argument("folder", nargs="?", type=Path, default=BUILT)
     args = parser.parse_args(argv)
     for path in write(args.sizes, args.folder):
         print(f"wrote {path}")

@@ -1,4 +1,4 @@
-"""Sizes of the primitive cells, written to sizes/primitives.toml."""
+"""Sizes of the primitive cells, the table that sizes/primitives.toml holds."""
 
 import argparse
 import math
@@ -10,7 +10,9 @@ from habitgrid.tech import mos, rules
 
 GRID = rules.GRID / 1000
 
-OUTPUT = Path(__file__).resolve().parents[2] / "sizes" / "primitives.toml"
+ROOT = Path(__file__).resolve().parents[2]
+OUTPUT = ROOT / "sizes" / "primitives.toml"
+BUILT = ROOT / "build" / "sizes" / "primitives.toml"
 COMMAND = "python -m habitgrid.sizing.primitives"
 
 # input pair
@@ -263,7 +265,7 @@ def render(table):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("output", nargs="?", type=Path, default=OUTPUT)
+    parser.add_argument("output", nargs="?", type=Path, default=BUILT)
     output = parser.parse_args(argv).output
     output.parent.mkdir(parents=True, exist_ok=True)
     table = cells()

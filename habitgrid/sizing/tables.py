@@ -15,6 +15,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 FOLDER = ROOT / "sizes" / "tables"
+BUILT = ROOT / "build" / "tables"
 LIMITS = ROOT / "signoff" / "primitives.limits.toml"
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 COMMAND = "make tables"
@@ -332,7 +333,7 @@ def gm_id(device, corner, length, id_per_w, folder=FOLDER):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", nargs="?", type=Path, default=FOLDER)
+    parser.add_argument("folder", nargs="?", type=Path, default=BUILT)
     parser.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs, one thread each")
     args = parser.parse_args(argv)
     start = time.monotonic()

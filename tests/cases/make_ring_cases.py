@@ -260,6 +260,39 @@ def hierarchy():
     write_spice(case.name, [(unit.name, single(NFET)), (case.name, top)])
 
 
+def hierarchy_pairs():
+    case = Case("rings_hier_pairs")
+    unit = case.layout.create_cell("rings_hier_pair")
+    first = case.mos(0, 0, cell=unit)
+    second = case.mos(3, 0, cell=unit)
+    for x in (0.0, 8.0):
+        case.cell.insert(kdb.DCellInstArray(unit.cell_index(), kdb.DTrans(x, 0.0)))
+        for diffusion in (first, second):
+            case.ring(around(diffusion.moved(x, 0.0), 1.0))
+    case.write()
+    pair = [f"X0 D G S B {NFET} w=1 l=0.15", f"X1 D G S B {NFET} w=1 l=0.15"]
+    top = ["X1 D G S B rings_hier_pair", "X2 D G S B rings_hier_pair"]
+    write_spice(case.name, [(unit.name, pair), (case.name, top)])
+
+
+def nfet_ring_in_well():
+    """An nfet whose p-tap ring sits in an n-well drawn as a ring, so the device itself stays out of the well."""
+    case = Case("rings_nfet_ring_in_well")
+    diffusion = case.mos(0, 0)
+    inner = around(diffusion, 1.0)
+    case.ring(inner)
+    for box in ring_boxes(inner.enlarged(-0.3, -0.3), TAP_WIDTH + 0.6):
+        case.box("nwell", *box)
+    case.write()
+    write_spice(case.name, [(case.name, single(NFET))])
+
+
+def m_elements():
+    """The nfet_good layout against schematics of M element lines."""
+    write_spice("rings_m_element", [("rings_nfet_good", [f"M0 D G S B {NFET} w=1 l=0.15"])])
+    write_spice("rings_m_element_two", [("rings_nfet_good", [f"M0 D G S B {NFET} w=1 l=0.15 m=2"])])
+
+
 def unreadable(good):
     gds = (OUTPUT / "rings_nfet_good.gds").read_bytes()
     (OUTPUT / "rings_truncated.gds").write_bytes(gds[: len(gds) // 2])
@@ -293,6 +326,9 @@ def main(folder):
     past()
     straddle()
     hierarchy()
+    hierarchy_pairs()
+    nfet_ring_in_well()
+    m_elements()
     unreadable(good)
 
 

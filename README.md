@@ -11,7 +11,7 @@ make setup
 make test
 ```
 
-`make setup` installs the Debian packages that the build uses and a Python environment in `.venv` with the package and its test tools. `make test` builds every layout, netlist and LEF from source, runs the unit tests, the guard ring check and the wiring balance check of the pairs, and then runs `signoff run` on every configuration in `signoff/`.
+`make setup` installs the Debian packages that the build uses and a Python environment in `.venv` with the package and its test tools. `make test` builds every layout, netlist and LEF from source, runs the unit tests, the guard ring check and the wiring balance check of the pairs, and then runs `signoff run` on every configuration in `signoff/`. Generated views are built under `build/`, and signoff compares the committed copies in `cells/`, `sizes/` and `lef/` with them. After a change to a generator, `make views` copies the new views into the committed folders.
 
 ## Tools
 
