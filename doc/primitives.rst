@@ -423,4 +423,24 @@ The guard ring check ``python -m habitgrid.checks.rings`` passes on every cell (
 Run times
 ---------
 
-RUNTIMES
+The times below are from ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone of main at commit daaf35a, beside a copy of the locked files, on two cores of the development machine. The results above come from the sign-off run of the same CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Seconds
+   * - ``make setup`` (Debian packages, virtual environment)
+     - 40
+   * - ``make`` (device tables, sizes, schematics, layouts, abstracts)
+     - 23
+   * - pytest
+     - 58
+   * - guard ring check
+     - 2
+   * - wiring balance check, with ``signoff extract``
+     - 2
+   * - ``signoff run signoff/primitives.toml``, with the seven faults
+     - 173
+
+In that sign-off run the spec check took 84 s and the faults check 87 s. A ``mirror`` run took 2.32 s on average (3.92 s at most) and a ``pair`` sample 1.30 s (2.79 s at most), by the elapsed times in the ngspice logs. The ``mirror`` bench sweeps the output in 26 points for the compliance, where a sweep of 201 points had taken about 9 s a run. signoff loads the models from the files of the kit's combined library directly, which takes well under a second, where loading them through ``.lib`` of ``sky130.lib.spice`` takes 10 s to 13 s per run.
