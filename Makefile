@@ -18,9 +18,11 @@ tables:
 
 sizes:
 	$(PYTHON) -m habitgrid.sizing.primitives build/sizes/primitives.toml
+	$(PYTHON) -m habitgrid.sizing.integrating_sampler build/sizes/integrating_sampler.toml
 
 netlists:
 	$(PYTHON) -m habitgrid.netlist.primitives sizes/primitives.toml build/cells
+	$(PYTHON) -m habitgrid.netlist.integrating_sampler sizes/integrating_sampler.toml build/cells
 
 layouts:
 	$(PYTHON) -m habitgrid.build
@@ -28,7 +30,7 @@ layouts:
 # committed views, each step built from the committed output of the one before
 views:
 	$(MAKE) tables && cp build/tables/*.csv sizes/tables/
-	$(MAKE) sizes && cp build/sizes/primitives.toml sizes/
+	$(MAKE) sizes && cp build/sizes/*.toml sizes/
 	$(MAKE) netlists layouts && cp build/cells/*.spice cells/ && cp build/lef/*.lef lef/
 
 images: layouts

@@ -1,7 +1,7 @@
 Primitive library
 =================
 
-The primitives are the transistor-level building blocks of the integrating sampler and the mask ROM. Each is a Python function of its parameters that returns a laygo2 design on the SKY130 1.8 V devices sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8. Every cell carries its own guard rings, so it passes DRC, LVS and extraction on its own and can be signed off alone.
+The primitives are the transistor-level building blocks of the integrating sampler and the mask ROM. Each is a Python function of its parameters that returns a laygo2 design on the SKY130 1.8 V devices sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8, or on the MIM capacitor sky130_fd_pr__cap_mim_m3_1. Every transistor cell carries its own guard rings, so it passes DRC, LVS and extraction on its own and can be signed off alone. The MIM capacitor cell holds no transistor and has no ring.
 
 Technology
 ----------
@@ -71,7 +71,127 @@ The guard rings enclose the whole content of the cell at 0.6 um. An nfet cell ha
 Pins
 ----
 
-Every signal port leaves on its met2 bus to the left of the cell, where the pin shape and label are drawn. The buses are 0.5 um apart, too close for two met3 landings side by side, so the pins of neighbouring tracks alternate between two columns 0.8 um apart. The supply pins are the bottom sides of the rings on met1. ``habitgrid.checks.pins`` lands on every pin a via2 and a 0.5 um met3 pad, with a via1 and a met2 pad under them on a met1 pin, and fails on a met2 or met3 spacing error, a cut not enclosed by the distances of ``habitgrid.tech.rules``, two pads of different nets that touch, a label without a pin shape, or a cell without pins. ``tests/test_pins.py`` runs it on every cell of ``sizes/primitives.toml`` and on cases of pins 0.795 um apart, stacked pins and a narrow bus, which must fail.
+Every signal port leaves on its met2 bus to the left of the cell, where the pin shape and label are drawn. The buses are 0.5 um apart, too close for two met3 landings side by side, so the pins of neighbouring tracks alternate between two columns 0.8 um apart. The supply pins are the bottom sides of the rings on met1. ``habitgrid.checks.pins`` lands on every met1 and met2 pin a via2 and a 0.5 um met3 pad, with a via1 and a met2 pad under them on a met1 pin. A pin on met3 or met4, where a block wires without a via, is a landing as it stands, and it fails when it is narrower than the 0.3 um wire width of its layer. The check fails on a met2, met3 or met4 spacing error, a cut not enclosed by the distances of ``habitgrid.tech.rules``, two pads of different nets that touch, a label without a pin shape, or a cell without pins. ``tests/test_pins.py`` runs it on every cell of ``sizes/primitives.toml`` and on cases of pins 0.795 um apart, stacked pins, a narrow bus, met3 and met4 pins 0.295 um wide, and a met3 pin 0.299 um from the met3 pad of a met2 pin, which must fail.
+
+MIM capacitor
+-------------
+
+``habitgrid.primitives.mim.mim_capacitor`` draws the kit's sky130_fd_pr__cap_mim_m3_1 as one capm rectangle of the given width and length on a met3 bottom plate, which encloses it by 0.14 um. A via3 array fills the capm 0.14 um inside its edges and joins it to a met4 top plate, which stays on the capm and encloses the cuts by 0.065 um or more. The bottom plate leaves on a 0.5 um met3 tab to the left at mid-height, and the top plate on a 0.5 um met4 tab upwards at mid-width, each reaching 0.6 um beyond the met3 plate with the pin shape and label at its end. A block therefore reaches the bottom plate on met3 and the top plate on met4 at the edge of the cell, without running over the other plate. The schematic line names the top plate first, as Magic extracts the device, for example ``XC1 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 W=24.345 L=24.345 m=1 mult=1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - ``TOP``
+     - met4
+     - top plate, the capm layer, first terminal of the device
+   * - ``BOTTOM``
+     - met3
+     - bottom plate
+
+The rules are the named constants of ``habitgrid/tech/rules.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Value
+     - Source
+   * - capm width, capm.1
+     - 1.0 um, also the least plate side
+     - kit periphery rules, KLayout deck ``sky130A_mr.drc``, Magic deck
+   * - capm spacing, capm.2a
+     - 0.84 um
+     - kit periphery rules, both decks
+   * - met3 enclosure of capm, capm.3
+     - 0.14 um
+     - kit periphery rules, both decks
+   * - capm enclosure of via3, capm.4
+     - 0.14 um
+     - kit periphery rules, KLayout deck, Magic deck as 0.08 um around the via3 grown by 0.06 um
+   * - capm aspect ratio, capm.6
+     - 20 at most
+     - kit periphery rules, which neither deck checks
+   * - via3 size and spacing, via3.1 and via3.2
+     - 0.2 um and 0.2 um
+     - kit periphery rules, KLayout deck
+   * - met4 enclosure of via3, m4.3
+     - 0.065 um
+     - kit periphery rules, both decks
+   * - met3 and met4 width and spacing, m3.1, m3.2, m4.1, m4.2
+     - 0.3 um each
+     - kit periphery rules, both decks
+   * - largest plate side
+     - 30 um
+     - the kit's MIM generator in Magic (``sky130A.tcl``, wmax and lmax); no deck checks a largest side
+
+A block keeps other met3 1.2 um from the bottom plate (capm.2b in the KLayout deck, 1.34 um from the capm in Magic's), and that is not a rule of the cell.
+
+``habitgrid.sizing.capacitor`` reads the area capacitance ``sw_cap_mim_ca`` and the edge shift ``sw_cap_mim_dw`` at run time from the parameter file that the sections tt, ll and hh of the kit's ``sky130.lib.spice`` include, for nominal, low and high capacitance. It evaluates the kit's own subcircuit, C = ca (W + dw) (L + dw), with ca of 2.0 fF/um2 and dw of 0.15 um at tt, 1.78 fF/um2 and 0.055 um at the low corner, and 2.23 fF/um2 and 0.245 um at the high corner. A capacitance becomes the square whose side, on the 5 nm grid, is nearest to sqrt(C / ca) minus dw at tt. A missing or unreadable model file, a missing parameter or subcircuit, or a section that leaves the process draw on fails with a message naming the file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Plate (um)
+     - Area (um2)
+     - Low (fF)
+     - tt (fF)
+     - High (fF)
+   * - ``integration_capacitor``
+     - 24.345 by 24.345
+     - 636.3
+     - 1059.7
+     - 1200.0
+     - 1348.4
+   * - ``small_capacitor``
+     - 6.92 by 6.92
+     - 60.8
+     - 86.6
+     - 100.0
+     - 114.5
+   * - ``capacitor_minimum``
+     - 1.0 by 1.0
+     - 3.5
+     - 2.0
+     - 2.6
+     - 3.5
+   * - ``capacitor_largest``
+     - 30.0 by 30.0
+     - 953.6
+     - 1607.9
+     - 1818.0
+     - 2039.9
+   * - ``capacitor_narrow``
+     - 1.5 by 30.0
+     - 73.5
+     - 83.2
+     - 99.5
+     - 117.7
+
+The capacitances are printed by ``make sizes`` and kept in ``sizes/primitives.toml``. ``tests/test_mim.py`` compares them at 24.345 um with an ngspice AC run of the kit's model at 1 MHz in the sections tt, ll and hh, within 2 %. The run read 1200.0 fF, 1059.7 fF and 1348.4 fF, the same figures, because ngspice evaluates the same expression of the kit. The areas come from the ``signoff`` run named under Signed-off cells.
+
+The extracted netlist that signoff simulates adds wiring capacitance to the device, as the pex check of the same run gave it in the table below. Magic counts the overlap of the met4 top plate and the met3 bottom plate as wiring, about 84 aF/um2, although the capm between them is on the top plate's net, so the extracted ``integration_capacitor`` is 50.8 fF, or 4 %, larger than its device line. No run here shows whether that part is real.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - TOP to BOTTOM (fF)
+     - BOTTOM to substrate (fF)
+     - TOP to substrate (fF)
+   * - ``integration_capacitor``
+     - 50.75
+     - 11.59
+     - 3.52
+   * - ``small_capacitor``
+     - 4.33
+     - 1.87
+     - 1.03
+
+The guard ring check fails the MIM cells, because it finds no MOS device in them (see Results).
 
 Primitives
 ----------
@@ -111,6 +231,10 @@ Primitives
      - ``rings.ring`` with ``ntap``
      - enclosed box
      - closed n-tap ring inside the n-well, strapped on li1 and met1, tied to VDD
+   * - MIM capacitor
+     - ``mim_capacitor``
+     - plate width and length, or a capacitance through ``habitgrid.sizing.capacitor.plate_side``
+     - one capm plate on a met3 bottom plate, its top plate joined to met4 by a via3 array, each plate reachable on its own metal at the cell edge
 
 A parameter outside its range raises ``ParameterError`` naming the parameter, the value and the limit, and nothing is drawn.
 
@@ -135,11 +259,15 @@ A parameter outside its range raises ``ParameterError`` naming the parameter, th
      - an odd count
    * - fingers, dummies, count
      - not a whole number of at least 1
+   * - MIM plate width or length
+     - under 1 um, over 30 um, not a whole number of 5 nm steps, or over 20 times the other side
+   * - capacitance given to ``plate_side``
+     - not a positive number, or a square side outside 1 um to 30 um
 
 Where klayout.db draws
 ----------------------
 
-laygo2 holds every shape of the templates and cells, but three steps are done with klayout.db. The GDS is written by ``habitgrid.tech.draw.write_gds``, because laygo2's own GDS output needs gdspy, which is not used here; the same function draws the pin purpose shapes and the text labels of the ports. The LEF abstract is written by ``habitgrid.abstract`` from the GDS. The pictures below are drawn by ``habitgrid.images`` with klayout.lay.
+laygo2 holds every shape of the templates and cells, but three steps are done with klayout.db. The GDS is written by ``habitgrid.tech.draw.write_gds``, because laygo2's own GDS output needs gdspy, which is not used here; the same function draws the pin purpose shapes and the text labels of the ports. The LEF abstract is written by ``habitgrid.abstract`` from the GDS, with pins and obstructions on li1 to met4. The pictures below are drawn by ``habitgrid.images`` with klayout.lay. The MIM capacitor adds no step of its own. Its capm, via3 and met4 shapes are laygo2 rectangles like those of the other layers, and ``write_gds`` maps them through the layer map.
 
 Signed-off cells
 ----------------
@@ -214,8 +342,16 @@ The cells in ``signoff/primitives.toml`` are generated from ``sizes/primitives.t
      - switch array, nfet, separate sources
      - 4 switches of 0.42 um by 0.15 um
      - 165.0
+   * - ``integration_capacitor``
+     - MIM capacitor, 1.2 pF
+     - plate of 24.345 um by 24.345 um
+     - 636.3
+   * - ``small_capacitor``
+     - MIM capacitor, 0.1 pF
+     - plate of 6.92 um by 6.92 um
+     - 60.8
 
-The cells below are drawn at the edges of the parameter ranges (minimum width and length, one finger, odd finger counts, long devices, pfet versions of every primitive) and signed off in the same configuration, so that each generator is tried beyond the sizes the blocks use. They have no bench.
+The cells below are drawn at the edges of the parameter ranges (minimum width and length, one finger, odd finger counts, long devices, pfet versions of every primitive, the smallest, largest and narrowest MIM plates) and signed off in the same configuration, so that each generator is tried beyond the sizes the blocks use. They have no bench.
 
 .. list-table::
    :header-rows: 1
@@ -292,8 +428,20 @@ The cells below are drawn at the edges of the parameter ranges (minimum width an
      - switch array, nfet
      - 1 x 3.0 um by 2.0 um, separate source
      - 151.2
+   * - ``capacitor_minimum``
+     - MIM capacitor
+     - plate of 1.0 um by 1.0 um
+     - 3.5
+   * - ``capacitor_largest``
+     - MIM capacitor
+     - plate of 30.0 um by 30.0 um
+     - 953.6
+   * - ``capacitor_narrow``
+     - MIM capacitor
+     - plate of 1.5 um by 30.0 um, aspect ratio 20
+     - 73.5
 
-The areas are those of the ``signoff run signoff/primitives.toml`` in the CI run described under Run times.
+The areas are those of the ``signoff run signoff/primitives.toml`` in the CI run described under Run times. Those of the MIM capacitor cells come from ``signoff run signoff/primitives.toml --only drc,lvs,pex,lef,rebuilt`` on the change that added them.
 
 .. image:: images/input_pair.png
 .. image:: images/small_pair.png
@@ -305,6 +453,8 @@ The areas are those of the ``signoff run signoff/primitives.toml`` in the CI run
 .. image:: images/pmos_row.png
 .. image:: images/reset_switches.png
 .. image:: images/nmos_switches.png
+.. image:: images/integration_capacitor.png
+.. image:: images/small_capacitor.png
 
 Sizing of the input pair
 ------------------------
@@ -418,7 +568,7 @@ Diffusion length and well proximity are not simulated, because the extracted net
 
 The ``mirror`` bench biases VCASC from a diode-connected nfet_01v8 of 0.42 um by 10 um fed with three times the reference current. The fault ``mirror_output_low`` removes one output unit from the layout and the schematic alike and is caught by ``spec:mirror_ratio`` at every corner (24.8 % to 24.9 %).
 
-The guard ring check ``python -m habitgrid.checks.rings`` passes on every cell (``make rings``). Given ``--config`` and ``--sizes``, it takes the cells, their layouts and their schematics from the configuration, and it fails before checking anything when the configuration lists no cell or when its list differs from the cells that the build's loader reads from the sizes file. It fails a device unless the innermost closed ring of its own body tap around it, judged on the tap layer alone, lies within 5 um of its diffusion on the nearest side, and unless that ring holds no other ring of the same tap. The second condition catches a device whose own ring is missing inside a block ring that passes close by it, because the block ring holds the rings of the other primitives. The distance is not required on every side, because a row of islands in one ring puts the far side of an end island more than 5 um away.
+The guard ring check ``python -m habitgrid.checks.rings`` passes on every transistor cell (``make rings``). It fails each of the five MIM capacitor cells with "no MOS device found", because it fails any cell without a MOS device, so ``make rings`` fails as long as the check treats these cells as it does now. Given ``--config`` and ``--sizes``, it takes the cells, their layouts and their schematics from the configuration, and it fails before checking anything when the configuration lists no cell or when its list differs from the cells that the build's loader reads from the sizes file. It fails a device unless the innermost closed ring of its own body tap around it, judged on the tap layer alone, lies within 5 um of its diffusion on the nearest side, and unless that ring holds no other ring of the same tap. The second condition catches a device whose own ring is missing inside a block ring that passes close by it, because the block ring holds the rings of the other primitives. The distance is not required on every side, because a row of islands in one ring puts the far side of an end island more than 5 um away.
 
 Run times
 ---------

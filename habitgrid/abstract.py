@@ -4,7 +4,7 @@ import klayout.db as kdb
 
 from habitgrid.tech.layers import gds_number
 
-METALS = {"li1": "li1", "met1": "met1", "met2": "met2", "met3": "met3"}
+METALS = {"li1": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 
 

@@ -16,6 +16,7 @@ PARAMETERS = {
     "simple_mirror": ["device", "unit_width", "length", "ratio", "dummies"],
     "cascode_mirror": ["device", "unit_width", "length", "cascode_width", "cascode_length", "ratio", "dummies"],
     "switch_array": ["device", "width", "length", "count", "shared_source", "dummies"],
+    "mim_capacitor": ["width", "length"],
 }
 
 

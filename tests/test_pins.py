@@ -42,10 +42,11 @@ def test_landings_cover_every_port(sized_cells):
     for name, path in sized_cells.items():
         layout = kdb.Layout()
         layout.read(str(path))
-        assert sorted({net for net, _, _ in pins.pins(layout, layout.cell(name))}) == sorted(table[name]["ports"])
+        assert sorted({net for net, *_ in pins.pins(layout, layout.cell(name))}) == sorted(table[name]["ports"])
 
 
-@pytest.mark.parametrize("case", ["pins_staggered", "pins_same_net", "pins_ring", "pins_ring_clear_met2", "pins_met3_clear"])
+@pytest.mark.parametrize("case", ["pins_staggered", "pins_same_net", "pins_ring", "pins_ring_clear_met2", "pins_met3_clear",
+                                  "pins_met3_wide", "pins_met4_wide", "pins_met3_clear_of_pad"])
 def test_good_case_passes(cases, case):
     assert pins.faults(cases / f"{case}.gds", case) == []
 
@@ -58,6 +59,9 @@ def test_good_case_passes(cases, case):
     ("pins_met3_near", "met3 pad within 300 nm"),
     ("pins_unlabelled_shape", "no pin found"),
     ("pins_label_only", "label A on met2 has no pin shape"),
+    ("pins_met3_narrow", "TOP at (2.147, 0.200): met3 pin narrower than the met3 width of 0.300 um"),
+    ("pins_met4_narrow", "TOP at (2.147, 0.200): met4 pin narrower than the met4 width of 0.300 um"),
+    ("pins_met3_beside_pad", "met3 pads of A and TOP are 0.299 um apart, under 0.300 um"),
 ])
 def test_bad_case_fails(cases, case, words):
     found = pins.faults(cases / f"{case}.gds", case)

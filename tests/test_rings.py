@@ -210,7 +210,7 @@ SIZES = ROOT / "sizes" / "primitives.toml"
 
 def test_configured_cells_are_the_sized_cells():
     cells = rings.configured_cells(CONFIG, SIZES)
-    assert len(cells) == 27
+    assert len(cells) == 32
     assert cells[0] == ("nmos_row", "build/gds/nmos_row.gds", "cells/nmos_row.spice")
 
 
@@ -259,3 +259,21 @@ def test_configured_command_fails_on_a_list_that_differs(tmp_path, capsys):
     (tmp_path / "short.toml").write_text(SIZES.read_text().replace("[cell.input_pair]", "[other.input_pair]"))
     assert rings.main(["--config", str(CONFIG), "--sizes", str(tmp_path / "short.toml")]) == 1
     assert "differ" in capsys.readouterr().out
+
+
+def test_cell_without_mos_devices_is_reported_not_applicable(tmp_path, capsys):
+    (tmp_path / "sizes.toml").write_text('[cell.small_capacitor]\nprimitive = "mim_capacitor"\n')
+    (tmp_path / "config.toml").write_text(f'[library]\ncells = ["small_capacitor"]\nlayout = "{tmp_path}/{{cell}}.gds"\n'
+                                          f'schematic = "{ROOT}/cells/{{cell}}.spice"\n')
+    assert rings.main(["--config", str(tmp_path / "config.toml"), "--sizes", str(tmp_path / "sizes.toml")]) == 0
+    out = capsys.readouterr().out
+    assert "small_capacitor: not applicable, its schematic holds no MOS device" in out
+    assert "0 cells checked, 0 failed, 1 without MOS devices" in out
+
+
+def test_mos_cell_without_its_gds_fails_in_a_configuration(tmp_path, capsys):
+    (tmp_path / "sizes.toml").write_text('[cell.nmos_row]\nprimitive = "mos_row"\n')
+    (tmp_path / "config.toml").write_text(f'[library]\ncells = ["nmos_row"]\nlayout = "{tmp_path}/{{cell}}.gds"\n'
+                                          f'schematic = "{ROOT}/cells/{{cell}}.spice"\n')
+    assert rings.main(["--config", str(tmp_path / "config.toml"), "--sizes", str(tmp_path / "sizes.toml")]) == 1
+    assert "cannot read" in capsys.readouterr().out

@@ -107,7 +107,7 @@ def test_every_corner_of_the_limits_file():
     assert names == {"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf", "fs"}
     for device in tables.DEVICES:
         for corner in names:
-            assert tables.lengths(device, corner)[:6] == [0.15, 0.5, 1.0, 2.0, 3.0, 4.0]
+            assert tables.lengths(device, corner)[:7] == [0.15, 0.5, 1.0, 2.0, 3.0, 3.5, 4.0]
     assert tables.lengths("nfet", "ss_cold") == list(tables.LENGTHS)
 
 

@@ -1,4 +1,4 @@
-"""Pin landing check: a block can land a via2 and a met3 pad on every pin of a cell."""
+"""Pin landing check: a block can land a via2 and a met3 pad on every met1 and met2 pin, and a wire on every other pin."""
 
 import argparse
 import sys
@@ -9,7 +9,11 @@ import klayout.db as kdb
 from habitgrid.tech import rules
 from habitgrid.tech.layers import gds_number
 
-PIN_METALS = ("met1", "met2")
+PIN_METALS = ("met1", "met2", "met3", "met4")
+
+# a pin on a block's own routing layers is a landing as it is, at least as wide as the layer's wire
+WIDTHS = {"met3": rules.MET3_WIDTH, "met4": rules.MET4_WIDTH}
+SPACES = {"met2": rules.MET2_SPACE, "met3": rules.MET3_SPACE, "met4": rules.MET4_SPACE}
 
 
 def _square(centre, size):
@@ -18,22 +22,25 @@ def _square(centre, size):
 
 
 def pins(layout, cell):
-    """(net, metal, landing point) of every labelled pin shape of the cell."""
+    """(net, metal, landing point, pin shape) of every labelled pin shape of the cell."""
     found = []
     for metal in PIN_METALS:
-        shapes = kdb.Region(cell.begin_shapes_rec(layout.layer(*gds_number(metal, "pin"))))
+        shapes = kdb.Region(cell.begin_shapes_rec(layout.layer(*gds_number(metal, "pin")))).merged()
         for text in cell.shapes(layout.layer(*gds_number(metal, "label"))).each():
             if not text.is_text():
                 continue
             point = kdb.Point(text.text.x, text.text.y)
-            if shapes.interacting(kdb.Region(_square(point, 2))).is_empty():
+            under = shapes.interacting(kdb.Region(_square(point, 2)))
+            if under.is_empty():
                 raise ValueError(f"label {text.text.string} on {metal} has no pin shape under it")
-            found.append((text.text.string, metal, point))
+            found.append((text.text.string, metal, point, under))
     return found
 
 
-def stack(metal, point):
-    """Cuts and pads of a landing at a point of a pin on met1 or met2."""
+def stack(metal, point, pin=None):
+    """Cuts and pads of a landing at a point of a pin: a via2 and a met3 pad on met1 or met2, the pin itself above."""
+    if metal in WIDTHS:
+        return {metal: pin.bbox()}
     shapes = {"via2": _square(point, rules.VIA2), "met3": _square(point, rules.LANDING)}
     if metal == "met1":
         shapes["via"] = _square(point, rules.VIA)
@@ -62,17 +69,25 @@ def faults(gds_path, cell_name):
     if cell is None:
         return [f"GDS {gds_path}: no cell named {cell_name}"]
     try:
-        landings = [(net, metal, stack(metal, point)) for net, metal, point in pins(layout, cell)]
+        found_pins = pins(layout, cell)
     except ValueError as error:
         return [f"cell {cell_name}: {error}"]
-    if not landings:
+    if not found_pins:
         return [f"cell {cell_name}: no pin found"]
+    landings = [(net, metal, stack(metal, point, pin)) for net, metal, point, pin in found_pins]
 
     drawn = {name: kdb.Region(cell.begin_shapes_rec(layout.layer(*gds_number(name)))).merged()
              for name in ("met1", "met2", "met3")}
     found = []
-    for net, metal, shapes in landings:
-        where = f"{net} at ({shapes['via2'].center().x / 1000:.3f}, {shapes['via2'].center().y / 1000:.3f})"
+    for (net, metal, shapes), (_, _, point, pin) in zip(landings, found_pins):
+        where = f"{net} at ({point.x / 1000:.3f}, {point.y / 1000:.3f})"
+
+        # a pin on met3 or met4 takes a wire of the layer's width
+        if metal in WIDTHS:
+            width = WIDTHS[metal]
+            if not pin.width_check(width).is_empty():
+                found.append(f"{where}: {metal} pin narrower than the {metal} width of {width / 1000:.3f} um")
+            continue
 
         # enclosures of the cuts
         met2 = drawn["met2"] + kdb.Region(shapes["met2"]) if "met2" in shapes else drawn["met2"]
@@ -107,10 +122,9 @@ def faults(gds_path, cell_name):
         for other, _, others in landings[index + 1:]:
             if other == net:
                 continue
-            for layer in ("met3", "met2"):
+            for layer, space in SPACES.items():
                 if layer in shapes and layer in others:
                     gap = _distance(shapes[layer], others[layer])
-                    space = rules.MET3_SPACE if layer == "met3" else rules.MET2_SPACE
                     if gap < space:
                         found.append(f"{layer} pads of {net} and {other} are {gap / 1000:.3f} um apart, under {space / 1000:.3f} um")
     return found

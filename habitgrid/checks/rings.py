@@ -319,6 +319,14 @@ def configured_cells(config_path, sizes_path):
     return [(cell, layout.format(cell=cell), schematic.format(cell=cell)) for cell in cells]
 
 
+def _mos_count_or_none(schematic, cell):
+    """MOS count of a schematic, None where it cannot be read, so that the full check reports why."""
+    try:
+        return schematic_mos_count(Path(schematic), cell)
+    except SchematicError:
+        return None
+
+
 # command line
 
 def main(argv=None):
@@ -344,8 +352,13 @@ def main(argv=None):
     else:
         parser.error("give a GDS with --cell and --schematic, or --config with --sizes")
 
-    failed = 0
+    failed = skipped = 0
     for cell, gds, schematic in cells:
+        # a cell of no MOS device, such as a capacitor, has no body to ring
+        if arguments.config and _mos_count_or_none(schematic, cell) == 0:
+            print(f"{cell}: not applicable, its schematic holds no MOS device")
+            skipped += 1
+            continue
         faults = check(gds, cell, schematic)
         for fault in faults:
             print(fault)
@@ -354,7 +367,7 @@ def main(argv=None):
         else:
             print(f"{cell}: every device inside its own closed body tap ring")
     if arguments.config:
-        print(f"{len(cells)} cells checked, {failed} failed")
+        print(f"{len(cells) - skipped} cells checked, {failed} failed, {skipped} without MOS devices")
     return 1 if failed else 0
 
 

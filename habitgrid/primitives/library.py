@@ -3,6 +3,7 @@
 from habitgrid.tech import rules
 from habitgrid.tech.mos import DEVICES, ParameterError, check_count, check_length, check_width
 from habitgrid.primitives.cell import Island, Plan, dummy_island, make
+from habitgrid.primitives.mim import mim_capacitor
 
 # shortest device whose dummy gate bar may sit on the same side as its neighbour's, by the npc spacing
 ABUT_MIN_LENGTH = rules.NPC_SPACE + rules.LICON + 2 * rules.NPC_ENCLOSURE - rules.CONTACT_GAP
@@ -217,4 +218,4 @@ def abutted_dummies(cell):
 
 
 KINDS = {"mos_row": mos_row, "differential_pair": differential_pair, "simple_mirror": simple_mirror,
-         "cascode_mirror": cascode_mirror, "switch_array": switch_array}
+         "cascode_mirror": cascode_mirror, "switch_array": switch_array, "mim_capacitor": mim_capacitor}

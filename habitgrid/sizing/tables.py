@@ -21,7 +21,7 @@ LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 COMMAND = "make tables"
 
 DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
-LENGTHS = (0.15, 0.5, 1.0, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0, 12.0, 16.0, 20.0)
+LENGTHS = (0.15, 0.5, 1.0, 2.0, 3.0, 3.5, 4.0, 6.0, 8.0, 10.0, 12.0, 16.0, 20.0)
 WIDTH = 1.0
 VDS = 0.9
 VDD = 1.8

@@ -64,3 +64,17 @@ RING_CLEARANCE = 600
 NWELL_ENCLOSURE = 180
 WELL_TO_RING = 500
 ISLAND_GAP = 1200
+
+# metal-insulator-metal capacitor, capm over a met3 bottom plate
+CAPM_WIDTH = 1000
+CAPM_SPACE = 840
+CAPM_MAX_ASPECT = 20
+MET3_CAPM_ENCLOSURE = 140
+CAPM_VIA3_ENCLOSURE = 140
+VIA3 = 200
+VIA3_SPACE = 200
+MET4_VIA3_ENCLOSURE = 65
+MET4_WIDTH = 300
+MET4_SPACE = 300
+# largest side of the kit's MIM generator in Magic, because no rule deck checks a largest side
+MIM_MAX_SIDE = 30000

@@ -7,7 +7,9 @@ import klayout.db as kdb
 
 # layer numbers written out, so that a wrong layer map in the library shows up as failing cases
 LAYERS = {"met1": (68, 20), "met1_pin": (68, 16), "met1_label": (68, 5),
-          "met2": (69, 20), "met2_pin": (69, 16), "met2_label": (69, 5), "met3": (70, 20)}
+          "met2": (69, 20), "met2_pin": (69, 16), "met2_label": (69, 5),
+          "met3": (70, 20), "met3_pin": (70, 16), "met3_label": (70, 5),
+          "met4": (71, 20), "met4_pin": (71, 16), "met4_label": (71, 5)}
 
 
 def pin(cell, layers, net, metal, box):
@@ -53,6 +55,13 @@ def main(folder):
     written.append(write(folder, "pins_met3_near", [bus("A", 0, 0)], [("met3", kdb.Box(549, -250, 1000, 250))]))
     written.append(write(folder, "pins_met3_clear", [bus("A", 0, 0)], [("met3", kdb.Box(550, -250, 1000, 250))]))
     written.append(write(folder, "pins_unlabelled_shape", [], [("met2", kdb.Box(0, 0, 400, 300))]))
+
+    # pins on met3 and met4 at the 300 nm wire width and 5 nm under it, beside a met2 bus of another net
+    for metal in ("met3", "met4"):
+        for name, width in ((f"pins_{metal}_wide", 300), (f"pins_{metal}_narrow", 295)):
+            written.append(write(folder, name, [("TOP", metal, kdb.Box(2000, 0, 2000 + width, 400)), bus("A", 0, 0)]))
+    written.append(write(folder, "pins_met3_beside_pad", [("TOP", "met3", kdb.Box(549, -250, 1000, 250)), bus("A", 0, 0)]))
+    written.append(write(folder, "pins_met3_clear_of_pad", [("TOP", "met3", kdb.Box(550, -250, 1000, 250)), bus("A", 0, 0)]))
     layout = kdb.Layout()
     cell = layout.create_cell("pins_label_only")
     cell.shapes(layout.layer(69, 5)).insert(kdb.Text("A", kdb.Trans(0, 0)))
