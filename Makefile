@@ -24,8 +24,11 @@ netlists:
 	$(PYTHON) -m habitgrid.netlist.primitives sizes/primitives.toml build/cells
 	$(PYTHON) -m habitgrid.netlist.integrating_sampler sizes/integrating_sampler.toml build/cells
 
+BLOCK_LOGIC := inverter sense_inverter nor2 delay_inverter
 layouts:
 	$(PYTHON) -m habitgrid.build
+	$(PYTHON) -m habitgrid.build --sizes sizes/integrating_sampler.toml $(BLOCK_LOGIC)
+	$(PYTHON) -m habitgrid.blocks.strongarm
 
 # committed views, each step built from the committed output of the one before
 views:
@@ -38,6 +41,7 @@ images: layouts
 
 rings:
 	$(PYTHON) -m habitgrid.checks.rings --config signoff/primitives.toml --sizes sizes/primitives.toml
+	$(PYTHON) -m habitgrid.checks.rings --config signoff/integrating_sampler.toml --sizes sizes/integrating_sampler.toml
 
 # wiring capacitance of the matched halves after extraction
 BALANCED := input_pair centroid_pair_wide
@@ -47,6 +51,9 @@ balance:
 		$(PYTHON) -m habitgrid.checks.balance build/extracted/$$cell.spice --cell $$cell \
 			--pair GP:GN:VSS --pair DP:DN --percent 5 || exit 1; \
 	done
+	signoff extract signoff/integrating_sampler.toml strongarm
+	$(PYTHON) -m habitgrid.checks.balance build/extracted/strongarm.spice --cell strongarm \
+		--pair P:Q --pair OUTP:OUTN --femtofarads 0.3
 
 pytest:
 	$(PYTHON) -m pytest -q

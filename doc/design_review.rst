@@ -26,14 +26,14 @@ First review of the plan
      - The StrongARM offset budget does not close when only the input pair is counted.
      - serious
      - Input pair of 10 um2 or more, every latch device's share summed by the sizing code.
-     - ``offset`` bench at 1.1 V and 1.6 V.
-     - not built yet
+     - ``offset`` bench at 1.1 V and 1.6 V; ``habitgrid.sizing.integrating_sampler`` sums each pair's share from a threshold step of one device in ngspice (1.70 mV at 1.1 V, 2.04 mV at 1.6 V); ``tests/test_sampler_sizing.py`` compares the prediction with 30 Monte Carlo samples.
+     - built on the schematic
    * - 3
      - The sampler common mode leaves the range of the offset bench over the MIM and bias corners.
      - serious
      - The offset bench points are 1.1 V and 1.6 V, and the sizing code prints the common mode at each corner.
-     - ``offset`` bench at both points.
-     - not built yet
+     - ``offset`` bench at both points; the sizing prints the common mode per corner (1.19 V to 1.54 V with the 1.2 pF capacitor).
+     - built on the schematic
    * - 4
      - The ROM reads the old row while the address settles at the rising edge.
      - blocker
@@ -68,8 +68,8 @@ First review of the plan
      - The signal at ss_hot is 35 mV at 6 mV input, not 42 mV.
      - minor
      - Table corrected, sampler offset target of 3.5 mV.
-     - ``pattern`` bench at ss_hot.
-     - not built yet
+     - ``pattern`` bench at ss_hot; the sizing predicts 33.0 mV at ss_hot and 62.7 mV at tt.
+     - built on the schematic
 
 Second review of the plan
 -------------------------
@@ -200,7 +200,7 @@ Review of the primitive library
 Review of the block layout stage and audit of the library
 ---------------------------------------------------------
 
-The numbers follow those of the plan's review. Findings 10 and 11 belong to the latch sampler and are listed when it is drawn.
+The numbers follow those of the plan's review.
 
 .. list-table::
    :header-rows: 1
@@ -212,6 +212,18 @@ The numbers follow those of the plan's review. Findings 10 and 11 belong to the 
      - Fix
      - Covering test or run
      - Status
+   * - 10
+     - The StrongARM's cross-coupled nfets cannot be drawn with the pair primitive, because their sources are the separate nodes P and Q.
+     - blocker
+     - ``habitgrid.blocks.strongarm`` draws the core as one mirror-symmetric cell, the cross-coupled nfets on separate sources, the input pair common-centroid.
+     - LVS of ``strongarm`` with device sizes in ``signoff run signoff/integrating_sampler.toml``; ``tests/test_strongarm.py`` mirror test, with a half shifted by one grid step that must fail.
+     - fixed for ``strongarm``; ``latch_sampler`` is not laid out yet
+   * - 11
+     - A layout imbalance of 1 fF on P or Q gives 12 mV to 23 mV of offset and is invisible to a sigma over samples.
+     - serious
+     - Mirrored routing; the nets change sides in three crossovers on the axis, because a net crossing the axis meets its own mirror image there. ``habitgrid.checks.balance`` fails when P and Q, or OUTP and OUTN, differ by more than 0.3 fF after ``signoff extract``.
+     - ``make balance``: P 8.759 fF against Q 8.727 fF, OUTP 15.668 fF against OUTN 15.683 fF; ``tests/test_balance.py``. The ``sampler_systematic_offset`` row has run on the schematic only.
+     - fixed for the core; the row after extraction is pending
    * - 12
      - The cascode mirror misses any matching figure: 30 Monte Carlo samples of the extracted 1:4 mirror at 20 nA gave 5.7 % sigma, because its units were sized for weak inversion and the signed-off ``mirror_ratio`` runs without mismatch.
      - blocker
@@ -260,3 +272,47 @@ The numbers follow those of the plan's review. Findings 10 and 11 belong to the 
      - New cases: a unit subckt of two devices instantiated twice (4 devices), an nfet whose p-tap ring lies in an n-well (must fail), and schematics of M element lines.
      - ``tests/test_rings.py``; the faults ``rings_subckt_counted_once``, ``rings_ptap_in_well`` and ``rings_m_lines_ignored`` in ``signoff/primitives.toml`` plant each mutation, which the tests must catch.
      - fixed
+
+Found while the integrating sampler was sized
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 26 26 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - S1
+     - The low-voltage cascode tail needs a cascode bias a threshold plus about 0.1 V above VSS, and the block has no current to make it from: the only current in is the 20 nA of IBIAS, which the tail copies. A stacked-diode cascode would need about 0.55 V at the tail node, which sits at 0.32 V to 0.48 V.
+     - serious
+     - The tail is a self-cascode: the cascode gates sit on the mirror gate, and the cascodes have 20 times the mirror's W/L (6 um by 1 um against units of 3 um by 10 um), so the mirror fingers stay near saturation. In ngspice operating points at five corners (tt, ss and ff at -40 C and 85 C) the 1:1 copy of 20 nA stays within 0.8 % for outputs from 0.2 V to 0.9 V.
+     - ``test_output_and_drop_against_a_transient`` in ``tests/test_sampler_sizing.py`` (drop within 10 % of the prediction at tt); the ``pattern`` bench at every corner.
+     - built on the schematic
+   * - S2
+     - With a strong clocked tail the StrongARM's input pair reaches strong inversion at the 1.6 V common mode, and the cross-coupled nfets alone gave 5.7 mV of offset sigma against the 3.5 mV budget (a threshold step of 10 mV on one of them moved the offset by 14 mV).
+     - serious
+     - A weak tail of 0.42 um by 2 um keeps the input pair in moderate inversion while it integrates. The latch devices' share falls to 1.12 mV and the summed sigma to 2.04 mV at 1.6 V, for a decision 5 ns to 7 ns after the clock edge at 1 mV input over the corners tried (tt, ss_cold, ff_hot).
+     - The sizing's threshold steps; ``offset`` bench over 30 samples at 1.1 V and 1.6 V; ``pattern`` bench.
+     - built on the schematic
+   * - S3
+     - 30 Monte Carlo samples of seed 1 read 25 % under the StrongARM prediction at 1.6 V (1.53 mV against 2.04 mV), while 100 samples of seeds 1 and 2 read 1.85 mV and 2.12 mV.
+     - minor
+     - None: the prediction stands, and the test stays in as a listed failure.
+     - ``test_strongarm_sigma_against_30_samples`` in ``tests/test_sampler_sizing.py``, marked as an expected failure.
+     - open
+   * - S4
+     - The NAND set-reset latch on the StrongARM outputs loads them by its state, so the sampler's threshold moved by 9 mV to 20 mV with its last decision (the ``offset`` bench on the schematic at every corner), which no locked row catches.
+     - serious
+     - Each StrongARM output drives an inverter of the least widths, and a NOR set-reset latch holds the decision, so every decision starts from the same load. The hysteresis fell to under 0.5 mV at every corner.
+     - ``offset`` bench, which prints ``hysteresis_mv`` from the two thresholds it finds.
+     - fixed on the schematic
+   * - S5
+     - The 30 locked samples of ``sampler_offset`` read 2.94 mV at 1.6 V against 2.06 mV predicted. Giving the devices of any one logic cell a negligible mismatch (mult of 10\ :sup:`6`) in copies of those 30 runs changed every StrongARM draw and gave 2.11 mV, so the spread is one of sampling, not of the logic cells.
+     - minor
+     - None: the row is met with the locked samples, and the figure carries a sampling spread of about a third.
+     - ``sampler_offset`` row; the probe runs are not committed.
+     - open

@@ -71,7 +71,7 @@ The guard rings enclose the whole content of the cell at 0.6 um. An nfet cell ha
 Pins
 ----
 
-Every signal port leaves on its met2 bus to the left of the cell, where the pin shape and label are drawn. The buses are 0.5 um apart, too close for two met3 landings side by side, so the pins of neighbouring tracks alternate between two columns 0.8 um apart. The supply pins are the bottom sides of the rings on met1. ``habitgrid.checks.pins`` lands on every met1 and met2 pin a via2 and a 0.5 um met3 pad, with a via1 and a met2 pad under them on a met1 pin. A pin on met3 or met4, where a block wires without a via, is a landing as it stands, and it fails when it is narrower than the 0.3 um wire width of its layer. The check fails on a met2, met3 or met4 spacing error, a cut not enclosed by the distances of ``habitgrid.tech.rules``, two pads of different nets that touch, a label without a pin shape, or a cell without pins. ``tests/test_pins.py`` runs it on every cell of ``sizes/primitives.toml`` and on cases of pins 0.795 um apart, stacked pins, a narrow bus, met3 and met4 pins 0.295 um wide, and a met3 pin 0.299 um from the met3 pad of a met2 pin, which must fail.
+Every signal port leaves on its met2 bus to the left of the cell, where the pin shape and label are drawn, except in the logic cells, whose pins are described under Logic cells. The buses are 0.5 um apart, too close for two met3 landings side by side, so the pins of neighbouring tracks alternate between two columns 0.8 um apart. The supply pins are the bottom sides of the rings on met1. ``habitgrid.checks.pins`` lands on every met1 and met2 pin a via2 and a 0.5 um met3 pad, with a via1 and a met2 pad under them on a met1 pin. A pin on met3 or met4, where a block wires without a via, is a landing as it stands, and it fails when it is narrower than the 0.3 um wire width of its layer. The check fails on a met2, met3 or met4 spacing error, a cut not enclosed by the distances of ``habitgrid.tech.rules``, two pads of different nets that touch, a label without a pin shape, or a cell without pins. ``tests/test_pins.py`` runs it on every cell of ``sizes/primitives.toml`` and on cases of pins 0.795 um apart, stacked pins, a narrow bus, met3 and met4 pins 0.295 um wide, and a met3 pin 0.299 um from the met3 pad of a met2 pin, which must fail.
 
 MIM capacitor
 -------------
@@ -193,6 +193,463 @@ The extracted netlist that signoff simulates adds wiring capacitance to the devi
 
 The guard ring check fails the MIM cells, because it finds no MOS device in them (see Results).
 
+Logic cells
+-----------
+
+``habitgrid.primitives.logic`` draws the CMOS gates of the blocks as three primitive kinds, ``inverter``, ``nand2`` and ``nor2``. Each takes ``nfet_width``, ``pfet_width`` and ``length`` in um, and every logic device is one finger of that width and length. A cell is an nfet row in a p-tap ring tied to VSS and, above it, a pfet row mirrored about the horizontal in an n-well with an n-tap ring tied to VDD. Both rings are strapped on met1 all round, so the inputs and the output cross from one row to the other on met2 over the two ring sides. The n-tap ring stands 0.68 um above the p-tap ring, which is the n-well enclosure of 0.18 um and the 0.5 um from the well to a p-tap that the pfet cells keep. No p-tap ring is drawn round the well, because the p-tap ring of the nfets ties the substrate and neither DRC nor the guard ring check asks for a second one.
+
+Each row holds its logic fingers on one island between two dummy islands. Read from left to right, the columns and gates of the island are as below, so the A device sits beside Y in every row and the B device of a series stack sits at the supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - nfet row
+     - pfet row
+   * - ``inverter``
+     - Y, A, VSS
+     - Y, A, VDD
+   * - ``nand2``
+     - Y, A, stack, B, VSS (series)
+     - Y, A, VDD, B, Y (parallel)
+   * - ``nor2``
+     - Y, A, VSS, B, Y (parallel)
+     - Y, A, stack, B, VDD (series)
+
+The A gate bar faces the other row and has its pad on the right, and the B gate bar faces away from it with its pad on the left. Both rows have the same islands, so every input pad and the left Y column stand at the same x in both rows. A met1 riser runs from each pad and Y column to a via1 above its row, and where a row has Y on both end columns a met2 bus on a track nearer the row joins them. One vertical met2 link per net then runs from the landing in the nfet row to the landing in the pfet row. The links are 0.26 um wide, as much as a via1 needs, because the B pad and the Y column are only 0.43 um apart. The supply columns run on met1 straight to the far side of their ring.
+
+No row has the body rail on both end columns, so the dummies stand on islands of their own 1.2 um from the logic island, with gate, source and drain on the body of their row, as in a MOS row of odd finger count. The schematic lists them as one group of two per row with all four terminals on the body, which LVS drops as shorted devices and the guard ring check counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - ``VDD``
+     - met1
+     - top side of the n-tap ring
+   * - ``VSS``
+     - met1
+     - bottom side of the p-tap ring
+   * - ``A``, ``B``
+     - met2
+     - on the input link, between the rings
+   * - ``Y``
+     - met2
+     - on the output link, between the rings
+
+The signal pins lie inside the cell rather than at its left edge, and a block reaches them on met3 over the rings. The pins of neighbouring links alternate between two heights 0.8 um apart about the middle of the gap between the rings, so each takes a via2 and a met3 pad in ``habitgrid.checks.pins``.
+
+The six cells below are signed off in ``signoff/primitives.toml``. An inverter with an nfet of 0.42 um and a pfet of 1.0 um, 0.5 um long, is 86.4 um2, and a NAND2 with nfets of 0.84 um and pfets of 1.0 um, 0.5 um long, is 115.5 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - nfet (um)
+     - pfet (um)
+     - Length (um)
+     - Area (um2)
+   * - ``inverter_minimum``
+     - 0.42
+     - 0.42
+     - 0.15
+     - 70.5
+   * - ``inverter_long``
+     - 0.42
+     - 0.42
+     - 4.0
+     - 171.5
+   * - ``nand2_minimum``
+     - 0.42
+     - 0.42
+     - 0.15
+     - 88.3
+   * - ``nand2_wide``
+     - 2.0
+     - 3.0
+     - 0.5
+     - 147.6
+   * - ``nor2_minimum``
+     - 0.42
+     - 0.42
+     - 0.15
+     - 88.3
+   * - ``nor2_long``
+     - 0.42
+     - 0.84
+     - 2.0
+     - 176.8
+
+The ``logic`` bench, ``benches/logic.sp``, drives input A of each of the six cells from 0 V to 1.8 V in 1 ns at 2 ns and back at 22 ns, holds B at the level that lets A switch the output (high for ``nand2``, low for ``nor2``) and loads Y with 5 fF. It prints the fall and rise delays from the input to the output, each at half the supply. Two more copies of each cell, one with every input low and one with every input high, give the leakage as the current drawn from their own VDD source. The tables give the delays from ``signoff sim signoff/primitives.toml logic --schematic`` and from ``signoff sim signoff/primitives.toml logic``, which simulates the extracted netlists, and the leakage from the second. The extracted wiring adds 2 % to 57 % to the delays.
+
+.. list-table:: ``inverter_minimum``
+   :header-rows: 1
+
+   * - Corner
+     - Fall, schematic (ps)
+     - Fall, extracted (ps)
+     - Rise, schematic (ps)
+     - Rise, extracted (ps)
+     - Leakage, inputs low (pA)
+     - Leakage, inputs high (pA)
+   * - tt
+     - 132
+     - 156
+     - 277
+     - 315
+     - 0.0377
+     - 14.5
+   * - ss_cold
+     - 189
+     - 216
+     - 383
+     - 426
+     - 0.00183
+     - 2.3
+   * - ss_hot
+     - 180
+     - 210
+     - 293
+     - 336
+     - 0.331
+     - 59.3
+   * - ff_cold
+     - 91
+     - 111
+     - 267
+     - 300
+     - 0.00281
+     - 1.28
+   * - ff_hot
+     - 88
+     - 108
+     - 200
+     - 230
+     - 11.7
+     - 3138
+   * - sf
+     - 64
+     - 89
+     - 362
+     - 401
+     - 0.747
+     - 1.38
+   * - fs
+     - 200
+     - 225
+     - 201
+     - 239
+     - 0.00408
+     - 376
+
+.. list-table:: ``inverter_long``
+   :header-rows: 1
+
+   * - Corner
+     - Fall, schematic (ps)
+     - Fall, extracted (ps)
+     - Rise, schematic (ps)
+     - Rise, extracted (ps)
+     - Leakage, inputs low (pA)
+     - Leakage, inputs high (pA)
+   * - tt
+     - 1172
+     - 1392
+     - 4135
+     - 5068
+     - 0.0386
+     - 0.521
+   * - ss_cold
+     - 974
+     - 1294
+     - 3662
+     - 5411
+     - 0.00187
+     - 2.57
+   * - ss_hot
+     - 1638
+     - 1681
+     - 5206
+     - 5419
+     - 0.816
+     - 2.84
+   * - ff_cold
+     - 818
+     - 1015
+     - 3118
+     - 4301
+     - 0.00207
+     - 0.124
+   * - ff_hot
+     - 1342
+     - 1372
+     - 4196
+     - 4393
+     - 1.71
+     - 0.395
+   * - sf
+     - 1108
+     - 1305
+     - 4626
+     - 5606
+     - 0.116
+     - 0.522
+   * - fs
+     - 1244
+     - 1487
+     - 3714
+     - 4597
+     - 0.0141
+     - 0.522
+
+.. list-table:: ``nand2_minimum``
+   :header-rows: 1
+
+   * - Corner
+     - Fall, schematic (ps)
+     - Fall, extracted (ps)
+     - Rise, schematic (ps)
+     - Rise, extracted (ps)
+     - Leakage, inputs low (pA)
+     - Leakage, inputs high (pA)
+   * - tt
+     - 173
+     - 222
+     - 279
+     - 338
+     - 0.00535
+     - 29
+   * - ss_cold
+     - 232
+     - 284
+     - 386
+     - 450
+     - 0.00185
+     - 4.59
+   * - ss_hot
+     - 233
+     - 293
+     - 295
+     - 361
+     - 0.321
+     - 119
+   * - ff_cold
+     - 125
+     - 165
+     - 268
+     - 320
+     - 0.00187
+     - 2.56
+   * - ff_hot
+     - 133
+     - 174
+     - 198
+     - 245
+     - 1.36
+     - 6276
+   * - sf
+     - 102
+     - 150
+     - 365
+     - 426
+     - 0.0649
+     - 2.77
+   * - fs
+     - 246
+     - 297
+     - 203
+     - 260
+     - 0.00303
+     - 753
+
+.. list-table:: ``nand2_wide``
+   :header-rows: 1
+
+   * - Corner
+     - Fall, schematic (ps)
+     - Fall, extracted (ps)
+     - Rise, schematic (ps)
+     - Rise, extracted (ps)
+     - Leakage, inputs low (pA)
+     - Leakage, inputs high (pA)
+   * - tt
+     - 145
+     - 210
+     - 380
+     - 450
+     - 0.0814
+     - 1.83
+   * - ss_cold
+     - 154
+     - 214
+     - 434
+     - 500
+     - 0.0018
+     - 1.82
+   * - ss_hot
+     - 170
+     - 245
+     - 361
+     - 437
+     - 2.57
+     - 3.77
+   * - ff_cold
+     - 122
+     - 177
+     - 404
+     - 465
+     - 0.0021
+     - 1.83
+   * - ff_hot
+     - 137
+     - 204
+     - 332
+     - 400
+     - 4.85
+     - 3.8
+   * - sf
+     - 125
+     - 190
+     - 411
+     - 480
+     - 0.197
+     - 1.83
+   * - fs
+     - 165
+     - 231
+     - 351
+     - 419
+     - 0.0351
+     - 1.83
+
+.. list-table:: ``nor2_minimum``
+   :header-rows: 1
+
+   * - Corner
+     - Fall, schematic (ps)
+     - Fall, extracted (ps)
+     - Rise, schematic (ps)
+     - Rise, extracted (ps)
+     - Leakage, inputs low (pA)
+     - Leakage, inputs high (pA)
+   * - tt
+     - 134
+     - 173
+     - 378
+     - 464
+     - 0.0753
+     - 2.94
+   * - ss_cold
+     - 193
+     - 235
+     - 498
+     - 604
+     - 0.00357
+     - 2.3
+   * - ss_hot
+     - 184
+     - 230
+     - 404
+     - 503
+     - 0.663
+     - 16.9
+   * - ff_cold
+     - 93
+     - 125
+     - 358
+     - 434
+     - 0.00582
+     - 0.632
+   * - ff_hot
+     - 85
+     - 119
+     - 288
+     - 357
+     - 23.3
+     - 493
+   * - sf
+     - 67
+     - 105
+     - 479
+     - 574
+     - 1.49
+     - 1.18
+   * - fs
+     - 203
+     - 243
+     - 291
+     - 374
+     - 0.00825
+     - 71.7
+
+.. list-table:: ``nor2_long``
+   :header-rows: 1
+
+   * - Corner
+     - Fall, schematic (ps)
+     - Fall, extracted (ps)
+     - Rise, schematic (ps)
+     - Rise, extracted (ps)
+     - Leakage, inputs low (pA)
+     - Leakage, inputs high (pA)
+   * - tt
+     - 689
+     - 820
+     - 2408
+     - 3121
+     - 0.197
+     - 0.337
+   * - ss_cold
+     - 630
+     - 757
+     - 2538
+     - 3342
+     - 0.0042
+     - 0.343
+   * - ss_hot
+     - 913
+     - 1112
+     - 2633
+     - 3414
+     - 3.33
+     - 0.727
+   * - ff_cold
+     - 529
+     - 613
+     - 2157
+     - 2787
+     - 0.00506
+     - 0.33
+   * - ff_hot
+     - 709
+     - 840
+     - 2234
+     - 2869
+     - 7.86
+     - 0.715
+   * - sf
+     - 646
+     - 765
+     - 2661
+     - 3449
+     - 0.621
+     - 0.337
+   * - fs
+     - 736
+     - 880
+     - 2193
+     - 2841
+     - 0.0647
+     - 0.338
+
+Leakage under about 0.01 pA is at the floor of the simulation, because the bench's gmin of 1e-15 S across each reverse-biased junction adds 1.8 fA. With every input high, the leakage of ``nand2_wide``, ``inverter_long`` and ``nor2_long`` changes by a factor of 3.2 at most from -40 C to 85 C at the ss and ff corners, where subthreshold conduction would change by orders of magnitude. An operating point of one off pfet of 3 um by 0.5 um alone gives 0.92 pA with 1.8 V from source to drain and 0.01 pA with 0.1 V, at tt and ss from -40 C to 85 C, so this current follows the drain voltage rather than the temperature.
+
+``signoff run`` does not run the bench, because no row of ``signoff/primitives.limits.toml`` names it. It is listed in ``signoff/primitives.toml``, where that run reports it as not run and passes. ``tests/test_benches.py`` runs it at tt on the schematics and compares the leakage of ``inverter_minimum`` with an ngspice operating point of its off device alone, 0.04698 pA against 0.04701 pA for the nfet and 14.53 pA for the pfet in both. It compares the delays with a second transient of the two devices alone under a piecewise-linear input, whose crossings are read from the waveform, 131.7 ps and 277.6 ps against 131.6 ps and 277.5 ps from the bench. A cell without its pfet, whose output never rises, voids the bench.
+
+``tests/test_primitives.py`` and ``tests/test_pins.py`` draw an inverter with an nfet of 0.42 um and a pfet of 1.0 um and a NAND2 with nfets of 0.84 um and pfets of 1.0 um, both 0.5 um long, and a NOR2 with nfets of 0.42 um and pfets of 0.84 um, 0.15 um long. They run the guard ring check against the schematic that the writer gives each, check that each row lies in its closed ring, that the end fingers of both rows are dummies on the body of their row, and that the A device of each series stack sits at Y and the B device at the supply, which a stack with its inputs exchanged fails. They land a via2 stack on every pin and refuse each width and length just past its limits, 0.42 um and 100 um for the widths and 0.15 um and 20 um for the length.
+
 Primitives
 ----------
 
@@ -235,6 +692,10 @@ Primitives
      - ``mim_capacitor``
      - plate width and length, or a capacitance through ``habitgrid.sizing.capacitor.plate_side``
      - one capm plate on a met3 bottom plate, its top plate joined to met4 by a via3 array, each plate reachable on its own metal at the cell edge
+   * - inverter, NAND2, NOR2
+     - ``inverter``, ``nand2``, ``nor2``
+     - nfet width, pfet width, length
+     - an nfet row in a p-tap ring and a pfet row in an n-tap ring inside the n-well, joined on met2 over the ring straps, with the A device of a series stack at Y
 
 A parameter outside its range raises ``ParameterError`` naming the parameter, the value and the limit, and nothing is drawn.
 
@@ -267,7 +728,7 @@ A parameter outside its range raises ``ParameterError`` naming the parameter, th
 Where klayout.db draws
 ----------------------
 
-laygo2 holds every shape of the templates and cells, but three steps are done with klayout.db. The GDS is written by ``habitgrid.tech.draw.write_gds``, because laygo2's own GDS output needs gdspy, which is not used here; the same function draws the pin purpose shapes and the text labels of the ports. The LEF abstract is written by ``habitgrid.abstract`` from the GDS, with pins and obstructions on li1 to met4. The pictures below are drawn by ``habitgrid.images`` with klayout.lay. The MIM capacitor adds no step of its own. Its capm, via3 and met4 shapes are laygo2 rectangles like those of the other layers, and ``write_gds`` maps them through the layer map.
+laygo2 holds every shape of the templates and cells, but three steps are done with klayout.db. The GDS is written by ``habitgrid.tech.draw.write_gds``, because laygo2's own GDS output needs gdspy, which is not used here; the same function draws the pin purpose shapes and the text labels of the ports. The LEF abstract is written by ``habitgrid.abstract`` from the GDS, with pins and obstructions on li1 to met4. The pictures below are drawn by ``habitgrid.images`` with klayout.lay. The MIM capacitor adds no step of its own. Its capm, via3 and met4 shapes are laygo2 rectangles like those of the other layers, and ``write_gds`` maps them through the layer map. The logic cells add none either.
 
 Signed-off cells
 ----------------
@@ -351,7 +812,7 @@ The cells in ``signoff/primitives.toml`` are generated from ``sizes/primitives.t
      - plate of 6.92 um by 6.92 um
      - 60.8
 
-The cells below are drawn at the edges of the parameter ranges (minimum width and length, one finger, odd finger counts, long devices, pfet versions of every primitive, the smallest, largest and narrowest MIM plates) and signed off in the same configuration, so that each generator is tried beyond the sizes the blocks use. They have no bench.
+The cells below are drawn at the edges of the parameter ranges (minimum width and length, one finger, odd finger counts, long devices, pfet versions of every primitive, the smallest, largest and narrowest MIM plates) and signed off in the same configuration, so that each generator is tried beyond the sizes the blocks use. The six logic cells at the end are measured by the ``logic`` bench, and the others have no bench.
 
 .. list-table::
    :header-rows: 1
@@ -440,8 +901,32 @@ The cells below are drawn at the edges of the parameter ranges (minimum width an
      - MIM capacitor
      - plate of 1.5 um by 30.0 um, aspect ratio 20
      - 73.5
+   * - ``inverter_minimum``
+     - inverter
+     - nfet and pfet of 0.42 um by 0.15 um
+     - 70.5
+   * - ``inverter_long``
+     - inverter
+     - nfet and pfet of 0.42 um by 4.0 um
+     - 171.5
+   * - ``nand2_minimum``
+     - NAND2
+     - nfets and pfets of 0.42 um by 0.15 um
+     - 88.3
+   * - ``nand2_wide``
+     - NAND2
+     - nfets of 2.0 um and pfets of 3.0 um, 0.5 um long
+     - 147.6
+   * - ``nor2_minimum``
+     - NOR2
+     - nfets and pfets of 0.42 um by 0.15 um
+     - 88.3
+   * - ``nor2_long``
+     - NOR2
+     - nfets of 0.42 um and pfets of 0.84 um, 2.0 um long
+     - 176.8
 
-The areas are those of the ``signoff run signoff/primitives.toml`` in the CI run described under Run times. Those of the MIM capacitor cells come from ``signoff run signoff/primitives.toml --only drc,lvs,pex,lef,rebuilt`` on the change that added them.
+The areas are those of the ``signoff run signoff/primitives.toml`` in the CI run described under Run times. Those of the MIM capacitor cells come from ``signoff run signoff/primitives.toml --only drc,lvs,pex,lef,rebuilt`` on the change that added them, and those of the logic cells from ``signoff run signoff/primitives.toml`` on the change that added them.
 
 .. image:: images/input_pair.png
 .. image:: images/small_pair.png
@@ -455,6 +940,12 @@ The areas are those of the ``signoff run signoff/primitives.toml`` in the CI run
 .. image:: images/nmos_switches.png
 .. image:: images/integration_capacitor.png
 .. image:: images/small_capacitor.png
+.. image:: images/inverter_minimum.png
+.. image:: images/inverter_long.png
+.. image:: images/nand2_minimum.png
+.. image:: images/nand2_wide.png
+.. image:: images/nor2_minimum.png
+.. image:: images/nor2_long.png
 
 Sizing of the input pair
 ------------------------
@@ -568,7 +1059,7 @@ Diffusion length and well proximity are not simulated, because the extracted net
 
 The ``mirror`` bench biases VCASC from a diode-connected nfet_01v8 of 0.42 um by 10 um fed with three times the reference current. The fault ``mirror_output_low`` removes one output unit from the layout and the schematic alike and is caught by ``spec:mirror_ratio`` at every corner (24.8 % to 24.9 %).
 
-The guard ring check ``python -m habitgrid.checks.rings`` passes on every transistor cell (``make rings``). It fails each of the five MIM capacitor cells with "no MOS device found", because it fails any cell without a MOS device, so ``make rings`` fails as long as the check treats these cells as it does now. Given ``--config`` and ``--sizes``, it takes the cells, their layouts and their schematics from the configuration, and it fails before checking anything when the configuration lists no cell or when its list differs from the cells that the build's loader reads from the sizes file. It fails a device unless the innermost closed ring of its own body tap around it, judged on the tap layer alone, lies within 5 um of its diffusion on the nearest side, and unless that ring holds no other ring of the same tap. The second condition catches a device whose own ring is missing inside a block ring that passes close by it, because the block ring holds the rings of the other primitives. The distance is not required on every side, because a row of islands in one ring puts the far side of an end island more than 5 um away.
+The guard ring check ``python -m habitgrid.checks.rings`` passes on every transistor cell (``make rings``). The five MIM capacitor cells hold no MOS device in their schematics, and the check reports them as not applicable. Given ``--config`` and ``--sizes``, it takes the cells, their layouts and their schematics from the configuration, and it fails before checking anything when the configuration lists no cell or when its list differs from the cells that the build's loader reads from the sizes file. It fails a device unless the innermost closed ring of its own body tap around it, judged on the tap layer alone, lies within 5 um of its diffusion on the nearest side, and unless that ring holds no other ring of the same tap. The second condition catches a device whose own ring is missing inside a block ring that passes close by it, because the block ring holds the rings of the other primitives. The distance is not required on every side, because a row of islands in one ring puts the far side of an end island more than 5 um away.
 
 Run times
 ---------

@@ -17,6 +17,9 @@ PARAMETERS = {
     "cascode_mirror": ["device", "unit_width", "length", "cascode_width", "cascode_length", "ratio", "dummies"],
     "switch_array": ["device", "width", "length", "count", "shared_source", "dummies"],
     "mim_capacitor": ["width", "length"],
+    "inverter": ["nfet_width", "pfet_width", "length"],
+    "nand2": ["nfet_width", "pfet_width", "length"],
+    "nor2": ["nfet_width", "pfet_width", "length"],
 }
 
 

@@ -22,6 +22,13 @@ CELLS = {
                                                dummies=2)),
 }
 
+# logic cells at 0.5 um and one at the least length
+LOGIC_CELLS = {
+    "logic_inverter": ("inverter", dict(nfet_width=0.42, pfet_width=1.0, length=0.5)),
+    "logic_nand2": ("nand2", dict(nfet_width=0.84, pfet_width=1.0, length=0.5)),
+    "logic_nor2": ("nor2", dict(nfet_width=0.42, pfet_width=0.84, length=0.15)),
+}
+
 
 @dataclass
 class Cell:
@@ -37,7 +44,7 @@ def cells(tmp_path_factory):
     """Every sample cell built once and written to GDS."""
     folder = tmp_path_factory.mktemp("gds")
     built = {}
-    for name, (kind, parameters) in CELLS.items():
+    for name, (kind, parameters) in {**CELLS, **LOGIC_CELLS}.items():
         design = library.KINDS[kind](name, **parameters)
         built[name] = Cell(name, kind, parameters, design, write_gds(design, folder / f"{name}.gds"))
     return built
@@ -45,4 +52,9 @@ def cells(tmp_path_factory):
 
 @pytest.fixture(params=list(CELLS))
 def cell(request, cells):
+    return cells[request.param]
+
+
+@pytest.fixture(params=list(LOGIC_CELLS))
+def logic_cell(request, cells):
     return cells[request.param]

@@ -59,3 +59,12 @@ def test_missing_file_fails(tmp_path, capsys):
 def test_bad_pair_argument_refused():
     with pytest.raises(SystemExit):
         run("on_limit", "--pair", "GP", "--percent", "5")
+
+
+def test_net_names_compare_without_case():
+    # signoff writes the matched inner nets of a layout in lower case
+    pairs, nets = balance.capacitances(CASES, "lower_case")
+    assert balance.capacitance(pairs, nets, "P", "VSS") == pytest.approx(8.759e-15)
+    assert balance.capacitance(pairs, nets, "Q") == pytest.approx(8.827e-15)
+    assert run("lower_case", "--pair", "P:Q", "--femtofarads", "0.3") == 0
+    assert run("lower_case", "--pair", "P:Q", "--femtofarads", "0.031") == 1

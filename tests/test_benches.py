@@ -142,3 +142,74 @@ def test_mirror_sigma_against_monte_carlo(tmp_path, copies, tolerance):
     assert len(set(deviations)) > 0.95 * copies
     cell = sizing.cells()["cascode_mirror"]
     assert statistics.stdev(deviations) == pytest.approx(cell["sigma_pct"], rel=tolerance)
+
+
+# logic cells
+
+LOGIC = ["inverter_minimum", "inverter_long", "nand2_minimum", "nand2_wide", "nor2_minimum", "nor2_long"]
+LOAD = 5e-15
+
+
+def logic_bench(folder, replaced=None):
+    """The logic bench at tt on the committed schematics, a cell taken from another file where replaced names one."""
+    files = [(replaced or {}).get(name, ROOT / "cells" / f"{name}.spice") for name in LOGIC]
+    (folder / "logic_cells.spice").write_text("".join(path.read_text() for path in files))
+    return bench(folder, "logic.sp", folder / "logic_cells.spice")
+
+
+@pytest.fixture(scope="module")
+def logic_log(tmp_path_factory):
+    return logic_bench(tmp_path_factory.mktemp("logic"))
+
+
+def test_logic_bench_prints_every_figure(logic_log):
+    for name in LOGIC:
+        for edge in ("fall", "rise"):
+            assert 10 < figure(logic_log, f"{name}_{edge}_ps") < 10000, (name, edge)
+        for level in ("low", "high"):
+            assert figure(logic_log, f"{name}_leak_{level}_pa") > 0, (name, level)
+
+
+def test_logic_bench_fails_an_output_that_never_rises(tmp_path):
+    with pytest.raises(AssertionError, match="inverter_minimum_rise"):
+        logic_bench(tmp_path, {"inverter_minimum": CASES / "bench_logic_no_pfet.spice"})
+
+
+@pytest.mark.parametrize("device, gate, drain, source, name", [
+    ("nfet", 0, 1.8, 0, "inverter_minimum_leak_low_pa"),
+    ("pfet", 1.8, 0, 1.8, "inverter_minimum_leak_high_pa"),
+])
+def test_logic_leakage_is_that_of_the_off_device(tmp_path, logic_log, device, gate, drain, source, name):
+    # the supply feeds the off device's drain or source alone, and the on device has no voltage across it
+    rail = "d" if drain else "s"
+    body = [".options gmin=1e-15 abstol=1e-14", f"vd d 0 {drain}", f"vg g 0 {gate}", f"vs s 0 {source}",
+            f"xm d g s s sky130_fd_pr__{device}_01v8 W=0.42 L=0.15 m=1 mult=1",
+            ".control", "op", f"echo leak $&i(v{rail})", ".endc"]
+    log = simulate(tmp_path, "tt", body)
+    alone = -float(re.search(r"(?m)^leak (\S+)$", log)[1]) * 1e12
+    assert figure(logic_log, name) == pytest.approx(alone, rel=0.05)
+
+
+def crossings(times, values, level):
+    """Times at which a sampled waveform crosses a level, rising or falling, by linear interpolation."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if (v0 - level) * (v1 - level) < 0:
+            found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return found
+
+
+def test_logic_delays_from_a_second_simulation(tmp_path, logic_log):
+    # the inverter's two devices alone, driven by a piecewise-linear input, read from the waveform
+    body = ["vdd vdd 0 1.8", "vin in 0 pwl(0 0 2n 0 3n 1.8 22n 1.8 23n 0)",
+            "xn y in 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=1 mult=1",
+            "xp y in vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=1 mult=1", f"cload y 0 {LOAD}",
+            ".tran 1p 42n 0 10p", ".control", "run", "wrdata waves.txt v(in) v(y)", ".endc"]
+    simulate(tmp_path, "tt", body)
+    rows = [[float(value) for value in line.split()] for line in (tmp_path / "waves.txt").read_text().splitlines()]
+    times, inputs, outputs = [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows]
+    input_edges, output_edges = crossings(times, inputs, 0.9), crossings(times, outputs, 0.9)
+    assert len(input_edges) == len(output_edges) == 2
+    fall, rise = [1e12 * (end - start) for start, end in zip(input_edges, output_edges)]
+    assert figure(logic_log, "inverter_minimum_fall_ps") == pytest.approx(fall, rel=0.03)
+    assert figure(logic_log, "inverter_minimum_rise_ps") == pytest.approx(rise, rel=0.03)

@@ -41,6 +41,12 @@ EXPECTED = {
     "capacitor_minimum": (1, 1),
     "capacitor_largest": (1, 1),
     "capacitor_narrow": (1, 1),
+    "inverter_minimum": (4, 6),
+    "inverter_long": (4, 6),
+    "nand2_minimum": (6, 8),
+    "nand2_wide": (6, 8),
+    "nor2_minimum": (6, 8),
+    "nor2_long": (6, 8),
 }
 
 
@@ -77,6 +83,25 @@ def test_cascode_topology():
     assert lines[3].startswith("XM2 mid_out IN VSS VSS ") and " m=8 " in lines[3]
     assert lines[4].startswith("XM3 IN VCASC mid_ref VSS ")
     assert lines[5].startswith("XM4 OUT VCASC mid_out VSS ") and " m=8 " in lines[5]
+
+
+@pytest.mark.parametrize("name, lines", [
+    ("nand2_wide", ["XM1 Y A stack VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ", "XM2 stack B VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ",
+                    "XM3 Y A VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.5 ", "XM4 Y B VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.5 "]),
+    ("nor2_long", ["XM1 Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ", "XM2 Y B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ",
+                   "XM3 Y A stack VDD sky130_fd_pr__pfet_01v8 W=0.84 L=2 ", "XM4 stack B VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=2 "]),
+])
+def test_logic_topology_with_a_at_y(name, lines):
+    written = netlist.subcircuit(name, netlist.load()[name]).splitlines()
+    assert [line[:len(expected)] for line, expected in zip(written[2:6], lines)] == lines
+    assert "XM5 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8" in written[6] and " m=2 mult=2" in written[6]
+    assert "XM6 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8" in written[7] and " m=2 mult=2" in written[7]
+
+
+def test_logic_cell_without_a_width_fails():
+    cell = {"primitive": "nand2", "nfet_width": 0.42, "length": 0.5, "ports": ["VDD", "VSS", "A", "B", "Y"]}
+    with pytest.raises(netlist.SizesError, match="cell nand2 lacks or misnames 'pfet_width'"):
+        netlist.subcircuit("nand2", cell)
 
 
 def test_pfet_body_and_dummies_on_vdd():

@@ -6,6 +6,7 @@ import pytest
 
 from habitgrid import build
 from habitgrid.checks import pins
+from habitgrid.primitives import logic
 from habitgrid.tech.draw import write_gds
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -35,6 +36,14 @@ def test_every_pin_of_every_sized_cell_takes_a_landing(sized_cells):
 
 def test_every_pin_of_every_sample_cell_takes_a_landing(cell):
     assert pins.faults(cell.gds, cell.name) == []
+
+
+def test_every_pin_of_every_logic_cell_takes_a_landing(logic_cell):
+    assert pins.faults(logic_cell.gds, logic_cell.name) == []
+    layout = kdb.Layout()
+    layout.read(str(logic_cell.gds))
+    found = [net for net, *_ in pins.pins(layout, layout.cell(logic_cell.name))]
+    assert sorted(found) == sorted(logic.ports(logic_cell.kind))
 
 
 def test_landings_cover_every_port(sized_cells):

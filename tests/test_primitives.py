@@ -7,7 +7,10 @@ import pytest
 
 from habitgrid import build
 from habitgrid.abstract import abstract
-from habitgrid.primitives import library
+from habitgrid.checks import rings
+from habitgrid.netlist import primitives as netlist
+from habitgrid.primitives import library, logic
+from habitgrid.tech.draw import write_gds
 from habitgrid.tech.layers import gds_number
 from habitgrid.tech.mos import ParameterError
 
@@ -84,7 +87,15 @@ class Nets:
 
 # dummies
 
-def dummy_ends(gds, body_name, dummies, source_name=None):
+def gates(layers, in_well=None):
+    """Gate polygons, only those in the n-well or only those outside it when in_well is given."""
+    found = (layers["poly"] & layers["diff"]).merged()
+    if in_well is not None:
+        found = found.interacting(layers["nwell"]) if in_well else found.not_interacting(layers["nwell"])
+    return list(found.each())
+
+
+def dummy_ends(gds, body_name, dummies, source_name=None, in_well=None):
     """Per row of fingers, the end finger pieces off the body net, the finger count, and whether an inner finger is on it.
 
     The inner side of the innermost dummy may sit on the source net, where the dummies share the source column.
@@ -95,7 +106,7 @@ def dummy_ends(gds, body_name, dummies, source_name=None):
     source = nets.label(source_name) if source_name else body
     layers = regions(gds)
     rows = {}
-    for polygon in (layers["poly"] & layers["diff"]).merged().each():
+    for polygon in gates(layers, in_well):
         box = polygon.bbox()
         rows.setdefault((box.bottom, box.top), []).append(box)
     found = []
@@ -284,6 +295,85 @@ def test_cut_ring_is_caught(tmp_path, cells):
         only_hole((layers["tap"] & layers["psdm"]).merged(), "p-tap")
 
 
+# logic cells
+
+def logic_schematic(cell, folder):
+    """The schematic that the netlist writer gives a sample logic cell."""
+    path = folder / f"{cell.name}.spice"
+    path.write_text(netlist.subcircuit(cell.name, dict(primitive=cell.kind, **cell.parameters, ports=logic.ports(cell.kind))))
+    return path
+
+
+def test_logic_devices_pass_the_ring_check(logic_cell, tmp_path):
+    assert rings.check(logic_cell.gds, logic_cell.name, logic_schematic(logic_cell, tmp_path)) == []
+
+
+def test_logic_rings_closed_round_each_row(logic_cell):
+    layers = regions(logic_cell.gds)
+    ptap = ((layers["tap"] & layers["psdm"]) - layers["nwell"]).merged()
+    ntap = (layers["tap"] & layers["nsdm"]).merged()
+    nfets = layers["diff"].not_interacting(layers["nwell"])
+    pfets = layers["diff"].interacting(layers["nwell"])
+    assert not nfets.is_empty() and not pfets.is_empty()
+    assert (nfets - only_hole(ptap, "p-tap")).is_empty()
+    assert (pfets - only_hole(ntap, "n-tap")).is_empty()
+    assert (pfets - layers["nwell"]).is_empty()
+    assert (ntap - layers["nwell"]).is_empty()
+    assert (layers["tap"] & layers["psdm"] & layers["nwell"]).is_empty()
+
+
+@pytest.mark.parametrize("body, in_well", [("VSS", False), ("VDD", True)])
+def test_logic_end_fingers_are_dummies_tied_to_body(logic_cell, body, in_well):
+    [(stray, count, inner_on_body)] = dummy_ends(logic_cell.gds, body, 1, in_well=in_well)
+    assert stray == []
+    assert count == len(logic.INPUTS[logic_cell.kind]) + 2
+    assert not inner_on_body
+
+
+def gate_neighbours(gds, in_well):
+    """(left, gate, right) nets of every finger of a row that is not on a supply, left to right, by their pin names."""
+    nets = Nets(gds)
+    labels = [shape.text.string for metal in ("met1", "met2")
+              for shape in nets.top.shapes(nets.layout.layer(*gds_number(metal, "label"))).each() if shape.is_text()]
+    names = {nets.label(name): name for name in labels}
+    found = []
+    for polygon in sorted(gates(regions(gds), in_well), key=lambda polygon: polygon.bbox().left):
+        box = polygon.bbox()
+        middle = box.center().y
+        left, right = kdb.Point(box.left - 20, middle), kdb.Point(box.right + 20, middle)
+        gate = names.get(nets.at("poly", box.center()), "inner")
+        if gate not in ("VDD", "VSS"):
+            found.append((names.get(nets.at("sd", left), "inner"), gate, names.get(nets.at("sd", right), "inner")))
+    return found
+
+
+LOGIC_ROWS = {
+    "inverter": {False: [("Y", "A", "VSS")], True: [("Y", "A", "VDD")]},
+    "nand2": {False: [("Y", "A", "inner"), ("inner", "B", "VSS")], True: [("Y", "A", "VDD"), ("VDD", "B", "Y")]},
+    "nor2": {False: [("Y", "A", "VSS"), ("VSS", "B", "Y")], True: [("Y", "A", "inner"), ("inner", "B", "VDD")]},
+}
+
+
+@pytest.mark.parametrize("in_well", [False, True])
+def test_logic_fingers_in_order_with_a_at_y(logic_cell, in_well):
+    assert gate_neighbours(logic_cell.gds, in_well) == LOGIC_ROWS[logic_cell.kind][in_well]
+
+
+@pytest.mark.parametrize("kind, in_well, supply", [("nand2", False, "VSS"), ("nor2", True, "VDD")])
+def test_swapped_series_stack_is_caught(monkeypatch, tmp_path, kind, in_well, supply):
+    monkeypatch.setitem(logic.INPUTS, kind, ["B", "A"])
+    gds = write_gds(library.KINDS[kind]("swapped", 0.42, 0.42, 0.5), tmp_path / "swapped.gds")
+    assert gate_neighbours(gds, in_well) == [("Y", "B", "inner"), ("inner", "A", supply)]
+
+
+def test_logic_supply_pins_on_outer_ring_sides(logic_cell):
+    layout, top = read(logic_cell.gds)
+    heights = {}
+    for shape in top.shapes(layout.layer(*gds_number("met1", "label"))).each():
+        heights[shape.text.string] = shape.text.y
+    assert heights["VSS"] < top.bbox().bottom + 1000 and heights["VDD"] > top.bbox().top - 1000
+
+
 # abstract
 
 def lef_pins(text):
@@ -302,6 +392,14 @@ def test_abstract_pin_per_port_and_size(cell, tmp_path):
     width, height = re.search(r"SIZE (\S+) BY (\S+) ;", text).groups()
     assert round(float(width) * 1000) == top.bbox().width()
     assert round(float(height) * 1000) == top.bbox().height()
+
+
+def test_abstract_of_logic_cell_names_its_ports(logic_cell):
+    ports = logic.ports(logic_cell.kind)
+    text = abstract(logic_cell.gds, logic_cell.name, ports)
+    assert lef_pins(text) == ports
+    assert "USE POWER" in text.split("  PIN VDD\n")[1].split("  END VDD")[0]
+    assert "USE GROUND" in text.split("  PIN VSS\n")[1].split("  END VSS")[0]
 
 
 def test_abstract_of_row_names_its_ports(cells):
@@ -374,6 +472,9 @@ ON_LIMIT = {
     "cascode_mirror": dict(device="nfet", unit_width=0.42, length=0.15, cascode_width=0.42, cascode_length=0.15,
                            ratio=1, dummies=1),
     "switch_array": dict(device="pfet", width=0.42, length=0.15, count=1, shared_source=False, dummies=1),
+    "inverter": dict(nfet_width=0.42, pfet_width=0.42, length=0.15),
+    "nand2": dict(nfet_width=0.42, pfet_width=0.42, length=0.15),
+    "nor2": dict(nfet_width=0.42, pfet_width=0.42, length=0.15),
 }
 
 LIMITS = [
@@ -413,6 +514,14 @@ LIMITS = [
     ("cascode_mirror", "device", "pfet", "pfet_01v8", "nfet"),
     ("switch_array", "device", "nfet", "switch", "pfet"),
 ]
+
+# both ends of every logic size, the widest devices drawn once for each device, because they take seconds
+LIMITS += [(kind, parameter, on_limit, past, limit) for kind in ("inverter", "nand2", "nor2")
+           for parameter, on_limit, past, limit in [
+               ("nfet_width", 0.42, 0.415, "0.42 um"), ("nfet_width", 0.425, 0.4225, "5 nm grid"),
+               ("pfet_width", 0.42, 0.415, "0.42 um"), ("length", 0.15, 0.145, "0.15 um"),
+               ("length", 20, 20.005, "20 um"), ("length", 0.155, 0.1525, "5 nm grid")]]
+LIMITS += [("nand2", "nfet_width", 100, 100.005, "100 um"), ("nor2", "pfet_width", 100, 100.005, "100 um")]
 
 
 def build_cell(kind, **changes):

@@ -210,7 +210,7 @@ SIZES = ROOT / "sizes" / "primitives.toml"
 
 def test_configured_cells_are_the_sized_cells():
     cells = rings.configured_cells(CONFIG, SIZES)
-    assert len(cells) == 32
+    assert len(cells) == 38
     assert cells[0] == ("nmos_row", "build/gds/nmos_row.gds", "cells/nmos_row.spice")
 
 
@@ -237,6 +237,7 @@ def test_cell_lists_that_differ_fail(tmp_path):
     ("[library]\ncells = []\nlayout = \"a\"\nschematic = \"b\"\n", "lists no cell"),
     ("[library]\nlayout = \"a\"\nschematic = \"b\"\n", "lists no cell"),
     ("[library]\ncells = [\"nmos_row\"]\n", "no layout or schematic path"),
+    ("[library]\ncells = [\"nmos_row\"]\nlayout = \"a\"\n", "no layout or schematic path"),
     ("[library\ncells = 1\n", "is not valid TOML"),
 ])
 def test_unusable_configuration_fails(tmp_path, config, words):
@@ -268,7 +269,7 @@ def test_cell_without_mos_devices_is_reported_not_applicable(tmp_path, capsys):
     assert rings.main(["--config", str(tmp_path / "config.toml"), "--sizes", str(tmp_path / "sizes.toml")]) == 0
     out = capsys.readouterr().out
     assert "small_capacitor: not applicable, its schematic holds no MOS device" in out
-    assert "0 cells checked, 0 failed, 1 without MOS devices" in out
+    assert "0 cells checked, 0 failed, 1 without a layout or MOS devices" in out
 
 
 def test_mos_cell_without_its_gds_fails_in_a_configuration(tmp_path, capsys):
@@ -277,3 +278,14 @@ def test_mos_cell_without_its_gds_fails_in_a_configuration(tmp_path, capsys):
                                           f'schematic = "{ROOT}/cells/{{cell}}.spice"\n')
     assert rings.main(["--config", str(tmp_path / "config.toml"), "--sizes", str(tmp_path / "sizes.toml")]) == 1
     assert "cannot read" in capsys.readouterr().out
+
+
+def test_cell_without_a_layout_yet_is_reported_not_applicable(tmp_path, capsys):
+    (tmp_path / "sizes.toml").write_text('[cell.nmos_row]\nprimitive = "mos_row"\n[cell.small_capacitor]\nprimitive = "mim_capacitor"\n')
+    (tmp_path / "config.toml").write_text(f'[library]\ncells = ["nmos_row", "small_capacitor"]\nlayout = ""\n'
+                                          f'schematic = "{ROOT}/cells/{{cell}}.spice"\n'
+                                          f'[[cell]]\nname = "small_capacitor"\nlayout = "{tmp_path}/{{cell}}.gds"\n')
+    cells = rings.configured_cells(tmp_path / "config.toml", tmp_path / "sizes.toml")
+    assert [gds for _, gds, _ in cells] == ["", f"{tmp_path}/small_capacitor.gds"]
+    assert rings.main(["--config", str(tmp_path / "config.toml"), "--sizes", str(tmp_path / "sizes.toml")]) == 0
+    assert "nmos_row: not applicable, no layout yet" in capsys.readouterr().out

@@ -83,7 +83,7 @@ def monte_carlo_deck(copies, common_mode):
     for index in range(copies):
         body += [f".param vos{index}=0", f"vinp{index} inp{index} 0 {{{common_mode} + vos{index} / 2}}",
                  f"vinn{index} inn{index} 0 {{{common_mode} - vos{index} / 2}}",
-                 f"cp{index} outp{index} 0 2f", f"cn{index} outn{index} 0 2f",
+                 f"cp{index} outp{index} 0 4f", f"cn{index} outn{index} 0 4f",
                  f"x{index} vdd 0 inp{index} inn{index} clk outp{index} outn{index} sensed_strongarm"]
     body += [".control", *(f"let low{index} = -{sizing.SEARCH_SPAN}" for index in range(copies)),
              *(f"let high{index} = {sizing.SEARCH_SPAN}" for index in range(copies)),

@@ -37,8 +37,8 @@ def _lines(text):
 
 
 def net_name(node):
-    """The net of a node; a piece of a net split by resistance extraction is named NET__N."""
-    return node.split("__", 1)[0]
+    """The net of a node in lower case, as SPICE compares names; a piece split by resistance extraction is NET__N."""
+    return node.split("__", 1)[0].lower()
 
 
 def capacitances(path, cell):
@@ -55,7 +55,7 @@ def capacitances(path, cell):
             inside = len(words) > 1 and words[1] == cell
             found = found or inside
             if inside:
-                nets.update(words[2:])
+                nets.update(net_name(word) for word in words[2:])
             continue
         if keyword == ".ends":
             inside = False
@@ -85,11 +85,12 @@ def capacitances(path, cell):
 def capacitance(pairs, nets, net, other=None):
     """Capacitance of net to other, or to every other net when other is None."""
     for name in (net, other):
-        if name is not None and name not in nets:
+        if name is not None and name.lower() not in nets:
             raise NetlistError(f"no net {name}")
+    net = net.lower()
     if other is None:
         return sum(farads for key, farads in pairs.items() if net in key)
-    return pairs.get(tuple(sorted((net, other))), 0.0)
+    return pairs.get(tuple(sorted((net, other.lower()))), 0.0)
 
 
 def compare(pairs, nets, first, second, to=None, percent=None, femtofarads=None):

@@ -303,7 +303,7 @@ def configured_cells(config_path, sizes_path):
     layout, schematic = library.get("layout"), library.get("schematic")
     if not isinstance(cells, list) or not cells:
         raise CellListError(f"configuration {config_path} lists no cell")
-    if not layout or not schematic:
+    if layout is None or not schematic:
         raise CellListError(f"configuration {config_path} gives no layout or schematic path for its cells")
     # read by the loader of the build, so the list holds the cells that were drawn
     try:
@@ -316,7 +316,10 @@ def configured_cells(config_path, sizes_path):
     if missing or extra:
         raise CellListError(f"cells of {config_path} and {sizes_path} differ: "
                             f"{missing or 'none'} only in the configuration, {extra or 'none'} only in the sizes file")
-    return [(cell, layout.format(cell=cell), schematic.format(cell=cell)) for cell in cells]
+
+    # a cell's own entry overrides the library's layout, and an empty one means no layout yet
+    layouts = {entry.get("name"): entry["layout"] for entry in config.get("cell", []) if "layout" in entry}
+    return [(cell, layouts.get(cell, layout).format(cell=cell), schematic.format(cell=cell)) for cell in cells]
 
 
 def _mos_count_or_none(schematic, cell):
@@ -354,6 +357,11 @@ def main(argv=None):
 
     failed = skipped = 0
     for cell, gds, schematic in cells:
+        if arguments.config and not gds:
+            print(f"{cell}: not applicable, no layout yet")
+            skipped += 1
+            continue
+
         # a cell of no MOS device, such as a capacitor, has no body to ring
         if arguments.config and _mos_count_or_none(schematic, cell) == 0:
             print(f"{cell}: not applicable, its schematic holds no MOS device")
@@ -367,7 +375,7 @@ def main(argv=None):
         else:
             print(f"{cell}: every device inside its own closed body tap ring")
     if arguments.config:
-        print(f"{len(cells) - skipped} cells checked, {failed} failed, {skipped} without MOS devices")
+        print(f"{len(cells) - skipped} cells checked, {failed} failed, {skipped} without a layout or MOS devices")
     return 1 if failed else 0
 
 

@@ -3,6 +3,7 @@
 import argparse
 from pathlib import Path
 
+from habitgrid.blocks.strongarm import dummy_count
 from habitgrid.netlist import primitives
 from habitgrid.netlist.primitives import SizesError, capacitor_line, device_line, load
 
@@ -45,7 +46,10 @@ def integrator(sizes, library):
     lines.primitive(pair, {"DP": "OUTN", "DN": "OUTP", "GP": "INP", "GN": "INN", "S": "tail"})
 
     # the cascode gates sit on the mirror gate, a self-cascode needing no bias branch
-    lines.primitive(sizes["tail_mirror"], {"IN": "IBIAS", "OUT": "tail", "VCASC": "IBIAS",
+    cell = sizes["integrator"]
+    tail = {"primitive": "cascode_mirror", "device": "nfet", "ratio": 1, "dummies": 1,
+            **{key: cell[f"tail_{key}"] for key in ("unit_width", "length", "cascode_width", "cascode_length")}}
+    lines.primitive(tail, {"IN": "IBIAS", "OUT": "tail", "VCASC": "IBIAS",
                                            "mid_ref": "tail_ref", "mid_out": "tail_out"})
 
     switches = library[sizes["integrator"]["reset_switches"]]
@@ -77,33 +81,33 @@ def strongarm(sizes):
     group("cross_pfet", "OUTP", "OUTN", "VDD", "VDD", "pfet")
     for node in ("OUTN", "OUTP", "P", "Q"):
         group("precharge", node, "CLK", "VDD", "VDD", "pfet")
+
+    # dummies at the ends of the input pair rows, every terminal on VSS, which LVS drops as shorted devices
+    lines.mos("VSS", "VSS", "VSS", "VSS", "nfet", cell["input_width"], cell["input_length"], dummy_count())
     return lines.lines
 
 
-def inverter(cell):
+def logic(cell):
+    """A logic cell as its generator draws it, dummies included."""
     lines = Lines()
-    lines.mos("Y", "A", "VSS", "VSS", "nfet", cell["nfet_width"], cell["length"])
-    lines.mos("Y", "A", "VDD", "VDD", "pfet", cell["pfet_width"], cell["length"])
-    return lines.lines
-
-
-def nand2(cell):
-    lines = Lines()
-    lines.mos("Y", "A", "stack", "VSS", "nfet", cell["nfet_width"], cell["length"])
-    lines.mos("stack", "B", "VSS", "VSS", "nfet", cell["nfet_width"], cell["length"])
-    lines.mos("Y", "A", "VDD", "VDD", "pfet", cell["pfet_width"], cell["length"])
-    lines.mos("Y", "B", "VDD", "VDD", "pfet", cell["pfet_width"], cell["length"])
+    for group in primitives.LOGIC[cell["primitive"]](cell):
+        lines.mos(*group)
     return lines.lines
 
 
 def latch_sampler(sizes):
-    """The latch, a NAND set-reset latch on its outputs and the output buffer."""
+    """The latch, an inverter on each output, a NOR set-reset latch and the output buffer."""
     lines = Lines()
     lines.instance("latch", ["VDD", "VSS", "INP", "INN", "CLK", "OUTP", "OUTN"], "strongarm")
 
-    # OUTN falls when INP wins and sets the latch, both outputs high hold it
-    lines.instance("set", ["VDD", "VSS", "OUTN", "state_n", "state"], "nand2")
-    lines.instance("reset", ["VDD", "VSS", "OUTP", "state", "state_n"], "nand2")
+    # the set-reset latch loads its inputs by its state, which gave 9 mV to 20 mV of hysteresis when it sat on
+    # the latch outputs, so each output drives an inverter, which starts every decision in the same state
+    lines.instance("sense_p", ["VDD", "VSS", "OUTP", "reset"], "sense_inverter")
+    lines.instance("sense_n", ["VDD", "VSS", "OUTN", "set"], "sense_inverter")
+
+    # OUTN falls when INP wins and sets the latch, both inverter outputs low hold it
+    lines.instance("hold_set", ["VDD", "VSS", "set", "state", "state_n"], "nor2")
+    lines.instance("hold_reset", ["VDD", "VSS", "reset", "state_n", "state"], "nor2")
     lines.instance("buffer", ["VDD", "VSS", "state_n", "DOUT"], "inverter")
     return lines.lines
 
@@ -133,9 +137,7 @@ def cells(sizes, library):
     return {
         "integrator": integrator(sizes, library),
         "strongarm": strongarm(sizes),
-        "inverter": inverter(sizes["inverter"]),
-        "nand2": nand2(sizes["nand2"]),
-        "delay_inverter": inverter(sizes["delay_inverter"]),
+        **{name: logic(sizes[name]) for name in ("inverter", "sense_inverter", "nor2", "delay_inverter")},
         "latch_sampler": latch_sampler(sizes),
         "integrating_sampler": integrating_sampler(sizes),
     }

@@ -114,6 +114,39 @@ def switch_array(cell):
     return groups
 
 
+def logic_dummies(cell):
+    """One dummy at each end of each row, on islands of their own, shorted to the body of its row."""
+    length = cell["length"]
+    return [("VSS", "VSS", "VSS", "VSS", "nfet", cell["nfet_width"], length, 2),
+            ("VDD", "VDD", "VDD", "VDD", "pfet", cell["pfet_width"], length, 2)]
+
+
+def inverter(cell):
+    nfet, pfet, length = cell["nfet_width"], cell["pfet_width"], cell["length"]
+    return [("Y", "A", "VSS", "VSS", "nfet", nfet, length, 1),
+            ("Y", "A", "VDD", "VDD", "pfet", pfet, length, 1),
+            *logic_dummies(cell)]
+
+
+# the A device of a series stack sits at Y, the B device at the supply
+def nand2(cell):
+    nfet, pfet, length = cell["nfet_width"], cell["pfet_width"], cell["length"]
+    return [("Y", "A", "stack", "VSS", "nfet", nfet, length, 1),
+            ("stack", "B", "VSS", "VSS", "nfet", nfet, length, 1),
+            ("Y", "A", "VDD", "VDD", "pfet", pfet, length, 1),
+            ("Y", "B", "VDD", "VDD", "pfet", pfet, length, 1),
+            *logic_dummies(cell)]
+
+
+def nor2(cell):
+    nfet, pfet, length = cell["nfet_width"], cell["pfet_width"], cell["length"]
+    return [("Y", "A", "VSS", "VSS", "nfet", nfet, length, 1),
+            ("Y", "B", "VSS", "VSS", "nfet", nfet, length, 1),
+            ("Y", "A", "stack", "VDD", "pfet", pfet, length, 1),
+            ("stack", "B", "VDD", "VDD", "pfet", pfet, length, 1),
+            *logic_dummies(cell)]
+
+
 def mim_capacitor(cell):
     return [capacitor_line(1, "TOP", "BOTTOM", cell["width"], cell["length"], 1)]
 
@@ -125,6 +158,9 @@ TOPOLOGIES = {
     "cascode_mirror": cascode_mirror,
     "switch_array": switch_array,
 }
+
+# cells of both MOS devices, each group naming its own
+LOGIC = {"inverter": inverter, "nand2": nand2, "nor2": nor2}
 
 # cells of one kit device other than a MOS group, written line by line
 DEVICES = {"mim_capacitor": mim_capacitor}
@@ -150,6 +186,8 @@ def subcircuit(name, cell, source=SIZES):
         ports = cell["ports"]
         if cell["primitive"] in DEVICES:
             devices = DEVICES[cell["primitive"]](cell)
+        elif cell["primitive"] in LOGIC:
+            devices = [device_line(index, *group) for index, group in enumerate(LOGIC[cell["primitive"]](cell), 1)]
         else:
             groups = TOPOLOGIES[cell["primitive"]](cell)
             device = cell["device"]

@@ -3,6 +3,7 @@
 from habitgrid.tech import rules
 from habitgrid.tech.mos import DEVICES, ParameterError, check_count, check_length, check_width
 from habitgrid.primitives.cell import Island, Plan, dummy_island, make
+from habitgrid.primitives.logic import inverter, nand2, nor2
 from habitgrid.primitives.mim import mim_capacitor
 
 # shortest device whose dummy gate bar may sit on the same side as its neighbour's, by the npc spacing
@@ -218,4 +219,5 @@ def abutted_dummies(cell):
 
 
 KINDS = {"mos_row": mos_row, "differential_pair": differential_pair, "simple_mirror": simple_mirror,
-         "cascode_mirror": cascode_mirror, "switch_array": switch_array, "mim_capacitor": mim_capacitor}
+         "cascode_mirror": cascode_mirror, "switch_array": switch_array, "mim_capacitor": mim_capacitor,
+         "inverter": inverter, "nand2": nand2, "nor2": nor2}

@@ -54,9 +54,11 @@ INPUT_LENGTHS = (2.0, 2.5, 3.0, 3.5, 4.0)
 
 # logic at the least widths, idle devices at 0.5 um or longer for leakage
 LOGIC = {
-    "inverter": {"nfet_width": 0.42, "pfet_width": 1.0, "length": 0.5},
-    "nand2": {"nfet_width": 0.84, "pfet_width": 1.0, "length": 0.5},
-    "delay_inverter": {"nfet_width": 0.42, "pfet_width": 0.42, "length": 4.0},
+    "inverter": {"primitive": "inverter", "nfet_width": 0.42, "pfet_width": 1.0, "length": 0.5},
+    "nor2": {"primitive": "nor2", "nfet_width": 0.42, "pfet_width": 1.0, "length": 0.5},
+    # the least gate on each latch output, so the sense inverters add little load to regenerate
+    "sense_inverter": {"primitive": "inverter", "nfet_width": 0.42, "pfet_width": 0.42, "length": 0.5},
+    "delay_inverter": {"primitive": "inverter", "nfet_width": 0.42, "pfet_width": 0.42, "length": 4.0},
 }
 DELAY_STAGES = 3
 
@@ -65,8 +67,9 @@ PORTS = {
     "strongarm": ["VDD", "VSS", "INP", "INN", "CLK", "OUTP", "OUTN"],
     "latch_sampler": ["VDD", "VSS", "INP", "INN", "CLK", "DOUT"],
     "inverter": ["VDD", "VSS", "A", "Y"],
-    "nand2": ["VDD", "VSS", "A", "B", "Y"],
+    "nor2": ["VDD", "VSS", "A", "B", "Y"],
     "delay_inverter": ["VDD", "VSS", "A", "Y"],
+    "sense_inverter": ["VDD", "VSS", "A", "Y"],
     "integrating_sampler": ["VDD", "VSS", "INP", "INN", "IBIAS", "CLK", "DOUT"],
 }
 
@@ -218,8 +221,8 @@ def offset_deck(devices, corner, common_mode, shifted=None):
         *strongarm_subckt(devices, shifted),
         f"vdd VDD 0 {VDD}", f"vclk CLK 0 pulse(0 {VDD} 2n 0.1n 0.1n 20n 40n)",
         f"vinp INP 0 {{{common_mode} + vos / 2}}", f"vinn INN 0 {{{common_mode} - vos / 2}}",
-        # the nand inputs that the outputs drive, about 2 fF each
-        "cload_p OUTP 0 2f", "cload_n OUTN 0 2f",
+        # the sense inverter inputs that the outputs drive, about 4 fF each
+        "cload_p OUTP 0 4f", "cload_n OUTN 0 4f",
         "xlatch VDD 0 INP INN CLK OUTP OUTN sensed_strongarm",
         ".control", f"let low = -{SEARCH_SPAN}", f"let high = {SEARCH_SPAN}", f"repeat {SEARCH_STEPS}",
         "let middle = (low + high) / 2", "alterparam vos = $&middle", "reset", "tran 0.05n 15n",
@@ -290,8 +293,8 @@ def switched_capacitance(devices, logic, stages):
     # the input gates sit on the integrator outputs, which the tail current already drains
     counts = {"input": 0, "cross_nfet": 2, "cross_pfet": 2, "precharge": 4, "tail": 1}
     latch = sum(group["width"] * group["length"] * group["fingers"] * counts[key] for key, group in devices.items())
-    gates = {"inverter": 3, "nand2": 2, "delay_inverter": stages}
-    inputs = {"inverter": 1, "nand2": 2, "delay_inverter": 1}
+    gates = {"inverter": 3, "sense_inverter": 2, "nor2": 2, "delay_inverter": stages}
+    inputs = {"inverter": 1, "sense_inverter": 1, "nor2": 2, "delay_inverter": 1}
     logic_area = sum(count * inputs[name] * (logic[name]["nfet_width"] + logic[name]["pfet_width"]) * logic[name]["length"]
                      for name, count in gates.items())
     return (latch + logic_area) * OXIDE_CAPACITANCE
@@ -340,8 +343,8 @@ def cells(limits=LIMITS, primitives=PRIMITIVES, jobs=None, quiet=True):
 
     table = {
         "integrator": {"pair": "input_pair", "reset_switches": "reset_switches", "capacitor": "integration_capacitor",
+                       **{f"tail_{key}": tail[key] for key in ("unit_width", "length", "cascode_width", "cascode_length")},
                        "ports": PORTS["integrator"]},
-        "tail_mirror": tail,
         "strongarm": {**{f"{key}_{field}": value for key, group in devices.items()
                          for field, value in group.items() if field != "device"},
                       "ports": PORTS["strongarm"]},

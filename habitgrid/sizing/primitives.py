@@ -4,7 +4,7 @@ import argparse
 import math
 from pathlib import Path
 
-from habitgrid.primitives import mim
+from habitgrid.primitives import logic, mim
 from habitgrid.primitives.library import unit_order
 from habitgrid.sizing import capacitor, mismatch, tables
 from habitgrid.tech import mos, rules
@@ -46,7 +46,7 @@ PORTS = {
     "cascode_mirror": ["IN", "OUT", "VCASC", "VSS"],
 }
 
-WIDTH_KEYS = ("finger_width", "unit_width", "cascode_width", "width")
+WIDTH_KEYS = ("finger_width", "unit_width", "cascode_width", "width", "nfet_width", "pfet_width")
 LENGTH_KEYS = ("length", "cascode_length")
 
 
@@ -212,6 +212,7 @@ def cells():
         "small_capacitor": mim_capacitor(SMALL_CAPACITANCE),
     }
     table.update(range_cells())
+    table.update(logic_cells())
     for name, cell in table.items():
         check_cell(name, cell)
 
@@ -272,6 +273,16 @@ def range_cells():
     for name, width, length in plates:
         table[name] = mim_plate(width, length)
     return table
+
+
+def logic_cells():
+    """Each logic cell at its least sizes and at one long or wide size."""
+    sizes = [("inverter_minimum", "inverter", 0.42, 0.42, 0.15), ("inverter_long", "inverter", 0.42, 0.42, 4.0),
+             ("nand2_minimum", "nand2", 0.42, 0.42, 0.15), ("nand2_wide", "nand2", 2.0, 3.0, 0.5),
+             ("nor2_minimum", "nor2", 0.42, 0.42, 0.15), ("nor2_long", "nor2", 0.42, 0.84, 2.0)]
+    return {name: {"primitive": kind, "nfet_width": nfet_width, "pfet_width": pfet_width, "length": length,
+                   "ports": logic.ports(kind)}
+            for name, kind, nfet_width, pfet_width, length in sizes}
 
 
 def _value(value):

@@ -36,3 +36,9 @@ C0 P VSS
 .ends short_line
 .subckt empty P Q VSS
 .ends empty
+.subckt lower_case INP INN VDD VSS
+Xlatch p inp tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=2
+C0 p VSS 8.759f
+C1 q vss 8.727f
+C2 P__1 q 0.1f
+.ends lower_case

@@ -1,0 +1,11 @@
+* integrating_sampler whose DOUT never leaves VSS, for the pattern bench test
+.subckt integrating_sampler VDD VSS INP INN IBIAS CLK DOUT
+XM1 DOUT VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 m=1 mult=1
+XM2 DOUT VDD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 m=1 mult=1
+XM3 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=10 m=1 mult=1
+XM4 outp outp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 m=1 mult=1
+XM5 outp INP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 m=1 mult=1
+XM6 outn outn VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 m=1 mult=1
+XM7 outn INN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 m=1 mult=1
+XM8 VSS CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 m=1 mult=1
+.ends integrating_sampler
