@@ -7,26 +7,10 @@ from pathlib import Path
 import pytest
 
 from habitgrid.sizing import primitives as sizing
+from habitgrid.sizing.tables import model_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
-MODELS = "sky130A/libs.tech/combined"
-
-
-def model_lines(section):
-    """The includes of one section of the kit's library, as signoff writes them."""
-    # including the files directly loads in well under a second, where .lib reads every section's files
-    folder = Path(os.environ["PDK_ROOT"]) / MODELS
-    text = (folder / "sky130.lib.spice").read_text()
-    found = re.search(rf"(?ms)^\.lib {section}[ \t]*$(.*?)^\.endl", text)
-    assert found, f"no section {section} in {folder / 'sky130.lib.spice'}"
-    lines = []
-    for line in found[1].splitlines():
-        if line.startswith(".include "):
-            lines.append(f".include {folder / line.split()[1]}")
-        elif line.startswith("."):
-            lines.append(line)
-    return lines
 
 
 def simulate(folder, section, body, seed=None, may_fail=()):

@@ -33,12 +33,13 @@ The process kit is read from `$PDK_ROOT/sky130A`.
 | Path | Contents |
 |---|---|
 | `habitgrid/tech/` | laygo2 technology for SKY130: layer map, rules, grids, MOS templates |
-| `habitgrid/primitives/` | MOS row, differential pair, simple and cascode mirrors, switch array, guard rings |
+| `habitgrid/primitives/` | MOS row, differential pair, simple and cascode mirrors, switch array, MIM capacitor, logic cells, guard rings |
+| `habitgrid/blocks/` | block cells drawn as one cell: the StrongARM latch core |
 | `habitgrid/sizing/` | mismatch model, device tables and the sizing of every cell |
 | `habitgrid/netlist/` | topologies of every cell, written out with the sizes |
 | `habitgrid/checks/` | the guard ring, wiring balance and pin landing checks |
 | `cells/`, `sizes/`, `lef/` | committed generated views; `sizes/tables/` holds the device tables that `make tables` writes |
-| `benches/` | ngspice testbenches |
+| `benches/` | ngspice testbenches; `pattern.sp` and `ripple.sp` are written by `python -m habitgrid.benches` |
 | `signoff/` | configurations, locked limits and the pending list |
-| `doc/` | library manual and design review |
+| `doc/` | library manual, integrating sampler datasheet and design review |
 | `tests/` | unit tests, test cases and planted faults |
