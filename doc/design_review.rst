@@ -222,7 +222,7 @@ The numbers follow those of the plan's review.
      - A layout imbalance of 1 fF on P or Q gives 12 mV to 23 mV of offset and is invisible to a sigma over samples.
      - serious
      - Mirrored routing; the nets change sides in three crossovers on the axis, because a net crossing the axis meets its own mirror image there. ``habitgrid.checks.balance`` fails when P and Q, or OUTP and OUTN, differ by more than 0.3 fF after ``signoff extract``.
-     - ``make balance``: P 8.759 fF against Q 8.727 fF, OUTP 15.668 fF against OUTN 15.683 fF; ``tests/test_balance.py``. The ``sampler_systematic_offset`` row has run on the schematic only.
+     - ``make balance``: P 8.759 fF against Q 8.727 fF, OUTP 15.668 fF against OUTN 15.683 fF; ``tests/test_balance.py``, which also compares a net's total with an ngspice AC probe of the same capacitors. The ``sampler_systematic_offset`` row has run on the schematic only.
      - fixed for the core; the row after extraction is pending
    * - 12
      - The cascode mirror misses any matching figure: 30 Monte Carlo samples of the extracted 1:4 mirror at 20 nA gave 5.7 % sigma, because its units were sized for weak inversion and the signed-off ``mirror_ratio`` runs without mismatch.

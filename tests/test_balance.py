@@ -1,8 +1,10 @@
+import re
 from pathlib import Path
 
 import pytest
 
 from habitgrid.checks import balance
+from test_benches import simulate
 
 CASES = Path(__file__).parent / "cases" / "balance_cases.spice"
 
@@ -68,3 +70,15 @@ def test_net_names_compare_without_case():
     assert balance.capacitance(pairs, nets, "Q") == pytest.approx(8.827e-15)
     assert run("lower_case", "--pair", "P:Q", "--femtofarads", "0.3") == 0
     assert run("lower_case", "--pair", "P:Q", "--femtofarads", "0.031") == 1
+
+
+def test_total_against_an_ngspice_probe(tmp_path):
+    # a 1 V AC source on one net, every other net held at ground, draws j 2 pi f C of the net's total
+    pairs, nets = balance.capacitances(CASES, "wiring")
+    body = [f".include {CASES}", "vprobe p 0 dc 0 ac 1", "x1 p 0 0 0 0 wiring",
+            ".control", "ac lin 1 1meg 1meg", "let farads = imag(-i(vprobe)) / (2 * pi * 1e6)",
+            "echo probe $&farads", ".endc"]
+    log = simulate(tmp_path, "tt", body)
+    probe = float(re.search(r"(?m)^probe (\S+)$", log)[1])
+    assert probe == pytest.approx(balance.capacitance(pairs, nets, "P"), rel=1e-3)
+    assert probe == pytest.approx(5.22e-15, rel=1e-3)

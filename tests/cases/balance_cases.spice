@@ -42,3 +42,12 @@ C0 p VSS 8.759f
 C1 q vss 8.727f
 C2 P__1 q 0.1f
 .ends lower_case
+.subckt wiring P Q OUTP OUTN VSS
+C0 P VSS 3.1f
+C1 P Q 0.42f
+C2 P OUTN 1.7f
+C3 Q VSS 2.9f
+C4 Q OUTP 1.65f
+C5 OUTP OUTN 0.8f
+C6 OUTN__2 VSS 0.25f
+.ends wiring
