@@ -14,7 +14,7 @@ vphase phase 0 pwl(0 0 10n 0 11n 1 31n 1 32n 0 70n 0 71n 1 91n 1 92n 0 130n 0 13
 + 190n 0 191n 1 211n 1 212n 0 250n 0 251n 1)
 bclock clk 0 v=v(vdd)*v(phase)
 
-* the set-reset latch loads the outputs by its state, so the threshold depends on the last decision
+* a latch whose load depends on its state has a threshold that depends on the last decision
 * the operating point leaves that latch balanced, and a first decision from there can go either way,
 * so a high decision comes first, then low, upper, high and lower
 vdifference difference 0 pwl(0 {force} 45n {force} 46n {-force} 105n {-force} 106n {upper} 165n {upper}

@@ -316,3 +316,39 @@ Found while the integrating sampler was sized
      - None: the row is met with the locked samples, and the figure carries a sampling spread of about a third.
      - ``sampler_offset`` row; the probe runs are not committed.
      - open
+
+Review of the sampler's departures from the plan
+------------------------------------------------
+
+The self-cascode tail and the sense inverters with the NOR latch were reviewed by a reviewer who had no part in them, by reading and short ngspice runs of the schematics on the kit's models. No Monte Carlo, extracted netlist or layout was part of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 26 26 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - R1
+     - At ss_cold and a 1.1 V common mode, with the input 1 uV below the threshold, the StrongARM output that ends high dips to 0.67 V, under the sense inverters' switching point of 0.72 V, so set and reset are high together and DOUT pulses high for 4.3 ns before it settles low. In 32 near-threshold cases DOUT always ended on the StrongARM's decision.
+     - minor
+     - Not made yet: a sense inverter switching near 0.5 V, or DOUT specified valid 40 ns after the rising edge.
+     - None yet: a ``latch_sampler`` bench at ss_cold and sf at the threshold from both prior states, allowing one DOUT crossing an edge.
+     - open
+   * - R2
+     - No row bounds the hysteresis that the ``offset`` bench prints, and ``offset_mv`` is the mean of the two thresholds, so the NAND latch's 9 mV to 20 mV of hysteresis would pass both offset rows.
+     - moderate
+     - Not made yet: a project goal on ``hysteresis_mv`` (the locked limits cannot gain a row here).
+     - None yet: a case with a NAND latch on the StrongARM outputs, which must fail it.
+     - open
+   * - R3
+     - The ``pattern`` bench reads DOUT a quarter bit after each rising edge, so a glitch or a decision that takes tens of nanoseconds still counts as correct.
+     - minor
+     - Not made yet: a second read about 40 ns after each edge and a count of DOUT crossings a bit.
+     - None yet.
+     - open
+
+Found sound in that review: over the input common mode from 0.3 V to 1.4 V at all seven corners with their bias scale, the tail current stays within 0.3 % of IBIAS at 0.9 V and falls 1 % only below 0.47 V to 0.62 V; the tail node sits at 0.345 V to 0.479 V and the mirror drains at 47 mV to 76 mV, matched within 1 mV; in the pattern runs set and reset were never high together and DOUT crossed at most once an edge; the supply current is 31 nA to 55 nA; without mismatch the thresholds move with the prior state by a few microvolts. The tail's own mismatch, with its mirror fingers at 2.3 to 3 thermal voltages, was not quantified.
