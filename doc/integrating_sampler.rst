@@ -358,7 +358,9 @@ The offset search resolves to about 0.025 mV. Over 30 samples at tt the offset w
 Run time
 --------
 
-That sign-off run took 5 min 46 s on the eight cores of the development machine, 20.5 minutes of processor time, of which the spec check took 344 s. By the elapsed times in the ngspice logs, a ``pattern`` run took 10.4 s on average (17.4 s at most), a ``ripple`` run 19.4 s (24.9 s at most) and a ``sine`` run 3.5 s, with eight runs at a time. The ``offset`` decks do not print an elapsed time. The stage time on two cores is in the CI notes of the library manual.
+That sign-off run took 5 min 46 s on the eight cores of the development machine, 20.5 minutes of processor time, of which the spec check took 344 s. By the elapsed times in the ngspice logs, a ``pattern`` run took 10.4 s on average (17.4 s at most), a ``ripple`` run 19.4 s (24.9 s at most) and a ``sine`` run 3.5 s, with eight runs at a time. The ``offset`` decks do not print an elapsed time.
+
+On two cores, in ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone at commit 704f325, the same sign-off took 584 s, of which the spec check took 582 s. There a ``pattern`` run took 6.45 s on average (9.28 s at most), a ``ripple`` run 6.70 s (8.38 s at most) and a ``sine`` run 2.41 s, which leaves about 9.6 s for each of the 74 ``offset`` runs out of the check's processor time.
 
 Layout so far
 -------------

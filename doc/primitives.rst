@@ -1064,7 +1064,7 @@ The guard ring check ``python -m habitgrid.checks.rings`` passes on every transi
 Run times
 ---------
 
-The times below are from ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone of main at commit daaf35a, beside a copy of the locked files, on two cores of the development machine. The results above come from the sign-off run of the same CI run.
+The times below are from ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone of main at commit 704f325, beside a copy of the locked files, on two cores of the development machine. The primitive figures above, which that commit left unchanged, come from the sign-off run of the CI run at commit daaf35a.
 
 .. list-table::
    :header-rows: 1
@@ -1072,16 +1072,18 @@ The times below are from ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a 
    * - Stage
      - Seconds
    * - ``make setup`` (Debian packages, virtual environment)
-     - 40
+     - 42
    * - ``make`` (device tables, sizes, schematics, layouts, abstracts)
-     - 23
+     - 41
    * - pytest
-     - 58
-   * - guard ring check
-     - 2
+     - 137
+   * - guard ring check, both configurations
+     - 4
    * - wiring balance check, with ``signoff extract``
-     - 2
+     - 5
+   * - ``signoff run signoff/integrating_sampler.toml``
+     - 584
    * - ``signoff run signoff/primitives.toml``, with the seven faults
-     - 173
+     - 153
 
-In that sign-off run the spec check took 84 s and the faults check 87 s. A ``mirror`` run took 2.32 s on average (3.92 s at most) and a ``pair`` sample 1.30 s (2.79 s at most), by the elapsed times in the ngspice logs. The ``mirror`` bench sweeps the output in 26 points for the compliance, where a sweep of 201 points had taken about 9 s a run. signoff loads the models from the files of the kit's combined library directly, which takes well under a second, where loading them through ``.lib`` of ``sky130.lib.spice`` takes 10 s to 13 s per run.
+In the primitives sign-off the spec check took 64 s and the faults check 87 s. A ``mirror`` run took 1.51 s on average (3.30 s at most) and a ``pair`` sample 1.24 s (2.31 s at most), by the elapsed times in the ngspice logs. The ``mirror`` bench sweeps the output in 26 points for the compliance, where a sweep of 201 points had taken about 9 s a run. signoff loads the models from the files of the kit's combined library directly, which takes well under a second, where loading them through ``.lib`` of ``sky130.lib.spice`` takes 10 s to 13 s per run.
