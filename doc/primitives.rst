@@ -1064,7 +1064,7 @@ The guard ring check ``python -m habitgrid.checks.rings`` passes on every transi
 Run times
 ---------
 
-The times below are from ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone of main at commit 704f325, beside a copy of the locked files, on two cores of the development machine. The primitive figures above, which that commit left unchanged, come from the sign-off run of the CI run at commit daaf35a.
+The times below are from ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone of main at commit 704f325, beside a copy of the locked files, on two cores of the development machine. The results above come from the sign-off run of this CI run, and they are the same to the digits shown as in the CI run at commit daaf35a.
 
 .. list-table::
    :header-rows: 1
