@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables sizes netlists layouts views rings balance pytest signoff test images clean
+.PHONY: all setup tables sizes netlists layouts views rings balance shares pytest signoff test images clean
 
 # every view is built under build/, and signoff compares the committed copies with it
 all: tables sizes netlists layouts
@@ -29,6 +29,7 @@ layouts:
 	$(PYTHON) -m habitgrid.build
 	$(PYTHON) -m habitgrid.build --sizes sizes/integrating_sampler.toml $(BLOCK_LOGIC)
 	$(PYTHON) -m habitgrid.blocks.strongarm
+	$(PYTHON) -m habitgrid.blocks.latch_sampler
 
 # committed views, each step built from the committed output of the one before
 views:
@@ -38,6 +39,7 @@ views:
 
 images: layouts
 	$(PYTHON) -m habitgrid.images
+	$(PYTHON) -m habitgrid.images strongarm latch_sampler
 
 rings:
 	$(PYTHON) -m habitgrid.checks.rings --config signoff/primitives.toml --sizes sizes/primitives.toml
@@ -51,9 +53,17 @@ balance:
 		$(PYTHON) -m habitgrid.checks.balance build/extracted/$$cell.spice --cell $$cell \
 			--pair GP:GN:VSS --pair DP:DN --percent 5 || exit 1; \
 	done
-	signoff extract signoff/integrating_sampler.toml strongarm
+	signoff extract signoff/integrating_sampler.toml strongarm latch_sampler
 	$(PYTHON) -m habitgrid.checks.balance build/extracted/strongarm.spice --cell strongarm \
 		--pair P:Q --pair OUTP:OUTN --femtofarads 0.3
+	$(PYTHON) -m habitgrid.checks.balance build/extracted/latch_sampler.spice --cell latch_sampler \
+		--pair xlatch_P:xlatch_Q --pair OUTP:OUTN --femtofarads 0.3
+
+# each device's share of the sampler offset on the extracted latch sampler
+shares:
+	signoff extract signoff/integrating_sampler.toml latch_sampler
+	$(PYTHON) -m habitgrid.sizing.extracted_offset build/extracted/latch_sampler.spice --cell latch_sampler \
+		--probe OUTP --corner tt --common-mode 1.1 --common-mode 1.6
 
 pytest:
 	$(PYTHON) -m pytest -q

@@ -11,7 +11,7 @@ vsup vdd 0 {vdd}
 
 * five rising edges 60 ns apart from 10 ns, each 20 ns high, then 38 ns of precharge
 vphase phase 0 pwl(0 0 10n 0 11n 1 31n 1 32n 0 70n 0 71n 1 91n 1 92n 0 130n 0 131n 1 151n 1 152n 0
-+ 190n 0 191n 1 211n 1 212n 0 250n 0 251n 1)
++ 190n 0 191n 1 211n 1 212n 0 250n 0 251n 1 271n 1 272n 0)
 bclock clk 0 v=v(vdd)*v(phase)
 
 * a latch whose load depends on its state has a threshold that depends on the last decision
@@ -51,14 +51,15 @@ while run le steps + 1
   alterparam upper = $&upper_test
   alterparam lower = $&lower_test
   reset
-  tran 100p 280n 0 200p
+  tran 100p 310n 0 200p
 
-  * dout before the third, fourth and fifth edges, and at the end
+  * dout 40 ns to 58 ns after the second to fifth edges, so that a slow decision near a threshold counts
+  * alike in both searches
   let level = v(vdd)[0] / 2
   let set_low = vecmax(v(dout) * (time gt 110n) * (time lt 128n)) lt level
   let upper_high_decision = vecmax(v(dout) * (time gt 170n) * (time lt 188n)) gt level
   let set_high = vecmax(v(dout) * (time gt 230n) * (time lt 248n)) gt level
-  let lower_high_decision = vecmax(v(dout) * (time gt 265n)) gt level
+  let lower_high_decision = vecmax(v(dout) * (time gt 290n) * (time lt 308n)) gt level
 
   * each search must start from the decision that it assumes
   if set_low eq 0

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps every finding on the design, its severity, the fix or the reason for none, and the test or run that covers it. Findings 1 to 9 come from the first review of the plan, the two cases of the second review of the plan follow, then the findings made while the primitives were built, then those of a review of the finished primitive library by a reviewer who had no part in it, and last the findings 10 to 19 of the review of the block layout stage and the audit of the signed-off library. A row marked *not built yet* names a part that does not exist in the repository, and its item stands in ``signoff/pending``.
+This table keeps every finding on the design, its severity, the fix or the reason for none, and the test or run that covers it. Findings 1 to 9 come from the first review of the plan, the two cases of the second review of the plan follow, then the findings made while the primitives were built, then those of a review of the finished primitive library by a reviewer who had no part in it, the findings 10 to 19 of the review of the block layout stage and the audit of the signed-off library, the findings S1 to S5 made while the integrating sampler was sized, B1 to B3 made while the latch sampler was drawn, and last the review R1 to R3 of the sampler's departures from the plan. A row marked *not built yet* names a part that does not exist in the repository, and its item stands in ``signoff/pending``.
 
 First review of the plan
 ------------------------
@@ -26,8 +26,8 @@ First review of the plan
      - The StrongARM offset budget does not close when only the input pair is counted.
      - serious
      - Input pair of 10 um2 or more, every latch device's share summed by the sizing code.
-     - ``offset`` bench at 1.1 V and 1.6 V; ``habitgrid.sizing.integrating_sampler`` sums each pair's share from a threshold step of one device in ngspice (1.70 mV at 1.1 V, 2.04 mV at 1.6 V); ``tests/test_sampler_sizing.py`` compares the prediction with 30 Monte Carlo samples.
-     - built on the schematic
+     - ``offset`` bench at 1.1 V and 1.6 V; ``habitgrid.sizing.integrating_sampler`` sums each pair's share from a threshold step of one device in ngspice (1.70 mV at 1.1 V, 2.06 mV at 1.6 V); ``tests/test_sampler_sizing.py`` compares the prediction with 30 Monte Carlo samples. After extraction the 30 locked samples read 1.64 mV and 2.00 mV, and the goal ``sampler_offset_to_prediction`` in ``signoff/integrating_sampler.toml`` holds the worst of them within 20 % of 2.06 mV. ``habitgrid.sizing.extracted_offset`` gives each device's share on the extracted ``latch_sampler`` (1.73 mV and 1.97 mV in all).
+     - built; met after extraction
    * - 3
      - The sampler common mode leaves the range of the offset bench over the MIM and bias corners.
      - serious
@@ -216,14 +216,14 @@ The numbers follow those of the plan's review.
      - The StrongARM's cross-coupled nfets cannot be drawn with the pair primitive, because their sources are the separate nodes P and Q.
      - blocker
      - ``habitgrid.blocks.strongarm`` draws the core as one mirror-symmetric cell, the cross-coupled nfets on separate sources, the input pair common-centroid.
-     - LVS of ``strongarm`` with device sizes in ``signoff run signoff/integrating_sampler.toml``; ``tests/test_strongarm.py`` mirror test, with a half shifted by one grid step that must fail.
-     - fixed for ``strongarm``; ``latch_sampler`` is not laid out yet
+     - LVS of ``strongarm`` and ``latch_sampler`` with device sizes in ``signoff run signoff/integrating_sampler.toml``; ``tests/test_strongarm.py`` mirror test, with a half shifted by one grid step that must fail.
+     - fixed
    * - 11
      - A layout imbalance of 1 fF on P or Q gives 12 mV to 23 mV of offset and is invisible to a sigma over samples.
      - serious
      - Mirrored routing; the nets change sides in three crossovers on the axis, because a net crossing the axis meets its own mirror image there. ``habitgrid.checks.balance`` fails when P and Q, or OUTP and OUTN, differ by more than 0.3 fF after ``signoff extract``.
-     - ``make balance``: P 8.759 fF against Q 8.727 fF, OUTP 15.668 fF against OUTN 15.683 fF; ``tests/test_balance.py``, which also compares a net's total with an ngspice AC probe of the same capacitors. The ``sampler_systematic_offset`` row has run on the schematic only.
-     - fixed for the core; the row after extraction is pending
+     - ``make balance``: in ``strongarm`` P 8.759 fF against Q 8.727 fF and OUTP 15.668 fF against OUTN 15.683 fF, in ``latch_sampler`` P 8.849 fF against Q 8.815 fF and OUTP 18.435 fF against OUTN 18.449 fF; ``tests/test_balance.py``, which also compares a net's total with an ngspice AC probe of the same capacitors; ``tests/test_latch_sampler.py``, whose mirror test of the sense inverters and their wiring fails with the OUTP wire moved by one grid step, and with the right column moved by one grid step in the fault ``latch_sampler_column_shifted``. The ``sampler_systematic_offset`` row after extraction is within 0.13 mV at every corner.
+     - fixed
    * - 12
      - The cascode mirror misses any matching figure: 30 Monte Carlo samples of the extracted 1:4 mirror at 20 nA gave 5.7 % sigma, because its units were sized for weak inversion and the signed-off ``mirror_ratio`` runs without mismatch.
      - blocker
@@ -314,8 +314,40 @@ Found while the integrating sampler was sized
      - The 30 locked samples of ``sampler_offset`` read 2.94 mV at 1.6 V against 2.06 mV predicted. Giving the devices of any one logic cell a negligible mismatch (mult of 10\ :sup:`6`) in copies of those 30 runs changed every StrongARM draw and gave 2.11 mV, so the spread is one of sampling, not of the logic cells.
      - minor
      - None: the row is met with the locked samples, and the figure carries a sampling spread of about a third.
-     - ``sampler_offset`` row; the probe runs are not committed.
+     - ``sampler_offset`` row; the probe runs are not committed. With the read times of B1, the schematic's 30 samples still read 2.10 mV and 2.94 mV, and the extracted netlist's, whose devices draw in another order, 1.64 mV and 2.00 mV.
      - open
+
+Found while the latch sampler was drawn
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 26 26 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - B1
+     - The ``offset`` bench read the decision of the lower search 15 ns after its clock edge and every other decision 40 ns after its edge. After extraction a decision near the threshold takes longer than 15 ns at ss_hot, so a slow low decision counted as high, and ``sampler_systematic_offset`` read -34.6 mV at ss_hot and 1.1 V with 35.1 mV of hysteresis.
+     - serious
+     - Every decision is read 40 ns to 58 ns after its edge, and the clock falls after the last edge as after the others.
+     - ``sampler_systematic_offset`` after extraction, within 0.13 mV at every corner. The fault ``offset_lower_read_early`` in ``signoff/integrating_sampler.toml`` plants the old read time, which the row must catch. The hysteresis of 9 mV to 20 mV in S4 was read with the old times; how much of it they made was not measured.
+     - fixed
+   * - B2
+     - The extracted latch sampler decides later than the schematic. At ss_hot and a 1.6 V common mode the falling StrongARM output crosses 0.9 V 9.2 ns after the clock starts to rise for the 34.5 mV that the integrator gives there (11.7 ns at 6 mV), and DOUT follows at 14.0 ns to 15.2 ns, where the schematic's pattern bench gave 6.6 ns to 7.7 ns and 9.9 ns. The integrator's reset starts 17.2 ns after the edge at ss_hot on the schematic.
+     - moderate
+     - None yet: the margin of 8 ns to the reset has to be checked on the extracted top cell, and the StrongARM outputs carry 15.7 fF of wiring in the core, which a shorter core could cut.
+     - None yet: the ``pattern`` bench on the extracted ``integrating_sampler``. The times above come from single ngspice runs of the ``offset`` deck on the extracted netlist, which are not committed.
+     - open
+   * - B3
+     - The guard ring check reported ``latch_sampler`` as not applicable, because its schematic instantiates the subckts of other cells, which the check did not read, and it counted an instance of an unknown subckt as no device.
+     - serious
+     - Given a configuration, the check reads the schematics of all its cells, and an instance of a subckt that no schematic read defines fails the cell.
+     - ``make rings``, which checks ``latch_sampler``; ``tests/test_rings.py`` with a block whose unit subckt is in another file, the same block without that file, which must fail, and an unreadable library file; the fault ``rings_library_ignored`` in ``signoff/primitives.toml``.
+     - fixed
 
 Review of the sampler's departures from the plan
 ------------------------------------------------

@@ -3,7 +3,7 @@ Integrating sampler
 
 The integrating sampler decides each bit of the receiver's baseband. It integrates the differential input over the low half of each bit clock on two capacitors and decides the sign of the result at the rising edge of CLK with a StrongARM latch. DOUT holds that decision until the next rising edge, and it is high when INP was above INN. The block runs from 1.8 V and draws a few tens of nanoamperes, the bias current included.
 
-This is a first draft. The StrongARM core and the logic cells are drawn, the rest of the block is not, and every figure of the rows was simulated on the schematics.
+This is a first draft. The latch sampler with its StrongARM core and logic cells is drawn, and the integrator and the top cell are not. The two offset rows were run on the extracted latch sampler and the other rows on the schematics.
 
 Design
 ------
@@ -223,7 +223,7 @@ The sizing code predicts the integrator at each corner as below, next to what th
      - 1.384
      - 1.407
 
-The measured common mode is 19 mV to 29 mV higher than predicted, because the integration starts above VDD. The sizing code also predicts a latch offset of 1.70 mV sigma at a common mode of 1.1 V and 2.06 mV at 1.6 V, against 2.10 mV and 2.94 mV measured over the 30 locked samples. The 30-sample figure at 1.6 V moved between 2.1 mV and 3.0 mV when nothing but the order of the random draws changed, so it carries a sampling spread of about a third.
+The measured common mode is 19 mV to 29 mV higher than predicted, because the integration starts above VDD. The sizing code also predicts a latch offset of 1.70 mV sigma at a common mode of 1.1 V and 2.06 mV at 1.6 V. Over the 30 locked samples the schematic gave 2.10 mV and 2.94 mV and the extracted latch sampler 1.64 mV and 2.00 mV. The extracted netlist numbers its devices in another order, so each device takes another draw, and the 30-sample figure at 1.6 V has moved between 2.0 mV and 3.0 mV with nothing but the order of the draws changed.
 
 Benches
 -------
@@ -236,7 +236,7 @@ The pattern bench applies 32 bits of plus and minus 6 mV with 16 of each sign, s
 
 The ripple bench is the pattern bench with a square wave on VDD at the bit rate, high while CLK is high at ripple_phase 0 and later by ripple_phase of a bit otherwise.
 
-The offset bench clocks ``latch_sampler`` alone with five rising edges 60 ns apart. A sampler whose load depends on its state has a threshold that depends on its last decision, as the first schematic with a NAND set-reset latch on the StrongARM outputs had (9 mV to 20 mV). The bench therefore sets the latch high, then low, tries the input called upper, sets it high and tries the input called lower. One bisection finds the input that lifts DOUT from a low decision and another the input that drops it from a high one, both within plus and minus 100 mV, in 12 steps that share their 14 transients. offset_mv is the mean of the two thresholds and hysteresis_mv half their distance. The run prints an error and no figure when an end of the range or a setting edge does not decide as expected. A Monte Carlo sample keeps its mismatch through the ``alterparam`` and ``reset`` of the search.
+The offset bench clocks ``latch_sampler`` alone with five rising edges 60 ns apart. A sampler whose load depends on its state has a threshold that depends on its last decision, as the first schematic with a NAND set-reset latch on the StrongARM outputs had (9 mV to 20 mV). The bench therefore sets the latch high, then low, tries the input called upper, sets it high and tries the input called lower. One bisection finds the input that lifts DOUT from a low decision and another the input that drops it from a high one, both within plus and minus 100 mV, in 12 steps that share their 14 transients. Every decision is read 40 ns to 58 ns after its edge, because a decision near the threshold takes over 15 ns at ss_hot after extraction. offset_mv is the mean of the two thresholds and hysteresis_mv half their distance. The run prints an error and no figure when an end of the range or a setting edge does not decide as expected. A Monte Carlo sample keeps its mismatch through the ``alterparam`` and ``reset`` of the search.
 
 The sine bench integrates a sinusoid of amplitude vsin with ``cycles`` whole periods between 20 ns after the falling edge and the rising edge, in one copy of the block, and a DC input of the same amplitude in a second copy. rejection_db is 20 log10 of the ratio of their differential outputs at the rising edge.
 
@@ -245,7 +245,7 @@ The sine bench integrates a sinusoid of amplitude vsin with ``cycles`` whole per
 Results
 -------
 
-Every row was run on the schematics at the corners that it names, and the rows with samples over 30 samples at tt, in ``signoff run signoff/integrating_sampler.toml`` on the development machine, with the sources of the commit that adds this section. No row was run on an extracted netlist, because the integrator, the latch sampler and the top cell have no layout yet. The output figures of the pattern bench were the same at bit 16 and bit 26 to the digits shown.
+Every row was run at the corners that it names, and the rows with samples over 30 samples at tt, in ``signoff run signoff/integrating_sampler.toml`` on the development machine. The pattern, ripple and sine rows ran on the schematics with the sources of the commit that added this section, and gave the same figures to the digits shown in the run of the commit that adds the latch sampler's layout. The two offset rows ran on the extracted latch sampler in that later run. The integrator and the top cell have no layout yet. The output figures of the pattern bench were the same at bit 16 and bit 26 to the digits shown.
 
 .. list-table::
    :header-rows: 1
@@ -302,42 +302,44 @@ All 30 Monte Carlo samples at tt gave 32 correct bits (row ``pattern_mismatch``)
      - hysteresis_mv at 1.1 V (mV)
      - hysteresis_mv at 1.6 V (mV)
    * - tt
-     - -0.02
-     - -0.02
      - 0.00
-     - 0.00
-   * - ss_cold
-     - -0.05
-     - 0.00
-     - 0.02
-     - 0.02
-   * - ss_hot
      - -0.10
-     - -0.20
-     - 0.07
-     - 0.22
+     - 0.02
+     - 0.02
+   * - ss_cold
+     - 0.02
+     - -0.07
+     - 0.10
+     - 0.00
+   * - ss_hot
+     - 0.00
+     - -0.07
+     - 0.46
+     - 0.20
    * - ff_cold
-     - -0.02
-     - -0.02
+     - 0.02
+     - -0.07
      - 0.00
      - 0.00
    * - ff_hot
-     - -0.02
-     - -0.02
      - 0.00
+     - -0.12
+     - 0.02
      - 0.00
    * - sf
-     - -0.02
      - 0.00
-     - 0.00
+     - -0.10
+     - 0.02
      - 0.02
    * - fs
-     - -0.02
-     - -0.02
      - 0.00
-     - 0.00
+     - -0.10
+     - 0.02
+     - 0.02
 
-The offset search resolves to about 0.025 mV. Over 30 samples at tt the offset was 2.10 mV sigma at 1.1 V, from -4.27 mV to 4.08 mV, and 2.94 mV sigma at 1.6 V, from -6.67 mV to 5.54 mV (row ``sampler_offset``, at most 5 mV). No sample showed more than 0.025 mV of hysteresis.
+The table gives the extracted latch sampler without mismatch (row ``sampler_systematic_offset``, within 5 mV). The offset search resolves to about 0.025 mV. Over 30 samples at tt the offset was 1.64 mV sigma at 1.1 V, from -3.52 mV to 4.05 mV, and 2.00 mV sigma at 1.6 V, from -4.91 mV to 3.44 mV (row ``sampler_offset``, at most 5 mV). No sample showed more than 0.05 mV of hysteresis. The goal ``sampler_offset_to_prediction``, the worse sigma over the sizing code's 2.06 mV, was 0.970.
+
+On the schematic, ``signoff sim signoff/integrating_sampler.toml offset --schematic --samples 30`` with the same bench gave 2.10 mV and 2.94 mV sigma over the 30 samples and an offset within 0.05 mV at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -362,28 +364,127 @@ That sign-off run took 5 min 46 s on the eight cores of the development machine,
 
 On two cores, in ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone at commit 704f325, the same sign-off took 584 s, of which the spec check took 582 s. There a ``pattern`` run took 6.45 s on average (9.28 s at most), a ``ripple`` run 6.70 s (8.38 s at most) and a ``sine`` run 2.41 s, which leaves about 9.6 s for each of the 74 ``offset`` runs out of the check's processor time.
 
-Layout so far
--------------
+Layout
+------
 
-The StrongARM core and the logic cells are drawn and pass DRC, LVS, extraction, the LEF check and the guard ring check in the same run. The core is one mirror-symmetric cell of 23.36 um by 25.49 um (595.4 um2). Its extracted wiring capacitance is 8.759 fF on P against 8.727 fF on Q, and 15.668 fF on OUTP against 15.683 fF on OUTN, which ``make balance`` checks within 0.3 fF.
+The latch sampler, its StrongARM core and the logic cells pass DRC, LVS with device sizes, extraction, the LEF check and the guard ring check in ``signoff run signoff/integrating_sampler.toml``. Both block cells are drawn by code, ``python -m habitgrid.blocks.strongarm`` and ``python -m habitgrid.blocks.latch_sampler``, from ``sizes/integrating_sampler.toml``.
+
+.. image:: images/strongarm.png
+   :alt: strongarm layout, the nfet section below and the pfet row in its n-well above
+
+The StrongARM core is one mirror-symmetric cell. The input pair is a cross-quad in the middle of the nfet section, the cross-coupled nfets stand at the outer ends of its lower row and the tail above its upper row. The pfets are in one row in their n-well above. The nets of one half are routed as the mirror image of the other's, and the three track pairs that cross the axis change sides in crossovers on the axis.
+
+.. image:: images/latch_sampler.png
+   :alt: latch_sampler layout, the StrongARM core between two columns of logic cells
+
+The latch sampler places the core between two columns of logic cells. The right column holds ``sense_p``, the NOR gate ``hold_reset`` upside down and the output inverter, and the left column holds ``sense_n`` and ``hold_set``, the mirror images of the first two. Each sense inverter sits beside the core output that drives it, and OUTP and OUTN run on met3 as mirror images, as do set and reset up to the NOR gates. state crosses over the core on met4 and state_n on met3. The cells of a column abut, so that neighbours share one merged VDD or VSS strap. The VSS straps are bridged on met1 to the core's outer p-tap ring, and each n-well of a column reaches the core's n-tap ring through a met2 jumper over that ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - INP, INN
+     - met3
+     - bottom edge
+   * - CLK
+     - met3
+     - left edge
+   * - DOUT
+     - met3
+     - top edge
+   * - VSS
+     - met1
+     - the core's bottom strap, on the bottom edge
+   * - VDD
+     - met1
+     - lower strap of the core's n-tap ring
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
+     - Width by height (um)
      - Area (um2)
+   * - ``latch_sampler``
+     - 43.68 by 28.955
+     - 1264.8
    * - ``strongarm``
-     - 595.5
+     - 23.36 by 25.49
+     - 595.4
    * - ``inverter``
+     - 9.30 by 9.295
      - 86.4
    * - ``sense_inverter``
+     - 9.30 by 8.715
      - 81.0
    * - ``nor2``
+     - 10.16 by 10.945
      - 111.2
    * - ``delay_inverter``
+     - 19.68 by 8.715
      - 171.5
+
+The extracted wiring capacitance of the balanced nets, from ``make balance``, which checks each pair within 0.3 fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - P (fF)
+     - Q (fF)
+     - OUTP (fF)
+     - OUTN (fF)
+   * - ``strongarm``
+     - 8.759
+     - 8.727
+     - 15.668
+     - 15.683
+   * - ``latch_sampler``
+     - 8.849
+     - 8.815
+     - 18.435
+     - 18.449
+
+Each device's share of the offset sigma on the extracted latch sampler at tt was found by ``make shares``, which runs ``python -m habitgrid.sizing.extracted_offset`` on the netlist of ``signoff extract``. A 10 mV step in series with one gate at a time moves the threshold, which a bisection on OUTP finds 19 ns into the evaluation, and the share is that sensitivity times the device's threshold sigma. A device that moved the threshold by less than the search step of 0.01 mV is counted at that step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Share each at 1.1 V (mV)
+     - Share each at 1.6 V (mV)
+   * - input pair, four fingers a side
+     - 0.84
+     - 0.84
+   * - cross-coupled nfets
+     - 0.27
+     - 0.73
+   * - output precharge pfets
+     - 0.02 to 0.03
+     - 0.08
+   * - P and Q precharge pfets
+     - 0.02
+     - 0.02 to 0.04
+   * - cross-coupled pfets
+     - 0.02
+     - 0.03 to 0.04
+   * - tail
+     - 0.006
+     - 0.006 at most
+   * - each device of the sense inverters, NOR gates and output inverter
+     - 0.016 at most
+     - 0.016 at most
+   * - all, root sum of squares
+     - 1.73
+     - 1.97
+
+The sum of the shares agrees with the 30 locked samples of the extracted netlist (1.64 mV and 2.00 mV) within 6 %, and with the sizing code's prediction from the schematic (1.70 mV and 2.06 mV) within 5 %.
+
+The extracted latch sampler decides later than its schematic. At ss_hot and a 1.6 V common mode the falling StrongARM output crosses 0.9 V 9.2 ns after the clock starts to rise for a 34.5 mV input and 11.7 ns for 6 mV, and DOUT follows at 14.0 ns to 15.2 ns and 16.2 ns to 17.6 ns. The schematic's pattern bench gave a decision at 6.6 ns to 7.7 ns there and the start of the reset at 17.2 ns, so the margin is to be checked again on the extracted top cell.
 
 Not run
 -------
 
-The integrator, the latch sampler and the top cell have no layout, so their DRC, LVS, extraction and LEF, the ``area`` row and every row after extraction are still to run, and ``signoff/pending`` lists the five binding rows as met on the schematic only. The offset rows have not been run with the extracted ``strongarm``. The faults ``halved_input_w`` and ``halved_input_w_ripple`` are not planted yet.
+The integrator and the top cell have no layout, so their DRC, LVS, extraction and LEF, the ``area`` row and the pattern, ripple and supply rows after extraction are still to run, and ``signoff/pending`` lists those three binding rows as met on the schematic only. The faults ``halved_input_w`` and ``halved_input_w_ripple`` are not planted yet. No row bounds the hysteresis or the decision time, and the antenna and density rules are not checked.

@@ -1059,7 +1059,7 @@ Diffusion length and well proximity are not simulated, because the extracted net
 
 The ``mirror`` bench biases VCASC from a diode-connected nfet_01v8 of 0.42 um by 10 um fed with three times the reference current. The fault ``mirror_output_low`` removes one output unit from the layout and the schematic alike and is caught by ``spec:mirror_ratio`` at every corner (24.8 % to 24.9 %).
 
-The guard ring check ``python -m habitgrid.checks.rings`` passes on every transistor cell (``make rings``). The five MIM capacitor cells hold no MOS device in their schematics, and the check reports them as not applicable. Given ``--config`` and ``--sizes``, it takes the cells, their layouts and their schematics from the configuration, and it fails before checking anything when the configuration lists no cell or when its list differs from the cells that the build's loader reads from the sizes file. It fails a device unless the innermost closed ring of its own body tap around it, judged on the tap layer alone, lies within 5 um of its diffusion on the nearest side, and unless that ring holds no other ring of the same tap. The second condition catches a device whose own ring is missing inside a block ring that passes close by it, because the block ring holds the rings of the other primitives. The distance is not required on every side, because a row of islands in one ring puts the far side of an end island more than 5 um away.
+The guard ring check ``python -m habitgrid.checks.rings`` passes on every transistor cell (``make rings``). The five MIM capacitor cells hold no MOS device in their schematics, and the check reports them as not applicable. Given a configuration, the check reads the schematics of all its cells, so that a block's schematic may instantiate the subckt of another cell, and an instance of a subckt that no schematic read defines fails the cell. Given ``--config`` and ``--sizes``, it takes the cells, their layouts and their schematics from the configuration, and it fails before checking anything when the configuration lists no cell or when its list differs from the cells that the build's loader reads from the sizes file. It fails a device unless the innermost closed ring of its own body tap around it, judged on the tap layer alone, lies within 5 um of its diffusion on the nearest side, and unless that ring holds no other ring of the same tap. The second condition catches a device whose own ring is missing inside a block ring that passes close by it, because the block ring holds the rings of the other primitives. The distance is not required on every side, because a row of islands in one ring puts the far side of an end island more than 5 um away.
 
 Run times
 ---------

@@ -42,6 +42,15 @@ def layout(name, spec):
     return KINDS[kind](name, **{key: spec[key] for key in PARAMETERS[kind]})
 
 
+def write_views(design, name, ports, gds_folder, lef_folder):
+    """The GDS and the LEF abstract of one cell, written into their folders."""
+    Path(gds_folder).mkdir(parents=True, exist_ok=True)
+    Path(lef_folder).mkdir(parents=True, exist_ok=True)
+    gds = write_gds(design, Path(gds_folder) / f"{name}.gds")
+    Path(lef_folder, f"{name}.lef").write_text(abstract(gds, name, ports))
+    return gds
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sizes", default="sizes/primitives.toml")
@@ -51,8 +60,6 @@ def main(argv=None):
     args = parser.parse_args(argv)
     cells = read_sizes(args.sizes)
     chosen = args.cells or list(cells)
-    Path(args.gds).mkdir(parents=True, exist_ok=True)
-    Path(args.lef).mkdir(parents=True, exist_ok=True)
     for name in chosen:
         if name not in cells:
             raise SystemExit(f"{name}: not in {args.sizes}")
@@ -60,8 +67,7 @@ def main(argv=None):
             design = layout(name, cells[name])
         except ParameterError as error:
             raise SystemExit(f"{name}: {error}") from None
-        gds = write_gds(design, Path(args.gds) / f"{name}.gds")
-        Path(args.lef, f"{name}.lef").write_text(abstract(gds, name, cells[name]["ports"]))
+        gds = write_views(design, name, cells[name]["ports"], args.gds, args.lef)
         print(f"{name}: {gds}")
     return 0
 

@@ -122,6 +122,34 @@ def test_unit_subckt_of_two_devices_instantiated_twice_counts_four():
     assert rings.schematic_mos_count(CASES / "rings_hier_pairs.spice", "rings_hier_pair") == 2
 
 
+def test_subckt_of_a_library_schematic_is_counted():
+    library = [CASES / "rings_unit_pair.spice"]
+    assert rings.schematic_mos_count(CASES / "rings_hier_split.spice", "rings_hier_pairs", library) == 4
+    assert rings.check(CASES / "rings_hier_pairs.gds", "rings_hier_pairs", CASES / "rings_hier_split.spice", library) == []
+
+
+def test_subckt_of_the_own_file_stands_over_the_library():
+    library = [CASES / "rings_unit_single.spice"]
+    assert rings.schematic_mos_count(CASES / "rings_hier_pairs.spice", "rings_hier_pairs", library) == 4
+    assert rings.schematic_mos_count(CASES / "rings_hier_split.spice", "rings_hier_pairs", library) == 2
+
+
+def test_subckt_that_no_schematic_defines_fails():
+    schematic = CASES / "rings_hier_split.spice"
+    faults = rings.check(CASES / "rings_hier_pairs.gds", "rings_hier_pairs", schematic)
+    assert faults == [f"schematic {schematic}: rings_hier_pairs instantiates rings_hier_pair, which no schematic read defines"]
+
+
+def test_unreadable_library_schematic_fails():
+    missing = CASES / "rings_absent_library.spice"
+    with pytest.raises(rings.SchematicError, match="library schematic .*rings_absent_library.spice: cannot read"):
+        rings.schematic_mos_count(CASES / "rings_hier_split.spice", "rings_hier_pairs", [missing])
+
+
+def test_kit_capacitor_counts_no_device():
+    assert rings.schematic_mos_count(CASES / "rings_capacitor.spice", "rings_capacitor") == 0
+
+
 def test_m_element_lines_are_counted():
     assert rings.schematic_mos_count(CASES / "rings_m_element.spice", "rings_nfet_good") == 1
     assert run("nfet_good", schematic="m_element") == []

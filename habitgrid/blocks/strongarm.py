@@ -3,16 +3,15 @@
 import argparse
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import laygo2.object.physical as physical
 
-from habitgrid.abstract import abstract
+from habitgrid.build import write_views
 from habitgrid.netlist.primitives import SizesError, load
 from habitgrid.primitives import rings
 from habitgrid.primitives.cell import Island, _riser, dummy_island
 from habitgrid.tech import grids, rules
-from habitgrid.tech.draw import Shapes, box, design, write_gds
+from habitgrid.tech.draw import Shapes, box, design
 from habitgrid.tech.mos import TEMPLATES, ParameterError, check_count, check_length, check_width, diff_length
 
 NAME = "strongarm"
@@ -433,10 +432,7 @@ def main(argv=None):
         dsn = make(cell)
     except ParameterError as error:
         raise SystemExit(f"{NAME}: {error}") from None
-    Path(args.gds).mkdir(parents=True, exist_ok=True)
-    Path(args.lef).mkdir(parents=True, exist_ok=True)
-    gds = write_gds(dsn, Path(args.gds) / f"{NAME}.gds")
-    Path(args.lef, f"{NAME}.lef").write_text(abstract(gds, NAME, PORTS))
+    gds = write_views(dsn, NAME, PORTS, args.gds, args.lef)
     print(f"{NAME}: {gds}")
     return 0
 

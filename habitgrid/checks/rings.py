@@ -13,11 +13,16 @@ from habitgrid.tech.layers import gds_number
 
 LIMIT_UM = 5.0
 MOS_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+# other kit devices, such as MIM capacitors, have no body to ring
+KIT_PREFIX = "sky130_fd_pr__"
 GDS_MAGIC = b"\x00\x06\x00\x02"
 
 
-def check(gds_path, cell, schematic_path):
-    """Faults of CELL in the GDS against its schematic, empty when it passes."""
+def check(gds_path, cell, schematic_path, library=()):
+    """Faults of CELL in the GDS against its schematic, empty when it passes.
+
+    library names further schematics whose subckts the cell's schematic may instantiate.
+    """
     faults = []
     device_count = None
     try:
@@ -27,7 +32,7 @@ def check(gds_path, cell, schematic_path):
 
     schematic_count = None
     try:
-        schematic_count = schematic_mos_count(Path(schematic_path), cell)
+        schematic_count = schematic_mos_count(Path(schematic_path), cell, library)
     except SchematicError as error:
         faults.append(f"schematic {schematic_path}: {error}")
     except Exception as error:
@@ -192,16 +197,30 @@ class SchematicError(Exception):
     """Schematic that cannot give a MOS count."""
 
 
-def schematic_mos_count(path, cell):
-    """MOS count of the subckt CELL, m times nf per device, through subckts of the same file."""
+def _read_subckts(path):
     try:
-        text = path.read_text()
+        text = Path(path).read_text()
     except OSError as error:
         raise SchematicError(f"cannot read: {error.strerror or error}") from None
     except UnicodeDecodeError:
         raise SchematicError("not a text file") from None
+    return _parse_subckts(text)
 
-    subckts = _parse_subckts(text)
+
+def schematic_mos_count(path, cell, library=()):
+    """MOS count of the subckt CELL, m times nf per device, through subckts of its file and of the library files.
+
+    A subckt of the cell's own file stands over one of the same name in the library.
+    """
+    subckts = {}
+    for other in library:
+        if Path(other) == Path(path):
+            continue
+        try:
+            subckts.update(_read_subckts(other))
+        except SchematicError as error:
+            raise SchematicError(f"library schematic {other}: {error}") from None
+    subckts.update(_read_subckts(path))
     name = cell.lower()
     if name not in subckts:
         raise SchematicError(f"no .subckt {cell}")
@@ -264,8 +283,11 @@ def _count(name, subckts, parents):
             unit = 1
         elif model in subckts:
             unit = _count(model, subckts, parents + (name,))
-        else:
+        elif model.startswith(KIT_PREFIX):
             continue
+        else:
+            # an instance of an unknown subckt would count as no device and pass a cell unchecked
+            raise SchematicError(f"{name} instantiates {model}, which no schematic read defines")
         total += unit * _multiplier(parameters, "m", line) * _multiplier(parameters, "nf", line)
     return total
 
@@ -322,10 +344,10 @@ def configured_cells(config_path, sizes_path):
     return [(cell, layouts.get(cell, layout).format(cell=cell), schematic.format(cell=cell)) for cell in cells]
 
 
-def _mos_count_or_none(schematic, cell):
+def _mos_count_or_none(schematic, cell, library=()):
     """MOS count of a schematic, None where it cannot be read, so that the full check reports why."""
     try:
-        return schematic_mos_count(Path(schematic), cell)
+        return schematic_mos_count(Path(schematic), cell, library)
     except SchematicError:
         return None
 
@@ -355,6 +377,8 @@ def main(argv=None):
     else:
         parser.error("give a GDS with --cell and --schematic, or --config with --sizes")
 
+    # the cells of a configuration may instantiate one another
+    library = [schematic for _, _, schematic in cells] if arguments.config else []
     failed = skipped = 0
     for cell, gds, schematic in cells:
         if arguments.config and not gds:
@@ -363,11 +387,11 @@ def main(argv=None):
             continue
 
         # a cell of no MOS device, such as a capacitor, has no body to ring
-        if arguments.config and _mos_count_or_none(schematic, cell) == 0:
+        if arguments.config and _mos_count_or_none(schematic, cell, library) == 0:
             print(f"{cell}: not applicable, its schematic holds no MOS device")
             skipped += 1
             continue
-        faults = check(gds, cell, schematic)
+        faults = check(gds, cell, schematic, library)
         for fault in faults:
             print(fault)
         if faults:

@@ -287,6 +287,16 @@ def nfet_ring_in_well():
     write_spice(case.name, [(case.name, single(NFET))])
 
 
+def library_split():
+    """The two-pair block against a schematic whose unit subckt is in a file of its own, and a MIM capacitor alone."""
+    pair = [f"X0 D G S B {NFET} w=1 l=0.15", f"X1 D G S B {NFET} w=1 l=0.15"]
+    write_spice("rings_unit_pair", [("rings_hier_pair", pair)])
+    write_spice("rings_unit_single", [("rings_hier_pair", single(NFET))])
+    top = ["X1 D G S B rings_hier_pair", "X2 D G S B rings_hier_pair"]
+    write_spice("rings_hier_split", [("rings_hier_pairs", top)])
+    write_spice("rings_capacitor", [("rings_capacitor", ["X0 D G sky130_fd_pr__cap_mim_m3_1 w=2 l=2"])])
+
+
 def m_elements():
     """The nfet_good layout against schematics of M element lines."""
     write_spice("rings_m_element", [("rings_nfet_good", [f"M0 D G S B {NFET} w=1 l=0.15"])])
@@ -329,6 +339,7 @@ def main(folder):
     hierarchy_pairs()
     nfet_ring_in_well()
     m_elements()
+    library_split()
     unreadable(good)
 
 

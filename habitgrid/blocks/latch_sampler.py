@@ -1,0 +1,316 @@
+"""The latch sampler: the StrongARM core between two columns of logic cells, wired on met3 and met4."""
+
+import argparse
+import sys
+from dataclasses import dataclass
+
+from habitgrid.blocks import strongarm
+from habitgrid.build import write_views
+from habitgrid.netlist.primitives import SizesError, load
+from habitgrid.primitives.logic import logic_cell
+from habitgrid.tech import rules
+from habitgrid.tech.draw import Shapes, design
+from habitgrid.tech.mos import ParameterError
+
+NAME = "latch_sampler"
+PORTS = ["VDD", "VSS", "INP", "INN", "CLK", "DOUT"]
+
+# instances of the schematic: cell, port nets, column and place in the column from the bottom
+# the left column is the mirror image of the right one, so that OUTP and OUTN see the same wiring
+INSTANCES = {
+    "sense_p": ("sense_inverter", {"A": "OUTP", "Y": "reset"}, "right", 0),
+    "sense_n": ("sense_inverter", {"A": "OUTN", "Y": "set"}, "left", 0),
+    "hold_reset": ("nor2", {"A": "reset", "B": "state_n", "Y": "state"}, "right", 1),
+    "hold_set": ("nor2", {"A": "set", "B": "state", "Y": "state_n"}, "left", 1),
+    "buffer": ("inverter", {"A": "state_n", "Y": "DOUT"}, "right", 2),
+}
+
+# the middle cell of a column stands upside down, so that it shares its n-well and VDD strap with the
+# cell below and its VSS strap with the cell above
+FLIPPED = 1
+
+# met3 and met4 wires, and the square pads where they change layer
+WIRE = rules.MET3_WIDTH
+PAD = rules.LANDING
+
+# state_n leaves its gate's Y pin sideways by this much before it climbs, clear of the B pin beside it,
+# and runs over the core this far above the set-reset gates' input pins
+STATE_N_JOG = 700
+STATE_N_RISE = 910
+
+# the VDD jumpers land on the core's n-tap ring this far inside its corners
+JUMPER_INSET = 205
+
+
+@dataclass
+class Move:
+    dx: int = 0
+    dy: int = 0
+    mirror_x: bool = False
+    mirror_y: bool = False
+
+    def box(self, xy):
+        (x0, y0), (x1, y1) = xy
+        x0, y0, x1, y1 = int(x0), int(y0), int(x1), int(y1)
+        if self.mirror_x:
+            x0, x1 = -x1, -x0
+        if self.mirror_y:
+            y0, y1 = -y1, -y0
+        return x0 + self.dx, y0 + self.dy, x1 + self.dx, y1 + self.dy
+
+
+@dataclass
+class Placed:
+    shapes: Shapes
+    pins: dict
+    well: tuple
+    extent: tuple
+
+
+def place(shapes, nets, move):
+    """A cell's shapes turned and moved into the block, nets renamed, pin shapes kept as plain wiring."""
+    moved = Shapes()
+    for shape in shapes.elements.values():
+        moved.rect(shape.layer[0], *move.box(shape.xy), nets.get(shape.netname, shape.netname))
+    pins = {net: [move.box(pin.xy) for pin in found] for net, found in shapes.pins.items()}
+    wells = [move.box(shape.xy) for shape in shapes.elements.values() if shape.layer[0] == "nwell"]
+    return Placed(moved, pins, wells[0] if wells else None, moved.extent())
+
+
+def grown(box, amount):
+    return box[0] - amount, box[1] - amount, box[2] + amount, box[3] + amount
+
+
+def shrunk(box, amount):
+    return grown(box, -amount)
+
+
+def centre(box):
+    return (box[0] + box[2]) // 2, (box[1] + box[3]) // 2
+
+
+def _square(shapes, layer, point, size, net=None):
+    x, y, half = *point, size // 2
+    shapes.rect(layer, x - half, y - half, x + half, y + half, net)
+
+
+def landing(shapes, point, net):
+    """A via2 and a met3 pad on a met2 pin."""
+    _square(shapes, "via2", point, rules.VIA2)
+    _square(shapes, "met3", point, PAD, net)
+
+
+def riser(shapes, point, net):
+    """A via3 between met3 and met4 pads."""
+    _square(shapes, "met3", point, PAD, net)
+    _square(shapes, "via3", point, rules.VIA3)
+    _square(shapes, "met4", point, PAD, net)
+
+
+def jumper(shapes, points, net):
+    """A met2 path between two via1 landings on met1."""
+    for point in (points[0], points[-1]):
+        _square(shapes, "via", point, rules.VIA)
+        _square(shapes, "met1", point, rules.VIA + 2 * rules.VIA_END, net)
+        _square(shapes, "met2", point, rules.VIA + 2 * rules.VIA_END, net)
+    wire(shapes, "met2", points, net, rules.STUB_WIDTH)
+
+
+def wire(shapes, layer, points, net, width=WIRE):
+    """A path of straight segments through the points."""
+    half = width // 2
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if x0 != x1 and y0 != y1:
+            raise ValueError(f"{net}: segment from ({x0}, {y0}) to ({x1}, {y1}) is not straight")
+        shapes.rect(layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half, net)
+
+
+def logic_shapes(cells, name):
+    sizes = cells[name]
+    try:
+        return logic_cell(name, sizes["primitive"], sizes["nfet_width"], sizes["pfet_width"], sizes["length"])
+    except KeyError as error:
+        raise ParameterError(f"the sizes of {name} give no {error.args[0]}") from None
+
+
+def columns(cells, core):
+    """The logic cells of both columns, each column stacked up from the bottom of the core and abutted."""
+    _, bottom, right, _ = core.extent
+    placed = {}
+    tops = {"left": bottom, "right": bottom}
+    for name, (cell, nets, side, level) in sorted(INSTANCES.items(), key=lambda item: item[1][3]):
+        shapes = logic_shapes(cells, cell)
+        x0, y0, _, y1 = shapes.extent()
+        flip = level == FLIPPED
+        move = Move(right - x0, tops[side] + y1 if flip else tops[side] - y0, mirror_y=flip)
+        if side == "left":
+            move = Move(-move.dx, move.dy, mirror_x=True, mirror_y=flip)
+        placed[name] = place(shapes, {"stack": f"{name}_stack", **nets}, move)
+        tops[side] = placed[name].extent[3]
+    return placed
+
+
+def supplies(shapes, core, placed):
+    """Straps between the abutted rings of each column, bridges to the core's outer p-tap ring and VDD jumpers.
+
+    The core's n-tap ring lies inside its p-tap ring, so the column's VDD reaches it on met2.
+    """
+    core_vss = core.pins["VSS"][0]
+    core_vdd = shrunk(core.well, rules.NWELL_ENCLOSURE)
+    outer_right = core_vss[2]
+    for side, sign in (("right", 1), ("left", -1)):
+        stack = [placed[name] for name, spec in sorted(INSTANCES.items(), key=lambda item: item[1][3]) if spec[2] == side]
+
+        # abutted straps of one supply merged into one, because their taps and implants stand closer than the spacing rules
+        for lower, upper in zip(stack, stack[1:]):
+            net = max(("VDD", "VSS"), key=lambda supply: lower.pins[supply][0][1])
+            if net != min(("VDD", "VSS"), key=lambda supply: upper.pins[supply][0][1]):
+                raise ValueError(f"{NAME}: abutted cells face each other with different supplies")
+            low, high = lower.pins[net][0], upper.pins[net][0]
+            joint = (max(low[0], high[0]), low[1], min(low[2], high[2]), high[3])
+            for layer in ("tap", "li1", "met1"):
+                shapes.rect(layer, *joint, net if layer != "tap" else None)
+            implant = "nsdm" if net == "VDD" else "psdm"
+            shapes.rect(implant, *grown(joint, rules.IMPLANT_ENCLOSURE))
+
+        # VSS straps bridged to the side of the core's outer p-tap ring
+        for cell in stack:
+            strap = cell.pins["VSS"][0]
+            inner = strap[0] if sign > 0 else strap[2]
+            edge = outer_right - rules.RING_WIDTH
+            x0, x1 = sorted((sign * edge, inner + sign * rules.RING_WIDTH))
+            shapes.rect("met1", x0, strap[1], x1, strap[3], "VSS")
+
+        # VDD jumpers to the core's n-tap ring, one from each n-well of the column, the lowest two cells sharing one
+        for cell in [cell for index, cell in enumerate(stack) if index != FLIPPED]:
+            ring = shrunk(cell.well, rules.NWELL_ENCLOSURE)
+            side_x = ring[0] + rules.RING_WIDTH // 2 if sign > 0 else ring[2] - rules.RING_WIDTH // 2
+            core_x = sign * (core_vdd[2] - rules.RING_WIDTH // 2)
+            if ring[3] < core_vdd[1]:
+                # the cell lies below the core's n-tap ring, so the jumper climbs to its lower corner
+                start = (side_x, ring[3] - JUMPER_INSET)
+                end = (core_x, core_vdd[1] + JUMPER_INSET)
+                jumper(shapes, [start, (side_x, end[1]), end], "VDD")
+            else:
+                start = (side_x, ring[1] + JUMPER_INSET)
+                end = (core_x, min(core_vdd[3], ring[1]) - JUMPER_INSET)
+                jumper(shapes, [start, (core_x, start[1]), end], "VDD")
+
+
+def signals(shapes, core, placed):
+    """Signal wiring: OUTP and OUTN, set and reset on met3 as mirror images, state on met4, the ports on met3."""
+    def pin(name, net):
+        return centre(placed[name].pins[net][0])
+
+    def core_pin(net):
+        # the clock has a pin at each side, and the left one is used
+        return centre(min(core.pins[net], key=lambda box: box[0]))
+
+    _, bottom, _, _ = core.extent
+    x0, y0, x1, y1 = block_extent(core, placed)
+
+    # core outputs to the sense inverters, and the sense outputs to the set-reset gates
+    for side, output, sense, hold, decided in (("right", "OUTP", "sense_p", "hold_reset", "reset"),
+                                              ("left", "OUTN", "sense_n", "hold_set", "set")):
+        start, end = core_pin(output), pin(sense, "A")
+        landing(shapes, start, output)
+        landing(shapes, end, output)
+        wire(shapes, "met3", [start, (end[0], start[1]), end], output)
+
+        start, end = pin(sense, "Y"), pin(hold, "A")
+        landing(shapes, start, decided)
+        landing(shapes, end, decided)
+        wire(shapes, "met3", [start, (end[0], start[1]), end], decided)
+
+    # state on met4 from the right gate's Y to the left gate's B
+    start, end = pin("hold_reset", "Y"), pin("hold_set", "B")
+    landing(shapes, start, "state")
+    landing(shapes, end, "state")
+    riser(shapes, start, "state")
+    riser(shapes, end, "state")
+    wire(shapes, "met4", [start, (end[0], start[1]), end], "state")
+
+    # state_n on met3 from the left gate's Y over the core to the right gate's B and on to the buffer
+    start, near, far = pin("hold_set", "Y"), pin("hold_reset", "B"), pin("buffer", "A")
+    for point in (start, near, far):
+        landing(shapes, point, "state_n")
+    jog = start[0] - STATE_N_JOG
+    track = near[1] + STATE_N_RISE
+    wire(shapes, "met3", [start, (jog, start[1]), (jog, track), (far[0], track), far], "state_n")
+    wire(shapes, "met3", [(near[0], track), near], "state_n")
+
+    # ports: the inputs down to the bottom edge, the clock to the left edge, DOUT up to the top edge
+    for net in ("INP", "INN"):
+        start = core_pin(net)
+        landing(shapes, start, net)
+        wire(shapes, "met3", [start, (start[0], bottom + WIRE // 2)], net)
+        shapes.pin(net, "met3", start[0] - WIRE // 2, bottom, start[0] + WIRE // 2, bottom + rules.PIN_LENGTH)
+    start = core_pin("CLK")
+    landing(shapes, start, "CLK")
+    wire(shapes, "met3", [start, (x0 + WIRE // 2, start[1])], "CLK")
+    shapes.pin("CLK", "met3", x0, start[1] - WIRE // 2, x0 + rules.PIN_LENGTH, start[1] + WIRE // 2)
+    start = pin("buffer", "Y")
+    landing(shapes, start, "DOUT")
+    wire(shapes, "met3", [start, (start[0], y1 - WIRE // 2)], "DOUT")
+    shapes.pin("DOUT", "met3", start[0] - WIRE // 2, y1 - rules.PIN_LENGTH, start[0] + WIRE // 2, y1)
+
+
+def block_extent(core, placed):
+    boxes = [core.extent] + [cell.extent for cell in placed.values()]
+    return (min(box[0] for box in boxes), min(box[1] for box in boxes),
+            max(box[2] for box in boxes), max(box[3] for box in boxes))
+
+
+def build(cells):
+    """Shapes of the whole block."""
+    core_shapes, _ = strongarm.build(cells["strongarm"])
+    core = place(core_shapes, {}, Move())
+    placed = columns(cells, core)
+
+    shapes = Shapes()
+    shapes.extend(core.shapes)
+    for cell in placed.values():
+        shapes.extend(cell.shapes)
+    supplies(shapes, core, placed)
+    signals(shapes, core, placed)
+
+    # supply pins on the core's VSS strap and on its n-tap ring's lower strap
+    shapes.pin("VSS", "met1", *core.pins["VSS"][0])
+    shapes.pin("VDD", "met1", *core.pins["VDD"][0])
+    missing = [net for net in PORTS if net not in shapes.pins]
+    if missing:
+        raise ValueError(f"{NAME}: ports {missing} have no shape")
+    return shapes
+
+
+def make(cells):
+    """The laygo2 design of the block from its sizes table."""
+    return design(NAME, build(cells))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--sizes", default="sizes/integrating_sampler.toml")
+    parser.add_argument("--gds", default="build/gds")
+    parser.add_argument("--lef", default="build/lef")
+    args = parser.parse_args(argv)
+    try:
+        cells = load(args.sizes)
+    except SizesError as error:
+        raise SystemExit(str(error)) from None
+    for name in (NAME, "strongarm", *sorted({spec[0] for spec in INSTANCES.values()})):
+        if name not in cells:
+            raise SystemExit(f"{args.sizes}: no [cell.{name}] table")
+    if cells[NAME].get("ports") != PORTS:
+        raise SystemExit(f"{args.sizes}: ports of {NAME} are {cells[NAME].get('ports')}, and the layout draws {PORTS}")
+    try:
+        dsn = make(cells)
+    except ParameterError as error:
+        raise SystemExit(f"{NAME}: {error}") from None
+    gds = write_views(dsn, NAME, PORTS, args.gds, args.lef)
+    print(f"{NAME}: {gds}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
