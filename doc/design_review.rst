@@ -26,7 +26,7 @@ First review of the plan
      - The StrongARM offset budget does not close when only the input pair is counted.
      - serious
      - Input pair of 10 um2 or more, every latch device's share summed by the sizing code.
-     - ``offset`` bench at 1.1 V and 1.6 V; ``habitgrid.sizing.integrating_sampler`` sums each pair's share from a threshold step of one device in ngspice (1.70 mV at 1.1 V, 2.06 mV at 1.6 V); ``tests/test_sampler_sizing.py`` compares the prediction with 30 Monte Carlo samples. After extraction the 30 locked samples read 1.64 mV and 2.00 mV, and the goal ``sampler_offset_to_prediction`` in ``signoff/integrating_sampler.toml`` holds the worst of them within 20 % of 2.06 mV. ``habitgrid.sizing.extracted_offset`` gives each device's share on the extracted ``latch_sampler`` (1.73 mV and 1.97 mV in all).
+     - ``offset`` bench at 1.1 V and 1.6 V; ``habitgrid.sizing.integrating_sampler`` sums each pair's share from a threshold step of one device in ngspice (1.70 mV at 1.1 V, 2.06 mV at 1.6 V); ``tests/test_sampler_sizing.py`` compares the prediction with 30 Monte Carlo samples. After extraction the 30 locked samples read 1.64 mV and 2.00 mV (100 samples 1.69 mV and 2.09 mV), and the goal ``sampler_offset_to_prediction`` in ``signoff/integrating_sampler.toml`` holds the worst of them within 20 % of 2.06 mV. ``habitgrid.sizing.extracted_offset`` gives each device's share on the extracted ``latch_sampler`` (1.73 mV and 1.97 mV in all).
      - built; met after extraction
    * - 3
      - The sampler common mode leaves the range of the offset bench over the MIM and bias corners.

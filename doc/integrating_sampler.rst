@@ -337,7 +337,7 @@ All 30 Monte Carlo samples at tt gave 32 correct bits (row ``pattern_mismatch``)
      - 0.02
      - 0.02
 
-The table gives the extracted latch sampler without mismatch (row ``sampler_systematic_offset``, within 5 mV). The offset search resolves to about 0.025 mV. Over 30 samples at tt the offset was 1.64 mV sigma at 1.1 V, from -3.52 mV to 4.05 mV, and 2.00 mV sigma at 1.6 V, from -4.91 mV to 3.44 mV (row ``sampler_offset``, at most 5 mV). No sample showed more than 0.05 mV of hysteresis. The goal ``sampler_offset_to_prediction``, the worse sigma over the sizing code's 2.06 mV, was 0.970.
+The table gives the extracted latch sampler without mismatch (row ``sampler_systematic_offset``, within 5 mV). The offset search resolves to about 0.025 mV. Over 30 samples at tt the offset was 1.64 mV sigma at 1.1 V, from -3.52 mV to 4.05 mV, and 2.00 mV sigma at 1.6 V, from -4.91 mV to 3.44 mV (row ``sampler_offset``, at most 5 mV). No sample showed more than 0.05 mV of hysteresis. The goal ``sampler_offset_to_prediction``, the worse sigma over the sizing code's 2.06 mV, was 0.970. With 100 samples, ``signoff sim signoff/integrating_sampler.toml offset --corner tt --samples 100`` on the extracted netlist gave 1.69 mV at 1.1 V, from -4.25 mV to 4.05 mV, and 2.09 mV at 1.6 V, from -5.05 mV to 4.81 mV, within 2 % of the prediction.
 
 On the schematic, ``signoff sim signoff/integrating_sampler.toml offset --schematic --samples 30`` with the same bench gave 2.10 mV and 2.94 mV sigma over the 30 samples and an offset within 0.05 mV at every corner.
 
@@ -360,9 +360,11 @@ On the schematic, ``signoff sim signoff/integrating_sampler.toml offset --schema
 Run time
 --------
 
-That sign-off run took 5 min 46 s on the eight cores of the development machine, 20.5 minutes of processor time, of which the spec check took 344 s. By the elapsed times in the ngspice logs, a ``pattern`` run took 10.4 s on average (17.4 s at most), a ``ripple`` run 19.4 s (24.9 s at most) and a ``sine`` run 3.5 s, with eight runs at a time. The ``offset`` decks do not print an elapsed time.
+The sign-off run whose offset figures are given above took 3 min 43 s on the eight cores of the development machine, 27.6 minutes of processor time, before the two faults of ``signoff/integrating_sampler.toml`` were added.
 
-On two cores, in ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone at commit 704f325, the same sign-off took 584 s, of which the spec check took 582 s. There a ``pattern`` run took 6.45 s on average (9.28 s at most), a ``ripple`` run 6.70 s (8.38 s at most) and a ``sine`` run 2.41 s, which leaves about 9.6 s for each of the 74 ``offset`` runs out of the check's processor time.
+On two cores, in ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone at commit 379e7c1, the same sign-off took 903 s, of which the spec check took 712 s and the faults check 189 s. By the times of the run folders there, a ``pattern`` run took 6.1 s on average (18.3 s at most), a ``ripple`` run 7.1 s (8.8 s at most), a ``sine`` run 2.1 s and an ``offset`` run on the extracted latch sampler 13.0 s (18.3 s at most), two runs at a time. The whole of ``.ci/run`` took 23.5 minutes.
+
+A largest step of 1 ns in the ``offset`` bench would halve its run time, but it moved the thresholds of three Monte Carlo samples by 0.4 mV to 0.8 mV against 200 ps, so the bench keeps 200 ps. Against 100 ps those samples moved by 0.05 mV at most.
 
 Layout
 ------
