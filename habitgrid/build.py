@@ -51,6 +51,28 @@ def write_views(design, name, ports, gds_folder, lef_folder):
     return gds
 
 
+def block_command(description, name, ports, make, needs, argv=None):
+    """Command line of a block generator: the block's layout and abstract from the tables that it needs."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--sizes", default="sizes/integrating_sampler.toml")
+    parser.add_argument("--gds", default="build/gds")
+    parser.add_argument("--lef", default="build/lef")
+    args = parser.parse_args(argv)
+    cells = read_sizes(args.sizes)
+    for needed in needs:
+        if needed not in cells:
+            raise SystemExit(f"{args.sizes}: no [cell.{needed}] table")
+    if cells[name].get("ports") != ports:
+        raise SystemExit(f"{args.sizes}: ports of {name} are {cells[name].get('ports')}, and the layout draws {ports}")
+    try:
+        design = make(cells)
+    except ParameterError as error:
+        raise SystemExit(f"{name}: {error}") from None
+    gds = write_views(design, name, ports, args.gds, args.lef)
+    print(f"{name}: {gds}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sizes", default="sizes/primitives.toml")

@@ -1,12 +1,10 @@
 """The latch sampler: the StrongARM core between two columns of logic cells, wired on met3 and met4."""
 
-import argparse
 import sys
 from dataclasses import dataclass
 
 from habitgrid.blocks import strongarm
-from habitgrid.build import write_views
-from habitgrid.netlist.primitives import SizesError, load
+from habitgrid.build import block_command
 from habitgrid.primitives.logic import logic_cell
 from habitgrid.tech import rules
 from habitgrid.tech.draw import Shapes, design
@@ -289,27 +287,8 @@ def make(cells):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--sizes", default="sizes/integrating_sampler.toml")
-    parser.add_argument("--gds", default="build/gds")
-    parser.add_argument("--lef", default="build/lef")
-    args = parser.parse_args(argv)
-    try:
-        cells = load(args.sizes)
-    except SizesError as error:
-        raise SystemExit(str(error)) from None
-    for name in (NAME, "strongarm", *sorted({spec[0] for spec in INSTANCES.values()})):
-        if name not in cells:
-            raise SystemExit(f"{args.sizes}: no [cell.{name}] table")
-    if cells[NAME].get("ports") != PORTS:
-        raise SystemExit(f"{args.sizes}: ports of {NAME} are {cells[NAME].get('ports')}, and the layout draws {PORTS}")
-    try:
-        dsn = make(cells)
-    except ParameterError as error:
-        raise SystemExit(f"{NAME}: {error}") from None
-    gds = write_views(dsn, NAME, PORTS, args.gds, args.lef)
-    print(f"{NAME}: {gds}")
-    return 0
+    needs = [NAME, "strongarm", *sorted({spec[0] for spec in INSTANCES.values()})]
+    return block_command(__doc__, NAME, PORTS, make, needs, argv)
 
 
 if __name__ == "__main__":

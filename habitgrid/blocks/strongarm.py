@@ -1,13 +1,11 @@
 """The StrongARM latch core, drawn as its left half, the mirror image of that half and the crossovers at the axis."""
 
-import argparse
 import sys
 from dataclasses import dataclass
 
 import laygo2.object.physical as physical
 
-from habitgrid.build import write_views
-from habitgrid.netlist.primitives import SizesError, load
+from habitgrid.build import block_command
 from habitgrid.primitives import rings
 from habitgrid.primitives.cell import Island, _riser, dummy_island
 from habitgrid.tech import grids, rules
@@ -415,26 +413,7 @@ def make(cell):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--sizes", default="sizes/integrating_sampler.toml")
-    parser.add_argument("--gds", default="build/gds")
-    parser.add_argument("--lef", default="build/lef")
-    args = parser.parse_args(argv)
-    try:
-        cell = load(args.sizes)[NAME]
-    except SizesError as error:
-        raise SystemExit(str(error)) from None
-    except KeyError:
-        raise SystemExit(f"{args.sizes}: no [cell.{NAME}] table") from None
-    if cell.get("ports") != PORTS:
-        raise SystemExit(f"{args.sizes}: ports of {NAME} are {cell.get('ports')}, and the layout draws {PORTS}")
-    try:
-        dsn = make(cell)
-    except ParameterError as error:
-        raise SystemExit(f"{NAME}: {error}") from None
-    gds = write_views(dsn, NAME, PORTS, args.gds, args.lef)
-    print(f"{NAME}: {gds}")
-    return 0
+    return block_command(__doc__, NAME, PORTS, lambda cells: make(cells[NAME]), [NAME], argv)
 
 
 if __name__ == "__main__":
