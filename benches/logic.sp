@@ -56,57 +56,60 @@ xh5 h5 0 high high oh5 nor2_minimum
 vh6 h6 0 {vdd}
 xh6 h6 0 high high oh6 nor2_long
 
-.tran 1p 42n 0 20p
+.control
+tran 1p 42n 0 20p
+let level = v(high)[0] / 2
+define larger(first, second) (first + second + abs(first - second)) / 2
+
+* single edges and currents are measured into /dev/null, so that each cell prints only its slower edge
+* and its larger leakage
 
 * delays from the input at half the supply to the output at half the supply
-.meas tran inverter_minimum_fall_s trig v(in) val={vdd/2} rise=1 targ v(y1) val={vdd/2} fall=1
-.meas tran inverter_minimum_rise_s trig v(in) val={vdd/2} fall=1 targ v(y1) val={vdd/2} rise=1
-.meas tran inverter_long_fall_s trig v(in) val={vdd/2} rise=1 targ v(y2) val={vdd/2} fall=1
-.meas tran inverter_long_rise_s trig v(in) val={vdd/2} fall=1 targ v(y2) val={vdd/2} rise=1
-.meas tran nand2_minimum_fall_s trig v(in) val={vdd/2} rise=1 targ v(y3) val={vdd/2} fall=1
-.meas tran nand2_minimum_rise_s trig v(in) val={vdd/2} fall=1 targ v(y3) val={vdd/2} rise=1
-.meas tran nand2_wide_fall_s trig v(in) val={vdd/2} rise=1 targ v(y4) val={vdd/2} fall=1
-.meas tran nand2_wide_rise_s trig v(in) val={vdd/2} fall=1 targ v(y4) val={vdd/2} rise=1
-.meas tran nor2_minimum_fall_s trig v(in) val={vdd/2} rise=1 targ v(y5) val={vdd/2} fall=1
-.meas tran nor2_minimum_rise_s trig v(in) val={vdd/2} fall=1 targ v(y5) val={vdd/2} rise=1
-.meas tran nor2_long_fall_s trig v(in) val={vdd/2} rise=1 targ v(y6) val={vdd/2} fall=1
-.meas tran nor2_long_rise_s trig v(in) val={vdd/2} fall=1 targ v(y6) val={vdd/2} rise=1
-.meas tran inverter_minimum_fall_ps param='inverter_minimum_fall_s*1e12'
-.meas tran inverter_minimum_rise_ps param='inverter_minimum_rise_s*1e12'
-.meas tran inverter_long_fall_ps param='inverter_long_fall_s*1e12'
-.meas tran inverter_long_rise_ps param='inverter_long_rise_s*1e12'
-.meas tran nand2_minimum_fall_ps param='nand2_minimum_fall_s*1e12'
-.meas tran nand2_minimum_rise_ps param='nand2_minimum_rise_s*1e12'
-.meas tran nand2_wide_fall_ps param='nand2_wide_fall_s*1e12'
-.meas tran nand2_wide_rise_ps param='nand2_wide_rise_s*1e12'
-.meas tran nor2_minimum_fall_ps param='nor2_minimum_fall_s*1e12'
-.meas tran nor2_minimum_rise_ps param='nor2_minimum_rise_s*1e12'
-.meas tran nor2_long_fall_ps param='nor2_long_fall_s*1e12'
-.meas tran nor2_long_rise_ps param='nor2_long_rise_s*1e12'
+meas tran inverter_minimum_fall trig v(in) val=$&level rise=1 targ v(y1) val=$&level fall=1 > /dev/null
+meas tran inverter_minimum_rise trig v(in) val=$&level fall=1 targ v(y1) val=$&level rise=1 > /dev/null
+meas tran inverter_long_fall trig v(in) val=$&level rise=1 targ v(y2) val=$&level fall=1 > /dev/null
+meas tran inverter_long_rise trig v(in) val=$&level fall=1 targ v(y2) val=$&level rise=1 > /dev/null
+meas tran nand2_minimum_fall trig v(in) val=$&level rise=1 targ v(y3) val=$&level fall=1 > /dev/null
+meas tran nand2_minimum_rise trig v(in) val=$&level fall=1 targ v(y3) val=$&level rise=1 > /dev/null
+meas tran nand2_wide_fall trig v(in) val=$&level rise=1 targ v(y4) val=$&level fall=1 > /dev/null
+meas tran nand2_wide_rise trig v(in) val=$&level fall=1 targ v(y4) val=$&level rise=1 > /dev/null
+meas tran nor2_minimum_fall trig v(in) val=$&level rise=1 targ v(y5) val=$&level fall=1 > /dev/null
+meas tran nor2_minimum_rise trig v(in) val=$&level fall=1 targ v(y5) val=$&level rise=1 > /dev/null
+meas tran nor2_long_fall trig v(in) val=$&level rise=1 targ v(y6) val=$&level fall=1 > /dev/null
+meas tran nor2_long_rise trig v(in) val=$&level fall=1 targ v(y6) val=$&level rise=1 > /dev/null
 
-* supply currents of the static copies in pA, printed positive
-.meas tran inverter_minimum_leak_low_a find i(vl1) at=1n
-.meas tran inverter_long_leak_low_a find i(vl2) at=1n
-.meas tran nand2_minimum_leak_low_a find i(vl3) at=1n
-.meas tran nand2_wide_leak_low_a find i(vl4) at=1n
-.meas tran nor2_minimum_leak_low_a find i(vl5) at=1n
-.meas tran nor2_long_leak_low_a find i(vl6) at=1n
-.meas tran inverter_minimum_leak_high_a find i(vh1) at=1n
-.meas tran inverter_long_leak_high_a find i(vh2) at=1n
-.meas tran nand2_minimum_leak_high_a find i(vh3) at=1n
-.meas tran nand2_wide_leak_high_a find i(vh4) at=1n
-.meas tran nor2_minimum_leak_high_a find i(vh5) at=1n
-.meas tran nor2_long_leak_high_a find i(vh6) at=1n
-.meas tran inverter_minimum_leak_low_pa param='-1e12*inverter_minimum_leak_low_a'
-.meas tran inverter_long_leak_low_pa param='-1e12*inverter_long_leak_low_a'
-.meas tran nand2_minimum_leak_low_pa param='-1e12*nand2_minimum_leak_low_a'
-.meas tran nand2_wide_leak_low_pa param='-1e12*nand2_wide_leak_low_a'
-.meas tran nor2_minimum_leak_low_pa param='-1e12*nor2_minimum_leak_low_a'
-.meas tran nor2_long_leak_low_pa param='-1e12*nor2_long_leak_low_a'
-.meas tran inverter_minimum_leak_high_pa param='-1e12*inverter_minimum_leak_high_a'
-.meas tran inverter_long_leak_high_pa param='-1e12*inverter_long_leak_high_a'
-.meas tran nand2_minimum_leak_high_pa param='-1e12*nand2_minimum_leak_high_a'
-.meas tran nand2_wide_leak_high_pa param='-1e12*nand2_wide_leak_high_a'
-.meas tran nor2_minimum_leak_high_pa param='-1e12*nor2_minimum_leak_high_a'
-.meas tran nor2_long_leak_high_pa param='-1e12*nor2_long_leak_high_a'
+* supply currents of the static copies
+meas tran inverter_minimum_low find i(vl1) at=1n > /dev/null
+meas tran inverter_minimum_high find i(vh1) at=1n > /dev/null
+meas tran inverter_long_low find i(vl2) at=1n > /dev/null
+meas tran inverter_long_high find i(vh2) at=1n > /dev/null
+meas tran nand2_minimum_low find i(vl3) at=1n > /dev/null
+meas tran nand2_minimum_high find i(vh3) at=1n > /dev/null
+meas tran nand2_wide_low find i(vl4) at=1n > /dev/null
+meas tran nand2_wide_high find i(vh4) at=1n > /dev/null
+meas tran nor2_minimum_low find i(vl5) at=1n > /dev/null
+meas tran nor2_minimum_high find i(vh5) at=1n > /dev/null
+meas tran nor2_long_low find i(vl6) at=1n > /dev/null
+meas tran nor2_long_high find i(vh6) at=1n > /dev/null
+
+* figures in ps and in pA, currents printed positive
+let inverter_minimum_delay_ps = 1e12 * larger(inverter_minimum_fall, inverter_minimum_rise)
+let inverter_minimum_leak_pa = 1e12 * larger(-inverter_minimum_low, -inverter_minimum_high)
+let inverter_long_delay_ps = 1e12 * larger(inverter_long_fall, inverter_long_rise)
+let inverter_long_leak_pa = 1e12 * larger(-inverter_long_low, -inverter_long_high)
+let nand2_minimum_delay_ps = 1e12 * larger(nand2_minimum_fall, nand2_minimum_rise)
+let nand2_minimum_leak_pa = 1e12 * larger(-nand2_minimum_low, -nand2_minimum_high)
+let nand2_wide_delay_ps = 1e12 * larger(nand2_wide_fall, nand2_wide_rise)
+let nand2_wide_leak_pa = 1e12 * larger(-nand2_wide_low, -nand2_wide_high)
+let nor2_minimum_delay_ps = 1e12 * larger(nor2_minimum_fall, nor2_minimum_rise)
+let nor2_minimum_leak_pa = 1e12 * larger(-nor2_minimum_low, -nor2_minimum_high)
+let nor2_long_delay_ps = 1e12 * larger(nor2_long_fall, nor2_long_rise)
+let nor2_long_leak_pa = 1e12 * larger(-nor2_long_low, -nor2_long_high)
+print inverter_minimum_delay_ps inverter_minimum_leak_pa
+print inverter_long_delay_ps inverter_long_leak_pa
+print nand2_minimum_delay_ps nand2_minimum_leak_pa
+print nand2_wide_delay_ps nand2_wide_leak_pa
+print nor2_minimum_delay_ps nor2_minimum_leak_pa
+print nor2_long_delay_ps nor2_long_leak_pa
+.endc
 .end

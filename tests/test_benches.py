@@ -148,10 +148,13 @@ def logic_log(tmp_path_factory):
 
 def test_logic_bench_prints_every_figure(logic_log):
     for name in LOGIC:
-        for edge in ("fall", "rise"):
-            assert 10 < figure(logic_log, f"{name}_{edge}_ps") < 10000, (name, edge)
-        for level in ("low", "high"):
-            assert figure(logic_log, f"{name}_leak_{level}_pa") > 0, (name, level)
+        assert 10 < figure(logic_log, f"{name}_delay_ps") < 10000, name
+        assert figure(logic_log, f"{name}_leak_pa") > 0, name
+
+
+def test_logic_bench_prints_nothing_else(logic_log):
+    printed = re.findall(r"(?m)^(\w+)\s*=\s*\S+", logic_log)
+    assert sorted(printed) == sorted(f"{name}_{kind}" for name in LOGIC for kind in ("delay_ps", "leak_pa"))
 
 
 def test_logic_bench_fails_an_output_that_never_rises(tmp_path):
@@ -159,19 +162,14 @@ def test_logic_bench_fails_an_output_that_never_rises(tmp_path):
         logic_bench(tmp_path, {"inverter_minimum": CASES / "bench_logic_no_pfet.spice"})
 
 
-@pytest.mark.parametrize("device, gate, drain, source, name", [
-    ("nfet", 0, 1.8, 0, "inverter_minimum_leak_low_pa"),
-    ("pfet", 1.8, 0, 1.8, "inverter_minimum_leak_high_pa"),
-])
-def test_logic_leakage_is_that_of_the_off_device(tmp_path, logic_log, device, gate, drain, source, name):
-    # the supply feeds the off device's drain or source alone, and the on device has no voltage across it
-    rail = "d" if drain else "s"
-    body = [".options gmin=1e-15 abstol=1e-14", f"vd d 0 {drain}", f"vg g 0 {gate}", f"vs s 0 {source}",
-            f"xm d g s s sky130_fd_pr__{device}_01v8 W=0.42 L=0.15 m=1 mult=1",
-            ".control", "op", f"echo leak $&i(v{rail})", ".endc"]
+def test_logic_leakage_is_that_of_the_off_pfet(tmp_path, logic_log):
+    # with its input high the supply feeds the off pfet's source alone, and the on nfet has no voltage across it
+    body = [".options gmin=1e-15 abstol=1e-14", "vd d 0 0", "vg g 0 1.8", "vs s 0 1.8",
+            "xm d g s s sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=1 mult=1",
+            ".control", "op", "echo leak $&i(vs)", ".endc"]
     log = simulate(tmp_path, "tt", body)
     alone = -float(re.search(r"(?m)^leak (\S+)$", log)[1]) * 1e12
-    assert figure(logic_log, name) == pytest.approx(alone, rel=0.05)
+    assert figure(logic_log, "inverter_minimum_leak_pa") == pytest.approx(alone, rel=0.05)
 
 
 def crossings(times, values, level):
@@ -183,17 +181,37 @@ def crossings(times, values, level):
     return found
 
 
-def test_logic_delays_from_a_second_simulation(tmp_path, logic_log):
-    # the inverter's two devices alone, driven by a piecewise-linear input, read from the waveform
-    body = ["vdd vdd 0 1.8", "vin in 0 pwl(0 0 2n 0 3n 1.8 22n 1.8 23n 0)",
-            "xn y in 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=1 mult=1",
-            "xp y in vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=1 mult=1", f"cload y 0 {LOAD}",
-            ".tran 1p 42n 0 10p", ".control", "run", "wrdata waves.txt v(in) v(y)", ".endc"]
-    simulate(tmp_path, "tt", body)
-    rows = [[float(value) for value in line.split()] for line in (tmp_path / "waves.txt").read_text().splitlines()]
+
+
+def inverter_alone(folder, cell):
+    """Fall and rise delays in ps from the waveform, and supply currents with the input low and high in pA."""
+    body = [f".include {cell}", ".options gmin=1e-15 abstol=1e-14",
+            "vdd vdd 0 1.8", "vin in 0 pwl(0 0 2n 0 3n 1.8 22n 1.8 23n 0)", "x1 vdd 0 in y inverter_minimum",
+            f"cload y 0 {LOAD}", "vlow low 0 1.8", "xlow low 0 0 ylow inverter_minimum",
+            "vhigh high 0 1.8", "xhigh high 0 vdd yhigh inverter_minimum",
+            ".tran 1p 42n 0 10p", ".control", "run", "wrdata waves.txt v(in) v(y)",
+            "let low = i(vlow)[0]", "let high = i(vhigh)[0]", "echo low $&low", "echo high $&high", ".endc"]
+    log = simulate(folder, "tt", body)
+    rows = [[float(value) for value in line.split()] for line in (folder / "waves.txt").read_text().splitlines()]
     times, inputs, outputs = [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows]
     input_edges, output_edges = crossings(times, inputs, 0.9), crossings(times, outputs, 0.9)
     assert len(input_edges) == len(output_edges) == 2
     fall, rise = [1e12 * (end - start) for start, end in zip(input_edges, output_edges)]
-    assert figure(logic_log, "inverter_minimum_fall_ps") == pytest.approx(fall, rel=0.03)
-    assert figure(logic_log, "inverter_minimum_rise_ps") == pytest.approx(rise, rel=0.03)
+    low, high = (-1e12 * float(re.search(rf"(?m)^{level} (\S+)$", log)[1]) for level in ("low", "high"))
+    return fall, rise, low, high
+
+
+@pytest.mark.parametrize("reversed_cell", [False, True])
+def test_logic_figures_are_the_slower_edge_and_the_larger_leakage(tmp_path, logic_log, reversed_cell):
+    cell, log = ROOT / "cells" / "inverter_minimum.spice", logic_log
+    if reversed_cell:
+        # the drawn inverter_minimum rises slower than it falls and leaks more with its input high
+        cell = CASES / "bench_logic_reversed_inverter.spice"
+        log = logic_bench(tmp_path, {"inverter_minimum": cell})
+    fall, rise, low, high = inverter_alone(tmp_path, cell)
+
+    # each pair 30 % apart or more, the larger on the side that the cell sets
+    assert (fall > 1.3 * rise, low > 1.3 * high, rise > 1.3 * fall, high > 1.3 * low) == (
+        reversed_cell, reversed_cell, not reversed_cell, not reversed_cell)
+    assert figure(log, "inverter_minimum_delay_ps") == pytest.approx(max(fall, rise), rel=0.03)
+    assert figure(log, "inverter_minimum_leak_pa") == pytest.approx(max(low, high), rel=0.05)
