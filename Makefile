@@ -30,6 +30,7 @@ layouts:
 	$(PYTHON) -m habitgrid.build --sizes sizes/integrating_sampler.toml $(BLOCK_LOGIC)
 	$(PYTHON) -m habitgrid.blocks.strongarm
 	$(PYTHON) -m habitgrid.blocks.latch_sampler
+	$(PYTHON) -m habitgrid.blocks.integrator
 
 # committed views, each step built from the committed output of the one before
 views:
@@ -39,7 +40,7 @@ views:
 
 images: layouts
 	$(PYTHON) -m habitgrid.images
-	$(PYTHON) -m habitgrid.images strongarm latch_sampler
+	$(PYTHON) -m habitgrid.images strongarm latch_sampler integrator
 
 rings:
 	$(PYTHON) -m habitgrid.checks.rings --config signoff/primitives.toml --sizes sizes/primitives.toml
@@ -53,11 +54,17 @@ balance:
 		$(PYTHON) -m habitgrid.checks.balance build/extracted/$$cell.spice --cell $$cell \
 			--pair GP:GN:VSS --pair DP:DN --percent 5 || exit 1; \
 	done
-	signoff extract signoff/integrating_sampler.toml strongarm latch_sampler
+	signoff extract signoff/integrating_sampler.toml strongarm latch_sampler integrator
 	$(PYTHON) -m habitgrid.checks.balance build/extracted/strongarm.spice --cell strongarm \
 		--pair P:Q --pair OUTP:OUTN --femtofarads 0.3
 	$(PYTHON) -m habitgrid.checks.balance build/extracted/latch_sampler.spice --cell latch_sampler \
 		--pair xlatch_P:xlatch_Q --pair OUTP:OUTN --femtofarads 0.3
+	$(PYTHON) -m habitgrid.checks.balance build/extracted/integrator.spice --cell integrator \
+		--pair OUTP:OUTN --femtofarads 2
+	$(PYTHON) -m habitgrid.checks.balance build/extracted/integrator.spice --cell integrator \
+		--pair OUTP:OUTN:RSTN --femtofarads 0.3
+	$(PYTHON) -m habitgrid.checks.balance build/extracted/integrator.spice --cell integrator \
+		--pair INP:INN --percent 5
 
 # each device's share of the sampler offset on the extracted latch sampler
 shares:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps every finding on the design, its severity, the fix or the reason for none, and the test or run that covers it. Findings 1 to 9 come from the first review of the plan, the two cases of the second review of the plan follow, then the findings made while the primitives were built, then those of a review of the finished primitive library by a reviewer who had no part in it, the findings 10 to 19 of the review of the block layout stage and the audit of the signed-off library, the findings S1 to S5 made while the integrating sampler was sized, B1 to B3 made while the latch sampler was drawn, and last the review R1 to R3 of the sampler's departures from the plan. A row marked *not built yet* names a part that does not exist in the repository, and its item stands in ``signoff/pending``.
+This table keeps every finding on the design, its severity, the fix or the reason for none, and the test or run that covers it. Findings 1 to 9 come from the first review of the plan, the two cases of the second review of the plan follow, then the findings made while the primitives were built, then those of a review of the finished primitive library by a reviewer who had no part in it, the findings 10 to 19 of the review of the block layout stage and the audit of the signed-off library, the findings S1 to S5 made while the integrating sampler was sized, B1 to B3 made while the latch sampler was drawn, the review R1 to R3 of the sampler's departures from the plan, findings 23 and 24 of the review of the assembly plan, I1 to I5, made while the integrator was drawn, and last the review V1 to V10 of the integrator's layout. A row marked *not built yet* names a part that does not exist in the repository, and its item stands in ``signoff/pending``.
 
 First review of the plan
 ------------------------
@@ -384,3 +384,153 @@ The self-cascode tail and the sense inverters with the NOR latch were reviewed b
      - open
 
 Found sound in that review: over the input common mode from 0.3 V to 1.4 V at all seven corners with their bias scale, the tail current stays within 0.3 % of IBIAS at 0.9 V and falls 1 % only below 0.47 V to 0.62 V; the tail node sits at 0.345 V to 0.479 V and the mirror drains at 47 mV to 76 mV, matched within 1 mV; in the pattern runs set and reset were never high together and DOUT crossed at most once an edge; the supply current is 31 nA to 55 nA; without mismatch the thresholds move with the prior state by a few microvolts. The tail's own mismatch, with its mirror fingers at 2.3 to 3 thermal voltages, was not quantified.
+
+Review of the assembly plan
+---------------------------
+
+Before the integrator and the top cell were drawn, one reviewer who had no part in the plan worked its reset delay, DOUT reads, output balance, block offset bench, views and CI budget by reading and by ngspice runs of the extracted latch sampler. Findings 20 to 22 concern the top cell and are taken up with it. Findings 23 and 24 are answered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 26 26 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - 23
+     - ``signoff run signoff/primitives.toml`` noted that the ``logic`` bench was not run, as no row read it, so the delay and leakage of the logic cells were held by nothing.
+     - moderate
+     - The bench prints for each cell the slower of its two delays into 5 fF and the larger of its two leakages, and a row of the project's own in ``signoff/primitives.toml`` bounds each figure at every corner. A cell on the clock path, at the least length or 0.5 um, may take 1 ns, a fifth of the time the latch leaves before the reset. A cell of 2 um or 4 um, off that path, may take 200 ns of the 1 us in which DOUT settles. A least-length cell may leak 10 nA, since at most ten of them serve a fast path, and a cell of 0.5 um or longer, which sits idle in a block, 100 pA, since a hundred of them keep within 1 % of the 1 uA supply and read current rows.
+     - The twelve rows in ``signoff run signoff/primitives.toml``. ``tests/test_benches.py`` compares the printed figures with a second simulation of the drawn ``inverter_minimum``, whose rise and high-input leakage are the larger, and of ``tests/cases/bench_logic_reversed_inverter.spice``, whose fall and low-input leakage are.
+     - fixed
+   * - 24
+     - With a fresh seed, 52817, 30 samples of the extracted latch sampler gave a ``sampler_offset`` sigma of 2.053 mV at 1.1 V and 2.478 mV at 1.6 V, so the goal ``sampler_offset_to_prediction`` read 1.203 against its bound of 1.2. The binding row holds at half its 5 mV limit.
+     - minor
+     - None to the goal or the circuit. A sigma from 30 samples has a standard error of about 13 %, so the band of 20 % about the prediction is about 1.5 standard errors wide and some seeds fall outside it. The goal stays with its bound, and this seed's result stands as a miss.
+     - The goal in ``signoff/integrating_sampler.toml`` on the locked seeds, 0.970. The run with seed 52817 is the reviewer's and is not repeated in CI.
+     - open, listed miss
+
+Found while the integrator was drawn
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 26 26 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - I1
+     - The first integrator layout gave 1.57 fF from RSTN to OUTP and 0.59 fF to OUTN after extraction, 1.5 mV of differential step at the outputs for each 1.8 V edge. The ``switch_array`` primitive ordered its buses G0, G1, D0, D1, S, so D0 ran beside G1 and D1 beside the source, and the block's RSTN column crossed the D0 bus on its way down.
+     - serious
+     - The buses of a shared-source pair run D0, G0, S, G1, D1, and RSTN lands on the gate pins at the outer column, left of the drain buses, on a column grid taken from the switches' left edge. The difference is now 0.14 fF, of which the switch cell alone gives 0.08 fF.
+     - ``make balance`` holds OUTP and OUTN within 0.3 fF of each other to RSTN; ``tests/test_integrator.py`` checks that RSTN crosses both outputs by the same area and fails a case that adds one crossing.
+     - fixed
+   * - I2
+     - A VSS track 0.3 um under the strip that joins the bottom plates broke KLayout's capm.2b_a (1.2 um from a bottom plate to other met3) and Magic's capm.11 (1.34 um from a MIM to unrelated met3), though it is on VSS.
+     - moderate
+     - Every met3 but the strip keeps 1.2 um from the strip and the plates, the VSS track included.
+     - DRC of ``integrator`` in ``signoff run signoff/integrating_sampler.toml``.
+     - fixed
+   * - I3
+     - The balance check failed a pair exactly on its limit, because 20 fF and 19 fF read 5.000000000000001 % apart.
+     - minor
+     - A difference within 1e-9 of the limit passes.
+     - ``tests/test_balance.py``: 20 fF against 19 fF at 5 %, and 80 fF against 78 fF at 2 fF pass; 2.001 fF and 5.10 % fail in both orders.
+     - fixed
+   * - I4
+     - The block cannot meet its stretch row ``area`` of 5000 um2 with these cells. The integrator alone is 5309 um2, because the tail mirror's ten 10 um fingers make it 107.5 um long, and the cells' own areas add up to about 5500 um2 (capacitors 1272 um2, tail mirror 1840 um2, input pair 339 um2, switches 129 um2, latch sampler 1265 um2, six logic cells about 600 um2) before any space between them.
+     - moderate
+     - None in this layout. A tail mirror folded into two rows, or devices drawn under the plates, would change the plan's floorplan.
+     - The ``area`` row on the top cell.
+     - open
+   * - I5
+     - At ff_hot ``nand2_minimum`` leaks 6.3 nA with its inputs high, through its two parallel 0.42 um by 0.15 um pfets, and ``inverter_minimum`` 3.1 nA.
+     - minor
+     - None: a least-length cell is bounded at 10 nA and used only on a fast path, and the blocks' idle logic is drawn at 0.5 um or longer, where ``nand2_wide`` leaks 4.8 pA at ff_hot.
+     - The leakage rows of the logic cells in ``signoff run signoff/primitives.toml``.
+     - closed without change
+
+Review of the integrator layout
+-------------------------------
+
+One reviewer who had no part in the integrator worked its first complete layout by reading, by extraction, by mutations in copies and by ngspice runs of the extracted integrator against its schematic at all seven corners, with an ideal 1 ns RSTN edge. No Monte Carlo, RC extraction or top cell was part of that review. The figures in the failing cases are the reviewer's, on that layout. The fixes were then made, and the figures after them come from ``make balance`` and the sign-off runs of the change that adds the integrator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 26 26 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - V1
+     - The tail mirror sets the width of the integrator. The cell boxes cover 67 % of its 5309 um2, with about 860 um2 empty right of the switches and the pair, and the latch sampler has to stand right of x = 108 um. OUTP and OUTN run 44.5 um past their last landing to the right edge, 6.7 fF each, which costs 0.7 % of the output.
+     - moderate
+     - None in this layout, as for I4. A tail mirror folded into two common-centroid rows under the device column would bring the right edge near x = 84 um.
+     - The ``area`` row on the top cell.
+     - open
+   * - V2
+     - OUTP and OUTN leave on neighbouring tracks 1 um apart, while the latch sampler's INP and INN are 22.96 um apart on its bottom edge. A direct route to each pin would make OUTN about 23 um longer, about 3.4 fF at the 0.150 fF per um of a track, over the 2 fF budget.
+     - moderate
+     - None in the integrator. The top cell takes both tracks to the latch sampler's axis and fans them out as mirror images.
+     - The 2 fF check of OUTP and OUTN on the extracted top cell.
+     - open, for the top cell
+   * - V3
+     - RSTN reached OUTP by 0.19 fF more than OUTN, an output step of 0.24 mV to 0.30 mV at the release of the reset and 16 uV to 44 uV at the input over the corners. I1 said that RSTN landed left of the drain buses, but its column lay over the start of the D0 bus, because the columns were rounded onto a grid that did not start at the cells' edge. A mutation that put the RSTN track beside OUTP passed the tests and the 2 fF check with 4.99 fF against 1.20 fF.
+     - moderate
+     - The columns stand on a grid from the switches' left edge, so RSTN lands left of the drain buses, and the difference is 0.14 fF. ``make balance`` holds the capacitance of OUTP and OUTN to RSTN within 0.3 fF, 0.45 mV at the outputs and 0.08 mV at the input at ss_hot. Mirroring the switch cell's gate bars and drain columns was not done.
+     - The RSTN row of ``make balance``, which the mutation fails by 3.785 fF.
+     - fixed; 0.08 fF left in the switch cell
+   * - V4
+     - VDD ran beside OUTP and VSS beside OUTN, 6.31 fF against 1.42 fF to VDD, so a 20 mV step on VDD moved the output by 0.076 mV at tt, 7.5 uV at the input.
+     - minor
+     - A VSS shield runs on each side of the output pair, and VDD lies beside neither. OUTP and OUTN now have 0.72 fF and 1.42 fF to VDD, the rest inside the switch cell.
+     - ``make balance`` output totals; the ripple rows on the top cell.
+     - fixed
+   * - V5
+     - After extraction the output at the decision is 32.8 mV at ss_hot against the 35 mV of the plan's table, and the common mode reaches 1.557 V at ss_cold, above the 1.55 V of the plan.
+     - minor
+     - None: 32.8 mV is 16 times the sampler's 2.0 mV sigma, and the offset rows are run at 1.6 V. The extracted figures per corner are in ``doc/integrating_sampler.rst``.
+     - The pattern decks with the extracted integrator, given in the datasheet.
+     - closed without change
+   * - V6
+     - INP rose from GP across DP, S, DN and GN, while INN left from GN and crossed nothing, so INP had 3.918 fF to OUTN and INN 3.579 fF to OUTP. The common-mode fall of 0.39 V then puts 0.19 mV more on INP than on INN for each 1 pF at the inputs, if the driver has a high impedance.
+     - minor
+     - INN's column reaches down to the GP bus, so each input column crosses both drain buses and the other gate bus. The cross terms are now 3.923 fF and 3.641 fF, and the rest lies inside the pair cell.
+     - ``make balance`` input totals, 14.393 fF and 14.459 fF.
+     - fixed in part
+   * - V7
+     - The VDD landing on the switches' n-tap ring stood 0.545 um from the VSS strip, though the generator and the datasheet said that every other met3 keeps 1.2 um from the plates and the strip.
+     - minor
+     - The strip lands on the switches' p-tap ring left of the VDD column. No other met3 is within 1.2 um of the plates or the strip.
+     - A geometry count of the built GDS in the review, now zero; DRC for the plates themselves.
+     - fixed
+   * - V8
+     - The fault patch removed the ring before the pair's extent was taken, so the faulty pair stood 0.41 um lower and further left and its met1 moved with it.
+     - minor
+     - The patch removes the ring shapes after the pair is placed. The faulty GDS differs from the good one in tap, licon1 and psdm alone.
+     - The fault ``guard_ring_removed``; an XOR of the two GDS files on the change that adds it.
+     - fixed
+   * - V9
+     - The met1 VSS bridges and the vertical met3 IBIAS wire leave the rule of met3 horizontal and met4 vertical.
+     - minor
+     - Written down in the layout section of ``doc/integrating_sampler.rst`` with the plate stubs and the strip.
+     - None.
+     - closed without change
+   * - V10
+     - ``grids.track_at`` and the opening of virtual instances in ``write_gds`` had no test, and the port test did not check the order of the channel's tracks.
+     - minor
+     - Tests added.
+     - ``tests/test_tech.py``: track_at with and without an origin, an instance mirrored about the vertical written where laygo2 places it; ``tests/test_integrator.py``: channel ports in track order 1 um apart.
+     - fixed
+
+Found sound in that review: the tail node couples to OUTP and OUTN alike, 3.175 fF and 3.183 fF, and its 28.2 fF is common mode; the capacitors are mirror images, and setting the plate clearance to 0.3 um fails KLayout's capm.2b_a and Magic's capm.11; DRC and LVS pass on the faulty copy of ``guard_ring_removed`` and the ring check flags all twelve nfets of the pair; the source via of the switches carries 104 uA at its peak and 1.32 pC a reset at ff_cold, and the outputs are back at 1.7999 V 0.46 us after the reset starts; the primitives sign-off passes with the new bus order of the switches.

@@ -3,7 +3,7 @@ Integrating sampler
 
 The integrating sampler decides each bit of the receiver's baseband. It integrates the differential input over the low half of each bit clock on two capacitors and decides the sign of the result at the rising edge of CLK with a StrongARM latch. DOUT holds that decision until the next rising edge, and it is high when INP was above INN. The block runs from 1.8 V and draws a few tens of nanoamperes, the bias current included.
 
-This is a first draft. The latch sampler with its StrongARM core and logic cells is drawn, and the integrator and the top cell are not. The two offset rows were run on the extracted latch sampler and the other rows on the schematics.
+This is a first draft. The integrator and the latch sampler with its StrongARM core and logic cells are drawn and signed off on their own, and the top cell is not. The two offset rows were run on the extracted latch sampler and the other rows on the schematics.
 
 Design
 ------
@@ -232,7 +232,7 @@ The benches are in ``benches/`` and run under ``signoff sim signoff/integrating_
 
 Every bench draws IBIAS from the VDD node, so it counts in the supply current, and drives CLK as VDD times a clock of 0 and 1, so the clock follows a rippled supply. The clock edges are written out as PWL points, which give the breakpoints. ngspice's pulse source can drop the end of an edge that starts on a whole period, and with a step of 1 us the integrator outputs then start a bit 0.1 V high. The transients use the gear method, because the trapezoidal rule leaves the supply current ringing after each edge.
 
-The pattern bench applies 32 bits of plus and minus 6 mV with 16 of each sign, single bits, runs of two and runs of eight, changing at the bit boundaries. DOUT is read a quarter bit after each rising edge, so the count is printed whatever the circuit does. The supply current is averaged over the 32 whole periods after the first falling edge. The operating point leaves the StrongARM balanced with CLK high, and it draws 1.2 uA to 13 uA, depending on the corner, until the first falling edge, which the average leaves out. The differential output and its common mode are printed at the decision of bit 16, a minus bit after eight plus bits, and of bit 26, a plus bit after eight minus bits.
+The pattern bench applies 32 bits of plus and minus 6 mV with 16 of each sign, single bits, runs of two and runs of eight, changing at the bit boundaries. DOUT is read a quarter bit after each rising edge, so the count is printed whatever the circuit does. The supply current is averaged over the 32 whole periods after the first falling edge. The operating point leaves the StrongARM balanced with CLK high, and it draws 1.2 uA to 13 uA, depending on the corner, until the first falling edge, which the average leaves out. The differential output and its common mode are printed at the decision of bit 16, a minus bit after eight plus bits, as ``output_minus_mv`` and ``common_mode_minus_v``, and of bit 26, a plus bit after eight minus bits, as ``output_plus_mv`` and ``common_mode_plus_v``.
 
 The ripple bench is the pattern bench with a square wave on VDD at the bit rate, high while CLK is high at ripple_phase 0 and later by ripple_phase of a bit otherwise.
 
@@ -245,7 +245,7 @@ The sine bench integrates a sinusoid of amplitude vsin with ``cycles`` whole per
 Results
 -------
 
-Every row was run at the corners that it names, and the rows with samples over 30 samples at tt, in ``signoff run signoff/integrating_sampler.toml`` on the development machine. The pattern, ripple and sine rows ran on the schematics with the sources of the commit that added this section, and gave the same figures to the digits shown in the run of the commit that adds the latch sampler's layout. The two offset rows ran on the extracted latch sampler in that later run. The integrator and the top cell have no layout yet. The output figures of the pattern bench were the same at bit 16 and bit 26 to the digits shown.
+Every row was run at the corners that it names, and the rows with samples over 30 samples at tt, in ``signoff run signoff/integrating_sampler.toml`` on the development machine. The pattern, ripple and sine rows ran on the schematics with the sources of the commit that added this section, and gave the same figures to the digits shown in the run of the commit that adds the latch sampler's layout. The two offset rows ran on the extracted latch sampler in that later run. The top cell has no layout yet, so the other benches run on its schematic with the schematics of its cells. The output figures of the pattern bench were the same at bit 16 and bit 26 to the digits shown.
 
 .. list-table::
    :header-rows: 1
@@ -253,8 +253,8 @@ Every row was run at the corners that it names, and the rows with samples over 3
    * - Corner
      - correct_bits (of 32)
      - supply_ua (uA)
-     - output_mv (mV)
-     - output_cm_v (V)
+     - output_minus_mv and output_plus_mv (mV)
+     - common_mode_minus_v and common_mode_plus_v (V)
    * - tt
      - 32
      - 0.0432
@@ -369,7 +369,7 @@ A largest step of 1 ns in the ``offset`` bench would halve its run time, but it 
 Layout
 ------
 
-The latch sampler, its StrongARM core and the logic cells pass DRC, LVS with device sizes, extraction, the LEF check and the guard ring check in ``signoff run signoff/integrating_sampler.toml``. Both block cells are drawn by code, ``python -m habitgrid.blocks.strongarm`` and ``python -m habitgrid.blocks.latch_sampler``, from ``sizes/integrating_sampler.toml``.
+The integrator, the latch sampler, its StrongARM core and the logic cells pass DRC, LVS with device sizes, extraction, the LEF check and the guard ring check in ``signoff run signoff/integrating_sampler.toml``. The block cells are drawn by code, ``python -m habitgrid.blocks.strongarm``, ``python -m habitgrid.blocks.latch_sampler`` and ``python -m habitgrid.blocks.integrator``, from ``sizes/integrating_sampler.toml``.
 
 .. image:: images/strongarm.png
    :alt: strongarm layout, the nfet section below and the pfet row in its n-well above
@@ -403,12 +403,46 @@ The latch sampler places the core between two columns of logic cells. The right 
      - met1
      - lower strap of the core's n-tap ring
 
+.. image:: images/integrator.png
+   :alt: integrator layout, the two capacitors at the upper left, the reset switches and the input pair to their right, the tail mirror along the bottom
+
+The integrator is assembled from the library's signed-off cells, placed as laygo2 virtual instances with their origins on the placement grid. The two ``integration_capacitor`` cells stand side by side at the upper left, the left one mirrored, so that their bottom plate tabs face each other across a 2.15 um gap. The ``reset_switches`` cell stands to their right with ``input_pair`` above it. The tail mirror, a cascode mirror of the integrator's own sizes drawn by the library's generator and mirrored so that its pins face right, runs along the bottom under both. It is 107.5 um long, because its ten fingers are 10 um long, and it sets the width of the cell.
+
+Each top plate leaves into the gap on a met4 stub, and OUTP and OUTN run down the gap as mirror images to a channel of met3 tracks between the tail mirror and the cells above it. From the bottom the channel holds RSTN, VDD, a VSS shield, OUTP, OUTN and a second VSS shield, so each output has the other output on one side and VSS on the other, and neither RSTN nor VDD lies beside an output. The bottom plates are joined by a VSS strip under them, which is landed on the p-tap ring of the switches left of their VDD landing, and every other met3 keeps 1.2 um from the plates and the strip, as the kit's capm.2b rule asks. The switches' ring is bridged on met1 down to the tail mirror's ring, where both shields land, and up to the pair's. The source bus of the switches joins their n-tap ring with a via1 where it crosses the ring.
+
+Block wiring runs on horizontal met3 tracks and vertical met4 columns 1 um apart, the columns on a grid 0.25 um inside the left edge of the switches and the pair. Each column lands on a cell's met2 bus with a via2 and a via3, away from the pins where the bus is free. The output columns land on the drains of the switches and of the pair, RSTN lands on both switch gates at their pins, left of the drain buses, the tail node runs straight down from the pair's source bus to the mirror's output bus beside the switches, and INP and INN rise from the pair's gate buses to the top edge. INN's column reaches down to the GP bus, so that each input column crosses both drain buses and the other gate bus. IBIAS joins the mirror's input and cascode gate pins on met3 at the right edge. RSTN crosses OUTP and OUTN alike, once each in the channel and once each over the switches' gate buses, which ``tests/test_integrator.py`` checks by the crossing area.
+
+Five pieces leave the rule of horizontal met3 and vertical met4. The plate stubs are short horizontal met4, the IBIAS wire between the two mirror pins is vertical met3, and the VSS strip is a wide met3 rectangle under the plates. The VSS rings are joined by two met1 bridges, a 4 um wide one across the channel to the tail mirror and one between the switches and the pair.
+
+The fault ``guard_ring_removed`` of ``signoff/integrating_sampler.toml`` takes the tap, implant and contacts of the pair's substrate ring out of the integrator in a copy and leaves its straps. DRC and LVS pass on that copy, because the other rings tie the substrate, and the guard ring check must fail it.
+
+For the switches to see the same neighbours on both outputs, the ``switch_array`` primitive now orders the buses of a shared-source pair D0, G0, S, G1, D1 from the bottom, each drain beside its own gate only. With the former order G0, G1, D0, D1, S the extracted integrator had 1.57 fF from RSTN to OUTP and 0.59 fF to OUTN, which at a 1.8 V edge on 1.2 pF is 1.5 mV of differential step at the outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - INP, INN
+     - met4
+     - top edge, 4 um apart above the pair
+   * - IBIAS
+     - met3
+     - right edge, beside the tail mirror's pins
+   * - RSTN, VDD, VSS, OUTP, OUTN, VSS
+     - met3
+     - right edge, the channel's tracks from the bottom, 1 um apart
+
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Width by height (um)
      - Area (um2)
+   * - ``integrator``
+     - 107.97 by 50.175
+     - 5417.4
    * - ``latch_sampler``
      - 43.68 by 28.955
      - 1264.8
@@ -428,7 +462,7 @@ The latch sampler places the core between two columns of logic cells. The right 
      - 19.68 by 8.715
      - 171.5
 
-The extracted wiring capacitance of the balanced nets, from ``make balance``, which checks each pair within 0.3 fF:
+The extracted wiring capacitance of the balanced nets of the latch, from ``make balance``, which checks each pair within 0.3 fF:
 
 .. list-table::
    :header-rows: 1
@@ -448,6 +482,99 @@ The extracted wiring capacitance of the balanced nets, from ``make balance``, wh
      - 8.815
      - 18.435
      - 18.449
+
+The integrator's outputs are checked within 2 fF of total wiring capacitance and within 0.3 fF of capacitance to RSTN, and its inputs within 5 %. The totals below, from ``make balance`` on the change that adds the integrator, include the capacitance that Magic gives the top plate over the bottom plate, about 48 fF on each output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring capacitance (fF)
+     - Of it to RSTN (fF)
+   * - OUTP
+     - 80.441
+     - 1.373
+   * - OUTN
+     - 80.518
+     - 1.238
+   * - INP
+     - 14.393
+     - 0.002
+   * - INN
+     - 14.459
+     - 0
+
+The switch cell's gate bars and drain columns are not mirror images, and its drain buses differ in length, so RSTN reaches OUTP by 0.14 fF more than OUTN, of which the cell alone gives 0.08 fF. The limit of 0.3 fF is 0.45 mV of step at the outputs when RSTN rises at the start of each integration, which is 0.08 mV at the input at ss_hot, where the integrator's gain is lowest.
+
+The extracted integrator was run in the decks of ``signoff sim signoff/integrating_sampler.toml pattern`` on the change that adds it, with its subckt replaced by the netlist of ``signoff extract`` and the other cells left as schematics, in ngspice outside CI. Every corner counted 32 bits. The output at the decision is 6 % to 7 % below the schematic's, most of it because Magic gives each capacitor cell about 50 fF from top plate to bottom plate and 3.5 fF to the substrate besides the device, and the common mode is 10 mV to 35 mV higher, 1.572 V at most at ss_cold, which the 1.6 V point of the offset rows still covers. The plus bit reads 0.3 mV more than the minus bit at every corner, which is the RSTN step and the other imbalances of the outputs together, 0.01 mV to 0.03 mV at the input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - correct_bits (of 32)
+     - Output, schematic (mV)
+     - Output, minus bit (mV)
+     - Output, plus bit (mV)
+     - Common mode, schematic (V)
+     - Common mode (V)
+     - supply_ua (uA)
+   * - tt
+     - 32
+     - 63.7
+     - 59.4
+     - 59.7
+     - 1.407
+     - 1.427
+     - 0.0434
+   * - ss_cold
+     - 32
+     - 50.6
+     - 47.4
+     - 47.7
+     - 1.561
+     - 1.572
+     - 0.0313
+   * - ss_hot
+     - 32
+     - 34.5
+     - 32.3
+     - 32.6
+     - 1.560
+     - 1.571
+     - 0.0318
+   * - ff_cold
+     - 32
+     - 113.6
+     - 105.4
+     - 105.7
+     - 1.216
+     - 1.251
+     - 0.0551
+   * - ff_hot
+     - 32
+     - 78.4
+     - 72.6
+     - 72.9
+     - 1.214
+     - 1.249
+     - 0.0555
+   * - sf
+     - 32
+     - 63.9
+     - 59.6
+     - 59.9
+     - 1.406
+     - 1.427
+     - 0.0434
+   * - fs
+     - 32
+     - 63.5
+     - 59.2
+     - 59.5
+     - 1.407
+     - 1.428
+     - 0.0433
 
 Each device's share of the offset sigma on the extracted latch sampler at tt was found by ``make shares``, which runs ``python -m habitgrid.sizing.extracted_offset`` on the netlist of ``signoff extract``. A 10 mV step in series with one gate at a time moves the threshold, which a bisection on OUTP finds 19 ns into the evaluation, and the share is that sensitivity times the device's threshold sigma. A device that moved the threshold by less than the search step of 0.01 mV is counted at that step.
 
@@ -489,4 +616,4 @@ The extracted latch sampler decides later than its schematic. At ss_hot and a 1.
 Not run
 -------
 
-The integrator and the top cell have no layout, so their DRC, LVS, extraction and LEF, the ``area`` row and the pattern, ripple and supply rows after extraction are still to run, and ``signoff/pending`` lists those three binding rows as met on the schematic only. The faults ``halved_input_w`` and ``halved_input_w_ripple`` are not planted yet. No row bounds the hysteresis or the decision time, and the antenna and density rules are not checked.
+The top cell has no layout, so its DRC, LVS, extraction and LEF, the ``area`` row and the pattern, ripple and supply rows after extraction are still to run, and ``signoff/pending`` lists those three binding rows as met on the schematic only. The extracted integrator has run in those benches only in the copies of the decks described under Layout, outside CI. The faults ``halved_input_w`` and ``halved_input_w_ripple`` are not planted yet. No row bounds the hysteresis or the decision time, and the antenna and density rules are not checked.

@@ -282,371 +282,147 @@ The six cells below are signed off in ``signoff/primitives.toml``. An inverter w
      - 2.0
      - 176.8
 
-The ``logic`` bench, ``benches/logic.sp``, drives input A of each of the six cells from 0 V to 1.8 V in 1 ns at 2 ns and back at 22 ns, holds B at the level that lets A switch the output (high for ``nand2``, low for ``nor2``) and loads Y with 5 fF. It prints the fall and rise delays from the input to the output, each at half the supply. Two more copies of each cell, one with every input low and one with every input high, give the leakage as the current drawn from their own VDD source. The tables give the delays from ``signoff sim signoff/primitives.toml logic --schematic`` and from ``signoff sim signoff/primitives.toml logic``, which simulates the extracted netlists, and the leakage from the second. The extracted wiring adds 2 % to 57 % to the delays.
+The ``logic`` bench, ``benches/logic.sp``, drives input A of each of the six cells from 0 V to 1.8 V in 1 ns at 2 ns and back at 22 ns, holds B at the level that lets A switch the output (high for ``nand2``, low for ``nor2``) and loads Y with 5 fF. Two more copies of each cell, one with every input low and one with every input high, draw their leakage from their own VDD source. For each cell the bench prints ``CELL_delay_ps``, the slower of the fall and rise delays from the input to the output, each at half the supply, and ``CELL_leak_pa``, the larger of the two leakages. The single edges and states are measured without being printed, so only these twelve figures are judged.
 
-.. list-table:: ``inverter_minimum``
+A row of the project's own in ``signoff/primitives.toml`` bounds each figure at every corner. The cells on a clock path, at the least length or at 0.5 um, may take 1 ns, a fifth of the time that the latch leaves before the reset starts, and the cells of 2 um and 4 um, which stay off that path, 200 ns of the 1 us in which DOUT settles. A least-length cell may leak 10 nA, because at most ten of them serve a fast path in a block, and a cell of 0.5 um or longer, which sits idle, 100 pA, because a hundred of them keep within 1 % of the 1 uA supply and read current rows. The tables give the figures of ``signoff run signoff/primitives.toml`` on the extracted netlists, on the change that adds these rows.
+
+.. list-table:: Delay (ps), extracted
    :header-rows: 1
 
-   * - Corner
-     - Fall, schematic (ps)
-     - Fall, extracted (ps)
-     - Rise, schematic (ps)
-     - Rise, extracted (ps)
-     - Leakage, inputs low (pA)
-     - Leakage, inputs high (pA)
-   * - tt
-     - 132
-     - 156
-     - 277
+   * - Cell
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - sf
+     - fs
+   * - ``inverter_minimum``
+     - 1000
      - 315
-     - 0.0377
-     - 14.5
-   * - ss_cold
-     - 189
-     - 216
-     - 383
      - 426
-     - 0.00183
-     - 2.3
-   * - ss_hot
-     - 180
-     - 210
-     - 293
      - 336
-     - 0.331
-     - 59.3
-   * - ff_cold
-     - 91
-     - 111
-     - 267
      - 300
-     - 0.00281
-     - 1.28
-   * - ff_hot
-     - 88
-     - 108
-     - 200
      - 230
-     - 11.7
-     - 3138
-   * - sf
-     - 64
-     - 89
-     - 362
      - 401
-     - 0.747
-     - 1.38
-   * - fs
-     - 200
-     - 225
-     - 201
      - 239
-     - 0.00408
-     - 376
-
-.. list-table:: ``inverter_long``
-   :header-rows: 1
-
-   * - Corner
-     - Fall, schematic (ps)
-     - Fall, extracted (ps)
-     - Rise, schematic (ps)
-     - Rise, extracted (ps)
-     - Leakage, inputs low (pA)
-     - Leakage, inputs high (pA)
-   * - tt
-     - 1172
-     - 1392
-     - 4135
+   * - ``inverter_long``
+     - 200000
      - 5068
-     - 0.0386
-     - 0.521
-   * - ss_cold
-     - 974
-     - 1294
-     - 3662
      - 5411
-     - 0.00187
-     - 2.57
-   * - ss_hot
-     - 1638
-     - 1681
-     - 5206
      - 5419
-     - 0.816
-     - 2.84
-   * - ff_cold
-     - 818
-     - 1015
-     - 3118
      - 4301
-     - 0.00207
-     - 0.124
-   * - ff_hot
-     - 1342
-     - 1372
-     - 4196
      - 4393
-     - 1.71
-     - 0.395
-   * - sf
-     - 1108
-     - 1305
-     - 4626
      - 5606
-     - 0.116
-     - 0.522
-   * - fs
-     - 1244
-     - 1487
-     - 3714
      - 4597
-     - 0.0141
-     - 0.522
-
-.. list-table:: ``nand2_minimum``
-   :header-rows: 1
-
-   * - Corner
-     - Fall, schematic (ps)
-     - Fall, extracted (ps)
-     - Rise, schematic (ps)
-     - Rise, extracted (ps)
-     - Leakage, inputs low (pA)
-     - Leakage, inputs high (pA)
-   * - tt
-     - 173
-     - 222
-     - 279
+   * - ``nand2_minimum``
+     - 1000
      - 338
-     - 0.00535
-     - 29
-   * - ss_cold
-     - 232
-     - 284
-     - 386
      - 450
-     - 0.00185
-     - 4.59
-   * - ss_hot
-     - 233
-     - 293
-     - 295
      - 361
-     - 0.321
-     - 119
-   * - ff_cold
-     - 125
-     - 165
-     - 268
      - 320
-     - 0.00187
-     - 2.56
-   * - ff_hot
-     - 133
-     - 174
-     - 198
      - 245
-     - 1.36
-     - 6276
-   * - sf
-     - 102
-     - 150
-     - 365
      - 426
-     - 0.0649
-     - 2.77
-   * - fs
-     - 246
      - 297
-     - 203
-     - 260
-     - 0.00303
-     - 753
-
-.. list-table:: ``nand2_wide``
-   :header-rows: 1
-
-   * - Corner
-     - Fall, schematic (ps)
-     - Fall, extracted (ps)
-     - Rise, schematic (ps)
-     - Rise, extracted (ps)
-     - Leakage, inputs low (pA)
-     - Leakage, inputs high (pA)
-   * - tt
-     - 145
-     - 210
-     - 380
+   * - ``nand2_wide``
+     - 1000
      - 450
-     - 0.0814
-     - 1.83
-   * - ss_cold
-     - 154
-     - 214
-     - 434
      - 500
-     - 0.0018
-     - 1.82
-   * - ss_hot
-     - 170
-     - 245
-     - 361
      - 437
-     - 2.57
-     - 3.77
-   * - ff_cold
-     - 122
-     - 177
-     - 404
      - 465
-     - 0.0021
-     - 1.83
-   * - ff_hot
-     - 137
-     - 204
-     - 332
      - 400
-     - 4.85
-     - 3.8
-   * - sf
-     - 125
-     - 190
-     - 411
      - 480
-     - 0.197
-     - 1.83
-   * - fs
-     - 165
-     - 231
-     - 351
      - 419
-     - 0.0351
-     - 1.83
-
-.. list-table:: ``nor2_minimum``
-   :header-rows: 1
-
-   * - Corner
-     - Fall, schematic (ps)
-     - Fall, extracted (ps)
-     - Rise, schematic (ps)
-     - Rise, extracted (ps)
-     - Leakage, inputs low (pA)
-     - Leakage, inputs high (pA)
-   * - tt
-     - 134
-     - 173
-     - 378
+   * - ``nor2_minimum``
+     - 1000
      - 464
-     - 0.0753
-     - 2.94
-   * - ss_cold
-     - 193
-     - 235
-     - 498
      - 604
-     - 0.00357
-     - 2.3
-   * - ss_hot
-     - 184
-     - 230
-     - 404
      - 503
-     - 0.663
-     - 16.9
-   * - ff_cold
-     - 93
-     - 125
-     - 358
      - 434
-     - 0.00582
-     - 0.632
-   * - ff_hot
-     - 85
-     - 119
-     - 288
      - 357
-     - 23.3
-     - 493
-   * - sf
-     - 67
-     - 105
-     - 479
      - 574
-     - 1.49
-     - 1.18
-   * - fs
-     - 203
-     - 243
-     - 291
      - 374
-     - 0.00825
-     - 71.7
+   * - ``nor2_long``
+     - 200000
+     - 3121
+     - 3342
+     - 3414
+     - 2787
+     - 2869
+     - 3449
+     - 2841
 
-.. list-table:: ``nor2_long``
+.. list-table:: Leakage (pA), extracted
    :header-rows: 1
 
-   * - Corner
-     - Fall, schematic (ps)
-     - Fall, extracted (ps)
-     - Rise, schematic (ps)
-     - Rise, extracted (ps)
-     - Leakage, inputs low (pA)
-     - Leakage, inputs high (pA)
-   * - tt
-     - 689
-     - 820
-     - 2408
-     - 3121
-     - 0.197
+   * - Cell
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - sf
+     - fs
+   * - ``inverter_minimum``
+     - 10000
+     - 14.5
+     - 2.30
+     - 59.3
+     - 1.28
+     - 3138
+     - 1.38
+     - 376
+   * - ``inverter_long``
+     - 100
+     - 0.521
+     - 2.57
+     - 2.84
+     - 0.124
+     - 1.71
+     - 0.522
+     - 0.522
+   * - ``nand2_minimum``
+     - 10000
+     - 29.0
+     - 4.59
+     - 119
+     - 2.56
+     - 6276
+     - 2.77
+     - 753
+   * - ``nand2_wide``
+     - 100
+     - 1.83
+     - 1.82
+     - 3.77
+     - 1.83
+     - 4.85
+     - 1.83
+     - 1.83
+   * - ``nor2_minimum``
+     - 10000
+     - 2.94
+     - 2.30
+     - 16.9
+     - 0.632
+     - 493
+     - 1.49
+     - 71.7
+   * - ``nor2_long``
+     - 100
      - 0.337
-   * - ss_cold
-     - 630
-     - 757
-     - 2538
-     - 3342
-     - 0.0042
      - 0.343
-   * - ss_hot
-     - 913
-     - 1112
-     - 2633
-     - 3414
      - 3.33
-     - 0.727
-   * - ff_cold
-     - 529
-     - 613
-     - 2157
-     - 2787
-     - 0.00506
-     - 0.33
-   * - ff_hot
-     - 709
-     - 840
-     - 2234
-     - 2869
+     - 0.330
      - 7.86
-     - 0.715
-   * - sf
-     - 646
-     - 765
-     - 2661
-     - 3449
      - 0.621
-     - 0.337
-   * - fs
-     - 736
-     - 880
-     - 2193
-     - 2841
-     - 0.0647
      - 0.338
 
-Leakage under about 0.01 pA is at the floor of the simulation, because the bench's gmin of 1e-15 S across each reverse-biased junction adds 1.8 fA. With every input high, the leakage of ``nand2_wide``, ``inverter_long`` and ``nor2_long`` changes by a factor of 3.2 at most from -40 C to 85 C at the ss and ff corners, where subthreshold conduction would change by orders of magnitude. An operating point of one off pfet of 3 um by 0.5 um alone gives 0.92 pA with 1.8 V from source to drain and 0.01 pA with 0.1 V, at tt and ss from -40 C to 85 C, so this current follows the drain voltage rather than the temperature.
+Leakage under about 0.01 pA is at the floor of the simulation, because the bench's gmin of 1e-15 S across each reverse-biased junction adds 1.8 fA. An operating point of one off pfet of 3 um by 0.5 um alone gives 0.92 pA with 1.8 V from source to drain and 0.01 pA with 0.1 V, at tt and ss from -40 C to 85 C, so this current follows the drain voltage rather than the temperature.
 
-``signoff run`` does not run the bench, because no row of ``signoff/primitives.limits.toml`` names it. It is listed in ``signoff/primitives.toml``, where that run reports it as not run and passes. ``tests/test_benches.py`` runs it at tt on the schematics and compares the leakage of ``inverter_minimum`` with an ngspice operating point of its off device alone, 0.04698 pA against 0.04701 pA for the nfet and 14.53 pA for the pfet in both. It compares the delays with a second transient of the two devices alone under a piecewise-linear input, whose crossings are read from the waveform, 131.7 ps and 277.6 ps against 131.6 ps and 277.5 ps from the bench. A cell without its pfet, whose output never rises, voids the bench.
+``tests/test_benches.py`` runs the bench at tt on the schematics. It compares the figures of ``inverter_minimum`` with a second simulation of the inverter alone, a transient under a piecewise-linear input whose crossings are read from the waveform and the supply current with the input low and high: 277.5 ps and 14.53 pA from the bench against a fall of 131.7 ps, a rise of 277.6 ps, 0.047 pA with the input low and 14.53 pA with it high. ``tests/cases/bench_logic_reversed_inverter.spice``, an inverter with a long nfet and a 1 Gohm load on Y, is slower to fall and draws more with its input low, and the bench gives 322.4 ps and 1800.1 pA against a fall of 322.5 ps, a rise of 158.1 ps, 1800.1 pA and 318.1 pA. The test also checks that the bench prints no other figure. A cell without its pfet, whose output never rises, voids the bench.
 
 ``tests/test_primitives.py`` and ``tests/test_pins.py`` draw an inverter with an nfet of 0.42 um and a pfet of 1.0 um and a NAND2 with nfets of 0.84 um and pfets of 1.0 um, both 0.5 um long, and a NOR2 with nfets of 0.42 um and pfets of 0.84 um, 0.15 um long. They run the guard ring check against the schematic that the writer gives each, check that each row lies in its closed ring, that the end fingers of both rows are dummies on the body of their row, and that the A device of each series stack sits at Y and the B device at the supply, which a stack with its inputs exchanged fails. They land a via2 stack on every pin and refuse each width and length just past its limits, 0.42 um and 100 um for the widths and 0.15 um and 20 um for the length.
 
@@ -679,7 +455,7 @@ Primitives
    * - switch array
      - ``switch_array``
      - device, width, length, count, shared source, dummies
-     - independent gates; with a shared source the switches come in pairs on one island, otherwise each switch has its own island
+     - independent gates; with a shared source the switches come in pairs on one island, otherwise each switch has its own island. The buses of a shared-source array run, from the bottom, the drains and then the gates of the even switches, the source, and the gates and then the drains of the odd switches in reverse, so the two switches of a pair see the same neighbours
    * - substrate guard ring
      - ``rings.ring`` with ``ptap``
      - enclosed box
@@ -728,7 +504,7 @@ A parameter outside its range raises ``ParameterError`` naming the parameter, th
 Where klayout.db draws
 ----------------------
 
-laygo2 holds every shape of the templates and cells, but three steps are done with klayout.db. The GDS is written by ``habitgrid.tech.draw.write_gds``, because laygo2's own GDS output needs gdspy, which is not used here; the same function draws the pin purpose shapes and the text labels of the ports. The LEF abstract is written by ``habitgrid.abstract`` from the GDS, with pins and obstructions on li1 to met4. The pictures below are drawn by ``habitgrid.images`` with klayout.lay. The MIM capacitor adds no step of its own. Its capm, via3 and met4 shapes are laygo2 rectangles like those of the other layers, and ``write_gds`` maps them through the layer map. The logic cells add none either.
+laygo2 holds every shape of the templates and cells, but three steps are done with klayout.db. The GDS is written by ``habitgrid.tech.draw.write_gds``, because laygo2's own GDS output needs gdspy, which is not used here; the same function draws the pin purpose shapes and the text labels of the ports. The LEF abstract is written by ``habitgrid.abstract`` from the GDS, with pins and obstructions on li1 to met4. The pictures below are drawn by ``habitgrid.images`` with klayout.lay. The MIM capacitor adds no step of its own. Its capm, via3 and met4 shapes are laygo2 rectangles like those of the other layers, and ``write_gds`` maps them through the layer map. The logic cells add none either, and neither does the integrator, which places its cells as laygo2 virtual instances with their origins on the placement grid and adds its wiring as laygo2 rectangles; ``write_gds`` opens the instances.
 
 Signed-off cells
 ----------------

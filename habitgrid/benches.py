@@ -144,9 +144,10 @@ def pattern_deck(pattern=PATTERN):
         "",
     ]
     for bit in OUTPUT_BITS:
-        lines += [f"* bit {bit}, {'plus' if pattern[bit] == '1' else 'minus'}",
-                  f".meas tran output_mv find v(difference) at={{{bit + 1}*tbit}}",
-                  f".meas tran output_cm_v find v(common) at={{{bit + 1}*tbit}}"]
+        sign = "plus" if pattern[bit] == "1" else "minus"
+        lines += [f"* bit {bit}, {sign}",
+                  f".meas tran output_{sign}_mv find v(difference) at={{{bit + 1}*tbit}}",
+                  f".meas tran common_mode_{sign}_v find v(common) at={{{bit + 1}*tbit}}"]
     return "\n".join(lines + [".end", ""])
 
 

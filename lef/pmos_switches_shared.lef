@@ -11,7 +11,7 @@ MACRO pmos_switches_shared
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.800 4.355 1.200 4.655 ;
+        RECT 0.800 5.355 1.200 5.655 ;
     END
   END G0
   PIN G1
@@ -19,7 +19,7 @@ MACRO pmos_switches_shared
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 4.855 0.400 5.155 ;
+        RECT 0.800 7.355 1.200 7.655 ;
     END
   END G1
   PIN G2
@@ -27,7 +27,7 @@ MACRO pmos_switches_shared
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.800 5.355 1.200 5.655 ;
+        RECT 0.000 5.855 0.400 6.155 ;
     END
   END G2
   PIN G3
@@ -35,7 +35,7 @@ MACRO pmos_switches_shared
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 5.855 0.400 6.155 ;
+        RECT 0.000 6.855 0.400 7.155 ;
     END
   END G3
   PIN D0
@@ -43,7 +43,7 @@ MACRO pmos_switches_shared
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.800 6.355 1.200 6.655 ;
+        RECT 0.800 4.355 1.200 4.655 ;
     END
   END D0
   PIN D1
@@ -51,7 +51,7 @@ MACRO pmos_switches_shared
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 6.855 0.400 7.155 ;
+        RECT 0.800 8.355 1.200 8.655 ;
     END
   END D1
   PIN D2
@@ -59,7 +59,7 @@ MACRO pmos_switches_shared
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.800 7.355 1.200 7.655 ;
+        RECT 0.000 4.855 0.400 5.155 ;
     END
   END D2
   PIN D3
@@ -75,7 +75,7 @@ MACRO pmos_switches_shared
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.800 8.355 1.200 8.655 ;
+        RECT 0.800 6.355 1.200 6.655 ;
     END
   END S
   PIN VDD
@@ -125,16 +125,16 @@ MACRO pmos_switches_shared
       RECT 4.080 1.625 4.340 3.305 ;
       RECT 11.810 1.625 12.070 3.305 ;
       RECT 12.250 1.625 12.510 3.305 ;
-      RECT 7.090 3.635 7.350 4.740 ;
-      RECT 5.360 2.225 5.620 5.240 ;
-      RECT 10.100 3.635 10.360 5.740 ;
-      RECT 8.370 2.225 8.630 6.240 ;
-      RECT 5.790 2.975 6.050 6.740 ;
-      RECT 6.660 2.975 6.920 7.240 ;
-      RECT 8.800 2.975 9.060 7.740 ;
+      RECT 5.790 2.975 6.050 4.740 ;
+      RECT 8.800 2.975 9.060 5.240 ;
+      RECT 7.090 3.635 7.350 5.740 ;
+      RECT 10.100 3.635 10.360 6.240 ;
+      RECT 6.225 2.975 6.485 6.740 ;
+      RECT 9.235 2.975 9.495 6.740 ;
+      RECT 8.370 2.225 8.630 7.240 ;
+      RECT 5.360 2.225 5.620 7.740 ;
       RECT 9.670 2.975 9.930 8.240 ;
-      RECT 6.225 2.975 6.485 8.740 ;
-      RECT 9.235 2.975 9.495 8.740 ;
+      RECT 6.660 2.975 6.920 8.740 ;
       RECT 2.490 1.625 2.900 9.340 ;
       RECT 13.250 1.625 13.660 9.340 ;
       RECT 2.490 9.340 13.660 9.750 ;
@@ -142,15 +142,15 @@ MACRO pmos_switches_shared
       RECT 14.340 0.535 14.750 10.430 ;
       RECT 1.400 10.430 14.750 10.840 ;
     LAYER met2 ;
-      RECT 1.200 4.355 7.420 4.655 ;
-      RECT 0.400 4.855 5.690 5.155 ;
-      RECT 1.200 5.355 10.430 5.655 ;
-      RECT 0.400 5.855 8.700 6.155 ;
-      RECT 1.200 6.355 6.120 6.655 ;
-      RECT 0.400 6.855 6.990 7.155 ;
-      RECT 1.200 7.355 9.130 7.655 ;
+      RECT 1.200 4.355 6.120 4.655 ;
+      RECT 0.400 4.855 9.130 5.155 ;
+      RECT 1.200 5.355 7.420 5.655 ;
+      RECT 0.400 5.855 10.430 6.155 ;
+      RECT 1.200 6.355 9.565 6.655 ;
+      RECT 0.400 6.855 8.700 7.155 ;
+      RECT 1.200 7.355 5.690 7.655 ;
       RECT 0.400 7.855 10.000 8.155 ;
-      RECT 1.200 8.355 9.565 8.655 ;
+      RECT 1.200 8.355 6.990 8.655 ;
   END
 END pmos_switches_shared
 END LIBRARY

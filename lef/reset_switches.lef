@@ -11,7 +11,7 @@ MACRO reset_switches
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.800 4.935 1.200 5.235 ;
+        RECT 0.000 5.435 0.400 5.735 ;
     END
   END G0
   PIN G1
@@ -19,7 +19,7 @@ MACRO reset_switches
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 5.435 0.400 5.735 ;
+        RECT 0.000 6.435 0.400 6.735 ;
     END
   END G1
   PIN D0
@@ -27,7 +27,7 @@ MACRO reset_switches
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.800 5.935 1.200 6.235 ;
+        RECT 0.800 4.935 1.200 5.235 ;
     END
   END D0
   PIN D1
@@ -35,7 +35,7 @@ MACRO reset_switches
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 6.435 0.400 6.735 ;
+        RECT 0.800 6.935 1.200 7.235 ;
     END
   END D1
   PIN S
@@ -43,7 +43,7 @@ MACRO reset_switches
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.800 6.935 1.200 7.235 ;
+        RECT 0.800 5.935 1.200 6.235 ;
     END
   END S
   PIN VDD
@@ -88,11 +88,11 @@ MACRO reset_switches
       RECT 4.430 1.625 4.690 3.935 ;
       RECT 10.090 1.625 10.350 3.935 ;
       RECT 10.880 1.625 11.140 3.935 ;
-      RECT 8.220 4.215 8.480 5.320 ;
-      RECT 5.790 2.225 6.050 5.820 ;
-      RECT 6.220 2.925 6.480 6.320 ;
-      RECT 7.790 2.925 8.050 6.820 ;
-      RECT 7.005 2.925 7.265 7.320 ;
+      RECT 6.220 2.925 6.480 5.320 ;
+      RECT 8.220 4.215 8.480 5.820 ;
+      RECT 7.005 2.925 7.265 6.320 ;
+      RECT 5.790 2.225 6.050 6.820 ;
+      RECT 7.790 2.925 8.050 7.320 ;
       RECT 2.490 1.625 2.900 7.920 ;
       RECT 11.880 1.625 12.290 7.920 ;
       RECT 2.490 7.920 12.290 8.330 ;
@@ -100,11 +100,11 @@ MACRO reset_switches
       RECT 12.970 0.535 13.380 9.010 ;
       RECT 1.400 9.010 13.380 9.420 ;
     LAYER met2 ;
-      RECT 1.200 4.935 8.550 5.235 ;
-      RECT 0.400 5.435 6.120 5.735 ;
-      RECT 1.200 5.935 6.550 6.235 ;
-      RECT 0.400 6.435 8.120 6.735 ;
-      RECT 1.200 6.935 7.335 7.235 ;
+      RECT 1.200 4.935 6.550 5.235 ;
+      RECT 0.400 5.435 8.550 5.735 ;
+      RECT 1.200 5.935 7.335 6.235 ;
+      RECT 0.400 6.435 6.120 6.735 ;
+      RECT 1.200 6.935 8.120 7.235 ;
   END
 END reset_switches
 END LIBRARY

@@ -26,6 +26,24 @@ def test_just_past_limit_fails_in_either_order(cell, capsys):
     assert "0.301 fF apart, over 0.3 fF" in capsys.readouterr().out
 
 
+def test_integrator_outputs_and_inputs_on_limit_pass():
+    assert run("outputs_on_limit", "--pair", "OUTP:OUTN", "--femtofarads", "2") == 0
+    assert run("outputs_on_limit", "--pair", "INP:INN", "--percent", "5") == 0
+
+
+@pytest.mark.parametrize("cell", ["outputs_past_limit", "outputs_past_limit_swapped"])
+def test_integrator_outputs_and_inputs_just_past_limit_fail_in_either_order(cell, capsys):
+    assert run(cell, "--pair", "OUTP:OUTN", "--femtofarads", "2") == 1
+    assert "2.001 fF apart, over 2 fF" in capsys.readouterr().out
+    assert run(cell, "--pair", "INP:INN", "--percent", "5") == 1
+    assert "5.10 % apart, over 5 %" in capsys.readouterr().out
+
+
+def test_integrator_output_missing_fails(capsys):
+    assert run("outputs_on_limit", "--pair", "OUTP:OUTX", "--femtofarads", "2") == 1
+    assert "no net OUTX" in capsys.readouterr().out
+
+
 def test_totals_and_single_pair():
     pairs, nets = balance.capacitances(CASES, "on_limit")
     assert balance.capacitance(pairs, nets, "DN") == pytest.approx(2.0e-15)

@@ -109,9 +109,10 @@ def test_pattern_with_the_input_inverted_counts_none(schematics, tmp_path):
     assert 0.02 < figures(log, "supply_ua")[0] < 0.1
 
     # one bit of each sign, each a magnitude near the sizing's 65 mV
-    outputs = figures(log, "output_mv")
+    outputs = figures(log, "output_plus_mv") + figures(log, "output_minus_mv")
     assert len(outputs) == 2 and all(50 < value < 80 for value in outputs)
-    assert all(1.3 < value < 1.5 for value in figures(log, "output_cm_v"))
+    common_modes = figures(log, "common_mode_plus_v") + figures(log, "common_mode_minus_v")
+    assert len(common_modes) == 2 and all(1.3 < value < 1.5 for value in common_modes)
 
 
 # offset bench

@@ -1,12 +1,14 @@
 from pathlib import Path
 
 import klayout.db as kdb
+import laygo2.object.database as database
 import laygo2.object.physical as physical
+import numpy as np
 import pytest
 
 from habitgrid import build
 from habitgrid.tech import grids, mos, rules
-from habitgrid.tech.draw import snap
+from habitgrid.tech.draw import snap, write_gds
 from habitgrid.tech.layers import gds_number
 from habitgrid.tech.mos import ParameterError, check_length, check_width
 
@@ -135,6 +137,39 @@ def test_placement_pitch_is_contacted_poly_pitch():
 @pytest.mark.parametrize("x, column", [(0, 0), (1, 1), (PITCH - 1, 1), (PITCH, 1), (PITCH + 1, 2), (-1, 0), (-PITCH, -1)])
 def test_place_x_rounds_right_onto_grid(x, column):
     assert grids.place_x(grids.placement(), x) == column * PITCH
+
+
+# block routing grid
+
+@pytest.mark.parametrize("origin, value, track", [
+    (0, 0, 0), (0, 1, 1000), (0, 999, 1000), (0, 1000, 1000), (0, -1, 0), (0, -1000, -1000),
+    (54250, 54250, 54250), (54250, 54251, 55250), (54250, 54249, 54250), (54250, 250, 250), (54250, -751, -750),
+])
+def test_track_at_is_the_first_track_at_or_beyond(origin, value, track):
+    assert grids.track_at(grids.routing("met4", "met3", (origin, origin)), value) == track
+    assert grids.track_at(grids.routing("met4", "met3", (origin, origin)), value, vertical=False) == track
+
+
+def test_block_tracks_leave_room_for_a_pad_beside_a_wire():
+    assert grids.BLOCK_PITCH >= rules.LANDING // 2 + rules.MET3_SPACE + rules.MET3_WIDTH // 2
+
+
+# virtual instances in the GDS
+
+@pytest.mark.parametrize("transform, box", [("R0", (1000, 2000, 1400, 2100)), ("MY", (600, 2000, 1000, 2100))])
+def test_virtual_instance_is_written_where_laygo2_places_it(tmp_path, transform, box):
+    # a marker at the origin fixes the written cell's corner, which write_gds moves to zero
+    element = physical.Rect(xy=[[0, 0], [400, 100]], layer=["met1", "drawing"], netname="a")
+    instance = physical.VirtualInstance(xy=np.array([1000, 2000]), libname="test", cellname="unit", name="unit",
+                                        native_elements={"r": element}, unit_size=np.array([400, 100]),
+                                        transform=transform)
+    design = database.Design(name="placed", libname="test")
+    design.append(instance)
+    design.append(physical.Rect(xy=[[0, 0], [10, 10]], layer=["met2", "drawing"]))
+    layout = kdb.Layout()
+    layout.read(str(write_gds(design, tmp_path / "placed.gds")))
+    [written] = list(layout.top_cell().shapes(layout.layer(*gds_number("met1"))).each())
+    assert (written.box.left, written.box.bottom, written.box.right, written.box.top) == box
 
 
 def test_islands_start_on_placement_grid(cell):

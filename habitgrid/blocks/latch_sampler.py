@@ -4,6 +4,7 @@ import sys
 from dataclasses import dataclass
 
 from habitgrid.blocks import strongarm
+from habitgrid.blocks.wiring import WIRE, jumper, landing, riser, wire
 from habitgrid.build import block_command
 from habitgrid.primitives.logic import logic_cell
 from habitgrid.tech import rules
@@ -26,10 +27,6 @@ INSTANCES = {
 # the middle cell of a column stands upside down, so that it shares its n-well and VDD strap with the
 # cell below and its VSS strap with the cell above
 FLIPPED = 1
-
-# met3 and met4 wires, and the square pads where they change layer
-WIRE = rules.MET3_WIDTH
-PAD = rules.LANDING
 
 # state_n leaves its gate's Y pin sideways by this much before it climbs, clear of the B pin beside it,
 # and runs over the core this far above the set-reset gates' input pins
@@ -85,42 +82,6 @@ def shrunk(box, amount):
 
 def centre(box):
     return (box[0] + box[2]) // 2, (box[1] + box[3]) // 2
-
-
-def _square(shapes, layer, point, size, net=None):
-    x, y, half = *point, size // 2
-    shapes.rect(layer, x - half, y - half, x + half, y + half, net)
-
-
-def landing(shapes, point, net):
-    """A via2 and a met3 pad on a met2 pin."""
-    _square(shapes, "via2", point, rules.VIA2)
-    _square(shapes, "met3", point, PAD, net)
-
-
-def riser(shapes, point, net):
-    """A via3 between met3 and met4 pads."""
-    _square(shapes, "met3", point, PAD, net)
-    _square(shapes, "via3", point, rules.VIA3)
-    _square(shapes, "met4", point, PAD, net)
-
-
-def jumper(shapes, points, net):
-    """A met2 path between two via1 landings on met1."""
-    for point in (points[0], points[-1]):
-        _square(shapes, "via", point, rules.VIA)
-        _square(shapes, "met1", point, rules.VIA + 2 * rules.VIA_END, net)
-        _square(shapes, "met2", point, rules.VIA + 2 * rules.VIA_END, net)
-    wire(shapes, "met2", points, net, rules.STUB_WIDTH)
-
-
-def wire(shapes, layer, points, net, width=WIRE):
-    """A path of straight segments through the points."""
-    half = width // 2
-    for (x0, y0), (x1, y1) in zip(points, points[1:]):
-        if x0 != x1 and y0 != y1:
-            raise ValueError(f"{net}: segment from ({x0}, {y0}) to ({x1}, {y1}) is not straight")
-        shapes.rect(layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half, net)
 
 
 def logic_shapes(cells, name):

@@ -5,6 +5,9 @@ import re
 import sys
 from pathlib import Path
 
+# a difference exactly on the limit passes, though the sum of the femtofarad values may round above it
+ROUNDING = 1e-9
+
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -102,10 +105,10 @@ def compare(pairs, nets, first, second, to=None, percent=None, femtofarads=None)
     if percent is not None:
         larger = max(one, two)
         share = 100 * difference / larger if larger else 0.0
-        failed = share > percent
+        failed = share > percent + ROUNDING
         limit = f"{share:.2f} % apart, over {percent:g} %"
     else:
-        failed = difference > femtofarads
+        failed = difference > femtofarads + ROUNDING
         limit = f"{difference:.3f} fF apart, over {femtofarads:g} fF"
     line = f"{first} {one:.3f} fF and {second} {two:.3f} fF {where}"
     return (f"{line}: {limit}" if failed else None), line

@@ -37,6 +37,12 @@ class Lines:
 
 # integrator
 
+def tail_mirror(cell):
+    """The tail's cascode mirror table, 1:1 with one dummy each side, from the integrator's sizes."""
+    return {"primitive": "cascode_mirror", "device": "nfet", "ratio": 1, "dummies": 1,
+            **{key: cell[f"tail_{key}"] for key in ("unit_width", "length", "cascode_width", "cascode_length")}}
+
+
 def integrator(sizes, library):
     """Input pair, self-cascode tail mirror from IBIAS, PMOS reset switches and the integration capacitors."""
     lines = Lines()
@@ -46,11 +52,8 @@ def integrator(sizes, library):
     lines.primitive(pair, {"DP": "OUTN", "DN": "OUTP", "GP": "INP", "GN": "INN", "S": "tail"})
 
     # the cascode gates sit on the mirror gate, a self-cascode needing no bias branch
-    cell = sizes["integrator"]
-    tail = {"primitive": "cascode_mirror", "device": "nfet", "ratio": 1, "dummies": 1,
-            **{key: cell[f"tail_{key}"] for key in ("unit_width", "length", "cascode_width", "cascode_length")}}
-    lines.primitive(tail, {"IN": "IBIAS", "OUT": "tail", "VCASC": "IBIAS",
-                                           "mid_ref": "tail_ref", "mid_out": "tail_out"})
+    lines.primitive(tail_mirror(sizes["integrator"]), {"IN": "IBIAS", "OUT": "tail", "VCASC": "IBIAS",
+                                                      "mid_ref": "tail_ref", "mid_out": "tail_out"})
 
     switches = library[sizes["integrator"]["reset_switches"]]
     lines.primitive(switches, {"G0": "RSTN", "G1": "RSTN", "D0": "OUTP", "D1": "OUTN", "S": "VDD"})

@@ -203,7 +203,12 @@ def switch_array(name, device, width, length, count, shared_source, dummies):
     dummy = _dummies(device, w, l, dummies, body)
     gates, drains = [f"G{k}" for k in range(count)], [f"D{k}" for k in range(count)]
     ports = gates + drains + sources + _supplies(device)
-    return make(Plan(name, device, [[dummy, *islands, dummy]], ports, tracks=gates + drains + sources, body_to_ring=True))
+    tracks = gates + drains + sources
+    if shared_source:
+        # the even switches' buses below the shared source and the odd ones' mirrored above it, each drain
+        # beside its own gate only, so two switches of a pair see the same neighbours
+        tracks = drains[0::2] + gates[0::2] + sources + gates[1::2][::-1] + drains[1::2][::-1]
+    return make(Plan(name, device, [[dummy, *islands, dummy]], ports, tracks=tracks, body_to_ring=True))
 
 
 def abutted_dummies(cell):

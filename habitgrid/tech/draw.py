@@ -87,16 +87,18 @@ def design(name, shapes):
     return result
 
 
-def _flatten(objects, offset=(0, 0), transform="R0"):
-    """Rects and pins of a design, with virtual instances opened."""
+def _flatten(objects):
+    """(box, layer, net, is_pin) of every rect and pin of a design, with virtual instances opened."""
     for item in objects:
         if isinstance(item, physical.VirtualInstance):
             for element in item.native_elements.values():
                 if isinstance(element, (physical.Rect, physical.Pin)):
                     low, high = item.get_element_position(element)
-                    yield type(element)(xy=[low.astype(int).tolist(), high.astype(int).tolist()], layer=element.layer, netname=element.netname)
+                    yield (int(low[0]), int(low[1]), int(high[0]), int(high[1])), element.layer, element.netname, \
+                        isinstance(element, physical.Pin)
         elif isinstance(item, (physical.Rect, physical.Pin)):
-            yield item
+            (x0, y0), (x1, y1) = item.xy
+            yield (int(x0), int(y0), int(x1), int(y1)), item.layer, item.netname, isinstance(item, physical.Pin)
 
 
 def write_gds(dsn, path):
@@ -104,14 +106,12 @@ def write_gds(dsn, path):
     layout = kdb.Layout()
     layout.dbu = DBU_UM
     top = layout.create_cell(dsn.name)
-    for item in _flatten(value for _, value in dsn.items()):
-        (x0, y0), (x1, y1) = item.xy
-        layer_name, purpose = item.layer
+    for (x0, y0, x1, y1), (layer_name, purpose), net, is_pin in _flatten(value for _, value in dsn.items()):
         number = layout.layer(*gds_number(layer_name, purpose))
-        top.shapes(number).insert(kdb.Box(int(x0), int(y0), int(x1), int(y1)))
-        if isinstance(item, physical.Pin):
+        top.shapes(number).insert(kdb.Box(x0, y0, x1, y1))
+        if is_pin:
             label = layout.layer(*gds_number(layer_name, "label"))
-            top.shapes(label).insert(kdb.Text(item.netname, kdb.Trans(int((x0 + x1) // 2), int((y0 + y1) // 2))))
+            top.shapes(label).insert(kdb.Text(net, kdb.Trans((x0 + x1) // 2, (y0 + y1) // 2)))
     corner = top.bbox().p1
     top.transform(kdb.Trans(-corner.x, -corner.y))
     options = kdb.SaveLayoutOptions()

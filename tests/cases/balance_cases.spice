@@ -51,3 +51,24 @@ C4 Q OUTP 1.65f
 C5 OUTP OUTN 0.8f
 C6 OUTN__2 VSS 0.25f
 .ends wiring
+.subckt outputs_on_limit OUTP OUTN INP INN VSS
+C0 OUTP VSS 60f
+C1 OUTP OUTN 20f
+C2 OUTN VSS 58f
+C3 INP VSS 20f
+C4 INN VSS 19f
+.ends outputs_on_limit
+.subckt outputs_past_limit OUTP OUTN INP INN VSS
+C0 OUTP VSS 60.001f
+C1 OUTP OUTN 20f
+C2 OUTN VSS 58f
+C3 INP VSS 20f
+C4 INN VSS 18.98f
+.ends outputs_past_limit
+.subckt outputs_past_limit_swapped OUTP OUTN INP INN VSS
+C0 OUTP VSS 58f
+C1 OUTP OUTN 20f
+C2 OUTN VSS 60.001f
+C3 INP VSS 18.98f
+C4 INN VSS 20f
+.ends outputs_past_limit_swapped

@@ -11,7 +11,7 @@ make setup
 make test
 ```
 
-`make setup` installs the Debian packages that the build uses and a Python environment in `.venv` with the package and its test tools. `make test` builds every layout, netlist and LEF from source, runs the unit tests, the guard ring check and the wiring balance check of the pairs and the latch, and then runs `signoff run` on every configuration in `signoff/`. Generated views are built under `build/`, and signoff compares the committed copies in `cells/`, `sizes/` and `lef/` with them. After a change to a generator, `make views` copies the new views into the committed folders.
+`make setup` installs the Debian packages that the build uses and a Python environment in `.venv` with the package and its test tools. `make test` builds every layout, netlist and LEF from source, runs the unit tests, the guard ring check and the wiring balance check of the pairs, the latch and the integrator, and then runs `signoff run` on every configuration in `signoff/`. Generated views are built under `build/`, and signoff compares the committed copies in `cells/`, `sizes/` and `lef/` with them. After a change to a generator, `make views` copies the new views into the committed folders.
 
 ## Tools
 
@@ -34,7 +34,7 @@ The process kit is read from `$PDK_ROOT/sky130A`.
 |---|---|
 | `habitgrid/tech/` | laygo2 technology for SKY130: layer map, rules, grids, MOS templates |
 | `habitgrid/primitives/` | MOS row, differential pair, simple and cascode mirrors, switch array, MIM capacitor, logic cells, guard rings |
-| `habitgrid/blocks/` | block cells: the StrongARM latch core, and the latch sampler built of the core and the logic cells |
+| `habitgrid/blocks/` | block cells: the StrongARM latch core, the latch sampler built of the core and the logic cells, and the integrator assembled from signed-off cells |
 | `habitgrid/sizing/` | mismatch model, device tables, the sizing of every cell and each device's share of the sampler offset on an extracted netlist |
 | `habitgrid/netlist/` | topologies of every cell, written out with the sizes |
 | `habitgrid/checks/` | the guard ring, wiring balance and pin landing checks |
