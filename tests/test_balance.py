@@ -18,25 +18,22 @@ def test_on_limit_passes():
     assert run("on_limit", "--pair", "DP:DN", "--femtofarads", "0.3") == 0
 
 
-@pytest.mark.parametrize("cell", ["past_limit", "past_limit_swapped"])
-def test_just_past_limit_fails_in_either_order(cell, capsys):
-    assert run(cell, "--pair", "GP:GN:VSS", "--percent", "5") == 1
-    assert "5.10 % apart, over 5 %" in capsys.readouterr().out
-    assert run(cell, "--pair", "DP:DN", "--femtofarads", "0.3") == 1
-    assert "0.301 fF apart, over 0.3 fF" in capsys.readouterr().out
+@pytest.mark.parametrize("cell, share, difference", [
+    ("past_limit", ("GP:GN:VSS", "5"), ("DP:DN", "0.3")),
+    ("past_limit_swapped", ("GP:GN:VSS", "5"), ("DP:DN", "0.3")),
+    ("outputs_past_limit", ("INP:INN", "5"), ("OUTP:OUTN", "2")),
+    ("outputs_past_limit_swapped", ("INP:INN", "5"), ("OUTP:OUTN", "2")),
+])
+def test_just_past_limit_fails_in_either_order(cell, share, difference, capsys):
+    assert run(cell, "--pair", share[0], "--percent", share[1]) == 1
+    assert f"5.10 % apart, over {share[1]} %" in capsys.readouterr().out
+    assert run(cell, "--pair", difference[0], "--femtofarads", difference[1]) == 1
+    assert f"{float(difference[1]) + 0.001:.3f} fF apart, over {difference[1]} fF" in capsys.readouterr().out
 
 
 def test_integrator_outputs_and_inputs_on_limit_pass():
     assert run("outputs_on_limit", "--pair", "OUTP:OUTN", "--femtofarads", "2") == 0
     assert run("outputs_on_limit", "--pair", "INP:INN", "--percent", "5") == 0
-
-
-@pytest.mark.parametrize("cell", ["outputs_past_limit", "outputs_past_limit_swapped"])
-def test_integrator_outputs_and_inputs_just_past_limit_fail_in_either_order(cell, capsys):
-    assert run(cell, "--pair", "OUTP:OUTN", "--femtofarads", "2") == 1
-    assert "2.001 fF apart, over 2 fF" in capsys.readouterr().out
-    assert run(cell, "--pair", "INP:INN", "--percent", "5") == 1
-    assert "5.10 % apart, over 5 %" in capsys.readouterr().out
 
 
 def test_integrator_output_missing_fails(capsys):

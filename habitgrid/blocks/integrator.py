@@ -5,14 +5,13 @@ from dataclasses import dataclass
 
 import laygo2.object.physical as physical
 import numpy as np
-from laygo2.object.database import Design
 
 from habitgrid import build
 from habitgrid.blocks.wiring import PAD, WIRE, landing, riser, strap_landing, wire
 from habitgrid.netlist.integrating_sampler import PRIMITIVES, tail_mirror
 from habitgrid.primitives.library import cascode_mirror
 from habitgrid.tech import grids, rules
-from habitgrid.tech.draw import Shapes
+from habitgrid.tech.draw import Shapes, design
 
 NAME = "integrator"
 PORTS = ["VDD", "VSS", "INP", "INN", "IBIAS", "RSTN", "OUTP", "OUTN"]
@@ -288,14 +287,9 @@ def build_shapes(sizes, library):
 
 def assemble(made, shapes):
     """The laygo2 design of the block: its cells as virtual instances and the block wiring."""
-    result = Design(name=NAME, libname="habitgrid")
+    result = design(NAME, shapes)
     for cell in made.values():
         result.append(cell.instance)
-    for shape in shapes.elements.values():
-        result.append(shape)
-    for pins in shapes.pins.values():
-        for pin in pins:
-            result.append(pin)
     return result
 
 
