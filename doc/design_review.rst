@@ -427,7 +427,7 @@ Found while the integrator was drawn
      - Covering test or run
      - Status
    * - I1
-     - The first integrator layout gave 1.57 fF from RSTN to OUTP and 0.59 fF to OUTN after extraction, 1.5 mV of differential step at the outputs for each 1.8 V edge. The ``switch_array`` primitive ordered its buses G0, G1, D0, D1, S, so D0 ran beside G1 and D1 beside the source, and the block's RSTN column crossed the D0 bus on its way down.
+     - The first integrator layout gave 1.57 fF from RSTN to OUTP and 0.59 fF to OUTN after extraction, 1.5 mV of differential step at the outputs for each 1.8 V edge. The ``switch_array`` primitive ordered its buses G0, G1, D0, D1, S, so D0 ran beside G1 and D1 beside the source.
      - serious
      - The buses of a shared-source pair run D0, G0, S, G1, D1, and RSTN lands on the gate pins at the outer column, left of the drain buses, on a column grid taken from the switches' left edge. The difference is now 0.14 fF, of which the switch cell alone gives 0.08 fF.
      - ``make balance`` holds OUTP and OUTN within 0.3 fF of each other to RSTN; ``tests/test_integrator.py`` checks that RSTN crosses both outputs by the same area and fails a case that adds one crossing.
@@ -445,7 +445,7 @@ Found while the integrator was drawn
      - ``tests/test_balance.py``: 20 fF against 19 fF at 5 %, and 80 fF against 78 fF at 2 fF pass; 2.001 fF and 5.10 % fail in both orders.
      - fixed
    * - I4
-     - The block cannot meet its stretch row ``area`` of 5000 um2 with these cells. The integrator alone is 5309 um2, because the tail mirror's ten 10 um fingers make it 107.5 um long, and the cells' own areas add up to about 5500 um2 (capacitors 1272 um2, tail mirror 1840 um2, input pair 339 um2, switches 129 um2, latch sampler 1265 um2, six logic cells about 600 um2) before any space between them.
+     - The block cannot meet its stretch row ``area`` of 5000 um2 with these cells. The integrator alone is 5417 um2, because the tail mirror's ten 10 um fingers make it 107.5 um long, and the cells' own areas add up to about 5530 um2 (capacitors 1272 um2, tail mirror 1839 um2, input pair 339 um2, switches 129 um2, latch sampler 1265 um2, the five logic cells of the clock buffer and the reset delay 687 um2) before any space between them.
      - moderate
      - None in this layout. A tail mirror folded into two rows, or devices drawn under the plates, would change the plan's floorplan.
      - The ``area`` row on the top cell.

@@ -362,7 +362,7 @@ Run time
 
 The sign-off run whose offset figures are given above took 3 min 43 s on the eight cores of the development machine, 27.6 minutes of processor time, before the two faults of ``signoff/integrating_sampler.toml`` were added.
 
-On two cores, in ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone at commit 379e7c1, the same sign-off took 903 s, of which the spec check took 712 s and the faults check 189 s. By the times of the run folders there, a ``pattern`` run took 6.1 s on average (18.3 s at most), a ``ripple`` run 7.1 s (8.8 s at most), a ``sine`` run 2.1 s and an ``offset`` run on the extracted latch sampler 13.0 s (18.3 s at most), two runs at a time. The whole of ``.ci/run`` took 23.5 minutes.
+On two cores, in ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone at commit 3c1fda0, which adds the integrator, the sign-off took 757 s, of which the spec check took 558 s and the faults check 198 s for three faults. By the elapsed times in the ngspice logs, a ``pattern`` run took 5.25 s on average (9.82 s at most), a ``ripple`` run 4.65 s (7.10 s at most), a ``sine`` run 1.70 s and an ``offset`` run on the extracted latch sampler 10.11 s (17.10 s at most), two runs at a time. The whole of ``.ci/run`` took 20.3 minutes: 42 s to set up, 50 s to build, 120 s for pytest, 4 s for the guard ring check, 5 s for the balance check with its extractions, 757 s for this sign-off and 194 s for the primitives' sign-off.
 
 A largest step of 1 ns in the ``offset`` bench would halve its run time, but it moved the thresholds of three Monte Carlo samples by 0.4 mV to 0.8 mV against 200 ps, so the bench keeps 200 ps. Against 100 ps those samples moved by 0.05 mV at most.
 
@@ -483,7 +483,7 @@ The extracted wiring capacitance of the balanced nets of the latch, from ``make 
      - 18.435
      - 18.449
 
-The integrator's outputs are checked within 2 fF of total wiring capacitance and within 0.3 fF of capacitance to RSTN, and its inputs within 5 %. The totals below, from ``make balance`` on the change that adds the integrator, include the capacitance that Magic gives the top plate over the bottom plate, about 48 fF on each output.
+The integrator's outputs are checked within 2 fF of total wiring capacitance and within 0.3 fF of capacitance to RSTN, and its inputs within 5 %. The totals below, from ``make balance`` in the CI run at commit 3c1fda0 described under Run time, include the capacitance that Magic gives the top plate over the bottom plate, about 48 fF on each output.
 
 .. list-table::
    :header-rows: 1

@@ -840,7 +840,7 @@ The guard ring check ``python -m habitgrid.checks.rings`` passes on every transi
 Run times
 ---------
 
-The times below are from ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone of main at commit 704f325, beside a copy of the locked files, on two cores of the development machine. The results above come from the sign-off run of this CI run, and they are the same to the digits shown as in the CI run at commit daaf35a.
+The times below are from ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone of main at commit 3c1fda0, beside a copy of the locked files, on two cores of the development machine. The results above come from the sign-off run of the CI run at commit 704f325, and this run gave the same figures to the digits shown. The logic tables come from this run's sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -850,16 +850,16 @@ The times below are from ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a 
    * - ``make setup`` (Debian packages, virtual environment)
      - 42
    * - ``make`` (device tables, sizes, schematics, layouts, abstracts)
-     - 41
+     - 50
    * - pytest
-     - 137
+     - 120
    * - guard ring check, both configurations
      - 4
    * - wiring balance check, with ``signoff extract``
      - 5
-   * - ``signoff run signoff/integrating_sampler.toml``
-     - 584
-   * - ``signoff run signoff/primitives.toml``, with the seven faults
-     - 153
+   * - ``signoff run signoff/integrating_sampler.toml``, with its three faults
+     - 757
+   * - ``signoff run signoff/primitives.toml``, with its eight faults
+     - 194
 
-In the primitives sign-off the spec check took 64 s and the faults check 87 s. A ``mirror`` run took 1.51 s on average (3.30 s at most) and a ``pair`` sample 1.24 s (2.31 s at most), by the elapsed times in the ngspice logs. The ``mirror`` bench sweeps the output in 26 points for the compliance, where a sweep of 201 points had taken about 9 s a run. signoff loads the models from the files of the kit's combined library directly, which takes well under a second, where loading them through ``.lib`` of ``sky130.lib.spice`` takes 10 s to 13 s per run.
+In the primitives sign-off the spec check took 85 s and the faults check 108 s. By the elapsed times in the ngspice logs, a ``mirror`` run took 1.82 s on average (3.21 s at most), a ``pair`` sample 1.22 s (2.50 s at most) and a ``logic`` run 3.71 s (5.13 s at most), two runs at a time. The ``mirror`` bench sweeps the output in 26 points for the compliance, where a sweep of 201 points had taken about 9 s a run. signoff loads the models from the files of the kit's combined library directly, which takes well under a second, where loading them through ``.lib`` of ``sky130.lib.spice`` takes 10 s to 13 s per run.
