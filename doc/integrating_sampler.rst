@@ -412,7 +412,7 @@ Each top plate leaves into the gap on a met4 stub, and OUTP and OUTN run down th
 
 Block wiring runs on horizontal met3 tracks and vertical met4 columns 1 um apart, the columns on a grid 0.25 um inside the left edge of the switches and the pair. Each column lands on a cell's met2 bus with a via2 and a via3, away from the pins where the bus is free. The output columns land on the drains of the switches and of the pair, RSTN lands on both switch gates at their pins, left of the drain buses, the tail node runs straight down from the pair's source bus to the mirror's output bus beside the switches, and INP and INN rise from the pair's gate buses to the top edge. INN's column reaches down to the GP bus, so that each input column crosses both drain buses and the other gate bus. IBIAS joins the mirror's input and cascode gate pins on met3 at the right edge. RSTN crosses OUTP and OUTN alike, once each in the channel and once each over the switches' gate buses, which ``tests/test_integrator.py`` checks by the crossing area.
 
-Five pieces leave the rule of horizontal met3 and vertical met4. The plate stubs are short horizontal met4, the IBIAS wire between the two mirror pins is vertical met3, and the VSS strip is a wide met3 rectangle under the plates. The VSS rings are joined by two met1 bridges, a 4 um wide one across the channel to the tail mirror and one between the switches and the pair.
+A few pieces leave the rule of horizontal met3 and vertical met4. The plate stubs are short horizontal met4, the IBIAS wire between the two mirror pins is vertical met3, and the VSS strip is a wide met3 rectangle under the plates. The VSS rings are joined by two met1 bridges, a 4 um wide one across the channel to the tail mirror and one between the switches and the pair.
 
 The fault ``guard_ring_removed`` of ``signoff/integrating_sampler.toml`` takes the tap, implant and contacts of the pair's substrate ring out of the integrator in a copy and leaves its straps. DRC and LVS pass on that copy, because the other rings tie the substrate, and the guard ring check must fail it.
 
@@ -483,7 +483,7 @@ The extracted wiring capacitance of the balanced nets of the latch, from ``make 
      - 18.435
      - 18.449
 
-The integrator's outputs are checked within 2 fF of total wiring capacitance and within 0.3 fF of capacitance to RSTN, and its inputs within 5 %. The totals below, from ``make balance`` in the CI run at commit 3c1fda0 described under Run time, include the capacitance that Magic gives the top plate over the bottom plate, about 48 fF on each output.
+The integrator's outputs are checked within 2 fF of total wiring capacitance and within 0.3 fF of capacitance to RSTN, and its inputs within 5 %. The totals below, from ``make balance`` in the CI run at commit 3c1fda0 described under Run time, include the capacitance that Magic gives the top plate over the bottom plate, about 50 fF on each output.
 
 .. list-table::
    :header-rows: 1
