@@ -31,6 +31,7 @@ layouts:
 	$(PYTHON) -m habitgrid.blocks.strongarm
 	$(PYTHON) -m habitgrid.blocks.latch_sampler
 	$(PYTHON) -m habitgrid.blocks.integrator
+	$(PYTHON) -m habitgrid.blocks.integrating_sampler
 
 # committed views, each step built from the committed output of the one before
 views:
@@ -40,7 +41,7 @@ views:
 
 images: layouts
 	$(PYTHON) -m habitgrid.images
-	$(PYTHON) -m habitgrid.images strongarm latch_sampler integrator
+	$(PYTHON) -m habitgrid.images strongarm latch_sampler integrator integrating_sampler
 
 rings:
 	$(PYTHON) -m habitgrid.checks.rings --config signoff/primitives.toml --sizes sizes/primitives.toml
@@ -54,7 +55,7 @@ balance:
 		$(PYTHON) -m habitgrid.checks.balance build/extracted/$$cell.spice --cell $$cell \
 			--pair GP:GN:VSS --pair DP:DN --percent 5 || exit 1; \
 	done
-	signoff extract signoff/integrating_sampler.toml strongarm latch_sampler integrator
+	signoff extract signoff/integrating_sampler.toml strongarm latch_sampler integrator integrating_sampler
 	$(PYTHON) -m habitgrid.checks.balance build/extracted/strongarm.spice --cell strongarm \
 		--pair P:Q --pair OUTP:OUTN --femtofarads 0.3
 	$(PYTHON) -m habitgrid.checks.balance build/extracted/latch_sampler.spice --cell latch_sampler \
@@ -65,6 +66,10 @@ balance:
 		--pair OUTP:OUTN:RSTN --femtofarads 0.3
 	$(PYTHON) -m habitgrid.checks.balance build/extracted/integrator.spice --cell integrator \
 		--pair INP:INN --percent 5
+	$(PYTHON) -m habitgrid.checks.balance build/extracted/integrating_sampler.spice --cell integrating_sampler \
+		--pair outp:outn --femtofarads 2
+	$(PYTHON) -m habitgrid.checks.balance build/extracted/integrating_sampler.spice --cell integrating_sampler \
+		--pair outp:outn:RSTN --pair outp:outn:clock --pair outp:outn:clock_n --pair outp:outn:CLK --femtofarads 0.3
 
 # each device's share of the sampler offset on the extracted latch sampler
 shares:

@@ -6,8 +6,8 @@
 .param ibias_scale=1
 .param vdd=1.8
 
-* the integration window from the end of the reset delay to the rising edge
-.param reset_delay=20n
+* the integration window from the reset release to the rising edge
+.param reset_delay=70n
 .param window_start={tbit/2+reset_delay}
 .param frequency={cycles/(tbit/2-reset_delay)}
 

@@ -13,10 +13,15 @@ PATTERN = "10110100111111110100000000110100"
 # one bit of each sign for the output figures, each after a run of the other sign
 OUTPUT_BITS = (16, 26)
 
-# DOUT is read a quarter bit after the rising edge that decides the bit
-READ = 0.25
+# DOUT must hold its level from 1 us after the rising edge that decides each bit to 0.95 of a bit after it,
+# so that a DOUT lost at the falling edge, the reset release or a ripple step shows
+SETTLED = "1u"
+LATE = 0.95
 EDGE = "1n"
 INPUT_EDGE = "1u"
+
+# the reset is taken to start when RSTN has fallen by a tenth of the supply, before the reset switches conduct
+RESET_START = 0.9
 
 
 class PatternError(Exception):
@@ -73,15 +78,58 @@ def sign_source(pattern):
     return ["vsign sign 0 pwl(", *points(pairs)]
 
 
-def reads(pattern):
-    """DOUT at a fixed time in each bit, and the count of those that match the pattern."""
-    lines = [f".meas tran dout{index} find v(dout) at={{{index + 1 + READ}*tbit}}" for index in range(len(pattern))]
-    terms = [f"(dout{index}{'>' if bit == '1' else '<'}vdd/2)" for index, bit in enumerate(pattern)]
-    lines.append(".meas tran correct_bits param='" + terms[0])
+def continued(name, terms, join):
+    """A .meas param over many terms, eight to a continuation line."""
+    lines = [f".meas tran {name} param='" + terms[0]]
     for start in range(1, len(terms), 8):
-        lines.append("+ +" + "+".join(terms[start:start + 8]))
+        lines.append(f"+ {join}" + join.join(terms[start:start + 8]))
     lines[-1] += "'"
     return lines
+
+
+def reads(pattern):
+    """DOUT's least and greatest level over each bit's held interval, and the count of bits held at the right level."""
+    lines, terms = [], []
+    for index, bit in enumerate(pattern):
+        edge = index + 1
+        held = f"from={{{edge}*tbit+{SETTLED}}} to={{{edge + LATE}*tbit}}"
+        if bit == "1":
+            lines.append(f".meas tran lowest{index} min v(dout) {held}")
+            terms.append(f"(lowest{index}>vdd/2)")
+        else:
+            lines.append(f".meas tran highest{index} max v(dout) {held}")
+            terms.append(f"(highest{index}<vdd/2)")
+    return lines + continued("correct_bits", terms, "+")
+
+
+def widest(name, pick, names):
+    """A .meas param of the greatest or least of many measures, as a tree of pairs."""
+    lines, level, depth = [], list(names), 0
+    while len(level) > 1:
+        depth += 1
+        paired = []
+        for index in range(0, len(level), 2):
+            if index + 1 < len(level):
+                paired.append(f"{name}_{depth}_{index // 2}")
+                lines.append(f".meas tran {paired[-1]} param='{pick}({level[index]},{level[index + 1]})'")
+            else:
+                paired.append(level[index])
+        level = paired
+    return lines, level[0]
+
+
+def timing(bits):
+    """The latest decision and the earliest reset start after the rising edges, and the margin between them."""
+    lines = []
+    for edge in range(1, bits + 1):
+        lines += [f".meas tran decided{edge} when v(decision)='vdd/2' rise=1 td={{{edge}*tbit}}",
+                  f".meas tran delay{edge} param='decided{edge}-{edge}*tbit'",
+                  f".meas tran started{edge} when v(xdut.rstn)='{RESET_START}*vdd' fall=1 td={{{edge}*tbit}}",
+                  f".meas tran start{edge} param='started{edge}-{edge}*tbit'"]
+    latest, last = widest("latest", "max", [f"delay{edge}" for edge in range(1, bits + 1)])
+    earliest, first = widest("earliest", "min", [f"start{edge}" for edge in range(1, bits + 1)])
+    return lines + latest + earliest + [f".meas tran decision_ns param='1e9*{last}'",
+                                        f".meas tran reset_margin_ns param='1e9*({first}-{last})'"]
 
 
 def common(pattern):
@@ -100,6 +148,10 @@ def common(pattern):
         "binn inn 0 v=vcm-v(sign)*vid/2",
         "",
         "xdut vdd 0 inp inn ibias clk dout integrating_sampler",
+        "",
+        "* the strongarm has decided once its outputs stand half the supply apart, because near the threshold",
+        "* both fall together before they part",
+        "bdecision decision 0 v=abs(v(xdut.xsampler.outp)-v(xdut.xsampler.outn))",
     ]
 
 
@@ -107,7 +159,7 @@ def transient(pattern):
     return [
         "* gear, because the trapezoidal rule leaves the supply current ringing after each clock edge",
         ".options method=gear",
-        f".tran 1u {{{len(pattern) + 0.5}*tbit}} 0 1u",
+        f".tran 1u {{{len(pattern) + 1}*tbit}} 0 1u",
     ]
 
 
@@ -137,6 +189,9 @@ def pattern_deck(pattern=PATTERN):
         "",
         "* each bit decided at the rising edge that ends it",
         *reads(pattern),
+        "",
+        "* decision and reset start after each rising edge",
+        *timing(len(pattern)),
         "",
         "* whole periods from the first falling edge, because the operating point leaves the latch",
         "* balanced and drawing microamperes through the first reset phase",
@@ -173,6 +228,9 @@ def ripple_deck(pattern=PATTERN):
         "",
         "* each bit decided at the rising edge that ends it",
         *reads(pattern),
+        "",
+        "* decision and reset start after each rising edge",
+        *timing(len(pattern)),
         ".end",
         "",
     ])

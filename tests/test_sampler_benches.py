@@ -10,6 +10,7 @@ from habitgrid.netlist import integrating_sampler as netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
+DELAY = CASES / "bench_stand_in_delay.spice"
 MODELS = "sky130A/libs.tech/combined"
 
 # n UT ln 1.5 at 27 C for n from 1.2 to 1.6
@@ -97,22 +98,52 @@ def test_ripple_is_high_for_half_a_bit_from_its_phase(tmp_path, phase):
 def test_pattern_counts_a_dout_that_never_toggles(tmp_path, level, bit):
     # 24 ones and 8 zeros, so a count of the wrong level shows
     pattern = "1101" * 8
-    log = run(tmp_path, benches.pattern_deck(pattern), [CASES / f"bench_block_dout_{level}.spice"])
+    log = run(tmp_path, benches.pattern_deck(pattern), [CASES / f"bench_block_dout_{level}.spice", DELAY])
     assert not errors(log), errors(log)
     assert figures(log, "correct_bits") == [pattern.count(bit)]
 
 
-def test_pattern_with_the_input_inverted_counts_none(schematics, tmp_path):
-    log = run(tmp_path, benches.pattern_deck(), schematics, vid=-0.006)
+@pytest.mark.parametrize("pattern", ["1101" * 8, "0010" * 8])
+def test_timing_takes_the_latest_decision_and_the_earliest_reset(tmp_path, pattern):
+    # decisions 7 ns after the edge for a one and 12 ns for a zero, the reset 30 ns and 25 ns, each plus the
+    # half of the 1 ns clock edge and the stand-in's 0.1 ns filter
+    log = run(tmp_path, benches.pattern_deck(pattern), [CASES / "bench_block_timing.spice", DELAY])
+    assert not errors(log), errors(log)
+    assert figures(log, "decision_ns") == [pytest.approx(12.6, abs=0.3)]
+    assert figures(log, "reset_margin_ns") == [pytest.approx(25.6 - 12.6, abs=0.3)]
+
+
+def test_decision_waits_for_the_outputs_to_part(tmp_path):
+    # both outputs fall to 0.8 V 7 ns after the edge and part 15 ns after it, so the decision is the later time
+    log = run(tmp_path, benches.pattern_deck(), [CASES / "bench_block_parting.spice", DELAY])
+    assert not errors(log), errors(log)
+    assert figures(log, "decision_ns") == [pytest.approx(15.6, abs=0.3)]
+    assert figures(log, "reset_margin_ns") == [pytest.approx(30 - 15, abs=0.3)]
+
+
+# DOUT inverted for the whole low half of the clock, or for the 0.7 us after each falling edge
+FLIPS = {
+    "low_half": ["bflip DOUT VSS v=(v(CLK) > v(VDD)/2) ? v(held) : v(VDD)-v(held)"],
+    "glitch": ["rslow CLK slow 1k", "cslow slow VSS 1n",
+               "bflip DOUT VSS v=(v(CLK) < v(VDD)/2 && v(slow) > v(VDD)/2) ? v(VDD)-v(held) : v(held)"],
+}
+
+
+def flipped(schematics, folder, flip):
+    """The schematic top with DOUT inverted for part of each bit, the cells as they are."""
+    top = next(path for path in schematics if path.name == "integrating_sampler.spice")
+    text = top.read_text().replace("clock DOUT latch_sampler", "clock held latch_sampler")
+    text = text.replace(".ends integrating_sampler", "\n".join([*FLIPS[flip], ".ends integrating_sampler"]))
+    (folder / top.name).write_text(text)
+    return [path for path in schematics if path != top] + [folder / top.name]
+
+
+@pytest.mark.parametrize("deck, flip", [(benches.pattern_deck, "low_half"), (benches.ripple_deck, "low_half"),
+                                        (benches.pattern_deck, "glitch")])
+def test_dout_lost_after_the_falling_edge_counts_none(schematics, tmp_path, deck, flip):
+    log = run(tmp_path, deck(), flipped(schematics, tmp_path, flip))
     assert not errors(log), errors(log)
     assert figures(log, "correct_bits") == [0]
-    assert 0.02 < figures(log, "supply_ua")[0] < 0.1
-
-    # one bit of each sign, each a magnitude near the sizing's 65 mV
-    outputs = figures(log, "output_plus_mv") + figures(log, "output_minus_mv")
-    assert len(outputs) == 2 and all(50 < value < 80 for value in outputs)
-    common_modes = figures(log, "common_mode_plus_v") + figures(log, "common_mode_minus_v")
-    assert len(common_modes) == 2 and all(1.3 < value < 1.5 for value in common_modes)
 
 
 # offset bench

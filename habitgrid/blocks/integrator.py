@@ -1,12 +1,9 @@
 """The integrator: the two MIM capacitors side by side, the reset switches and the input pair beside them, the tail mirror under both."""
 
 import sys
-from dataclasses import dataclass
-
-import laygo2.object.physical as physical
-import numpy as np
 
 from habitgrid import build
+from habitgrid.blocks.placement import put, virtual
 from habitgrid.blocks.wiring import PAD, WIRE, landing, riser, strap_landing, wire
 from habitgrid.netlist.integrating_sampler import PRIMITIVES, tail_mirror
 from habitgrid.primitives.library import cascode_mirror
@@ -56,60 +53,6 @@ COLUMNS = {"RSTN": 0, "OUTP": 3, "OUTN": 4, "VDD": 5, "INP": 1, "INN": 5, "tail"
 STRIP_LANDING = 2000
 BRIDGE_OFFSET = 8250
 BRIDGE_WIDTH = 4000
-
-
-@dataclass
-class Cell:
-    """A signed-off cell placed in the block as a laygo2 virtual instance, and the block nets of its ports."""
-    instance: physical.VirtualInstance
-    nets: dict
-    extent: tuple
-
-    def moved(self, box):
-        """A box of the cell's own coordinates in block coordinates."""
-        x, y = (int(value) for value in self.instance.xy)
-        x0, y0, x1, y1 = box
-        if self.instance.transform == "MY":
-            return x - x1, y + y0, x - x0, y + y1
-        return x + x0, y + y0, x + x1, y + y1
-
-    def rects(self, layer, net=None):
-        """Boxes of the cell's shapes on a layer, in block coordinates, of one of its own nets where given."""
-        found = []
-        for element in self.instance.native_elements.values():
-            if element.layer[0] == layer and (net is None or element.netname == net):
-                (x0, y0), (x1, y1) = element.xy
-                found.append(self.moved((int(x0), int(y0), int(x1), int(y1))))
-        return found
-
-    def bus(self, net):
-        """The longest met2 rectangle of a net, its bus."""
-        return max(self.rects("met2", net), key=lambda box: box[2] - box[0])
-
-    @property
-    def box(self):
-        return self.moved(self.extent)
-
-
-def virtual(name, source, nets, transform="R0"):
-    """A laygo2 design as a virtual instance of its rectangles, its pins kept as plain metal, at its own origin."""
-    rects = {key: item for key, item in source.items() if isinstance(item, physical.Rect) and not isinstance(item, physical.Pin)}
-    extent = (min(int(item.xy[0][0]) for item in rects.values()), min(int(item.xy[0][1]) for item in rects.values()),
-              max(int(item.xy[1][0]) for item in rects.values()), max(int(item.xy[1][1]) for item in rects.values()))
-    size = np.array([extent[2] - extent[0], extent[3] - extent[1]])
-    instance = physical.VirtualInstance(xy=np.array([0, 0]), libname="habitgrid", cellname=source.name, name=name,
-                                        native_elements=rects, unit_size=size, transform=transform)
-    return Cell(instance, nets, extent)
-
-
-def put(grid, cell, left, bottom):
-    """Place a cell's origin on the first placement grid point that keeps its extent at or beyond (left, bottom)."""
-    pitch_x = int(grid.vgrid.range[1] - grid.vgrid.range[0])
-    pitch_y = int(grid.hgrid.range[1] - grid.hgrid.range[0])
-    x0, y0, x1, _ = cell.extent
-    origin_x = left + x1 if cell.instance.transform == "MY" else left - x0
-    grid.place(cell.instance, [-(-origin_x // pitch_x), -(-(bottom - y0) // pitch_y)])
-    return cell
 
 
 def cells(sizes, library):

@@ -125,7 +125,7 @@ def integrating_sampler(sizes):
     lines.instance("clock_first", ["VDD", "VSS", "CLK", "clock_n"], "inverter")
     lines.instance("clock_second", ["VDD", "VSS", "clock_n", "clock"], "inverter")
 
-    # an odd chain, so RSTN falls about 20 ns after CLK rises and the latch decides first
+    # an odd chain, so RSTN falls well after the latch has decided
     stages = sizes["integrating_sampler"]["delay_stages"]
     if stages % 2 == 0:
         raise SizesError(f"delay_stages = {stages} is even, and the reset needs an inverting chain")

@@ -24,7 +24,6 @@ COMMAND = "python -m habitgrid.sizing.integrating_sampler"
 
 VDD = 1.8
 IBIAS = 20e-9
-RESET_DELAY = 20e-9
 
 # sampler common mode, the two points of the offset rows
 SAMPLER_LOW = 1.1
@@ -60,7 +59,26 @@ LOGIC = {
     "sense_inverter": {"primitive": "inverter", "nfet_width": 0.42, "pfet_width": 0.42, "length": 0.5},
     "delay_inverter": {"primitive": "inverter", "nfet_width": 0.42, "pfet_width": 0.42, "length": 4.0},
 }
-DELAY_STAGES = 3
+
+# reset delay chain: the least odd count of delay inverters that starts the reset this long after the latest decision
+RESET_MARGIN_NS = 20.0
+CHAIN_LENGTHS = (3, 5, 7, 9, 11)
+
+# latest decision after a rising edge in ns, where the strongarm outputs stand half the supply apart: the slowest
+# step of the block offset search on the extracted top cell, later than every step of the 6 mV and 1 mV patterns
+DECISION_NS = {"tt": 23.53, "ss_cold": 23.86, "ss_hot": 28.88, "ff_cold": 19.53, "ff_hot": 20.85, "sf": 22.52, "fs": 23.92}
+
+# the reset starts when RSTN has fallen by a tenth of the supply, before the switches conduct; RSTN carries the two
+# reset switch gates and 16.7 fF of extracted wiring, and each node inside the chain 5.1 fF to 6.5 fF
+RESET_START = 0.9
+RSTN_WIRING = 17e-15
+STAGE_WIRING = 6e-15
+CHAIN_RISE = 10e-9
+CHAIN_FALL = 110e-9
+
+# the integration starts when the reset is released, RSTN rising through VDD/2 after the falling edge, which the
+# seven-stage chain does about this late at tt
+RESET_RELEASE = 70e-9
 
 PORTS = {
     "integrator": ["VDD", "VSS", "INP", "INN", "IBIAS", "RSTN", "OUTP", "OUTN"],
@@ -103,8 +121,8 @@ def specification(limits=LIMITS):
 
 
 def window(tbit):
-    """Integration time: the low half of the bit clock, less the reset delay."""
-    return tbit / 2 - RESET_DELAY
+    """Integration time: the low half of the bit clock, less the reset release."""
+    return tbit / 2 - RESET_RELEASE
 
 
 # capacitor corners
@@ -283,6 +301,102 @@ def strongarm_sizes(corner, target=STRONGARM_TARGET_MV, jobs=None):
                              f"{max(entry['total'] for entry in report.values()):.2f} mV at {length} um")
 
 
+# block offset
+
+def block_sigma(figures, vid, pair_sigma_mv, latch):
+    """Per corner the block's input offset sigma in mV: the pair's, and the latch's at that corner's common mode over
+    the integrator gain."""
+    low, high = latch[SAMPLER_LOW]["total"], latch[SAMPLER_HIGH]["total"]
+    found = {}
+    for name, row in figures.items():
+        share = (min(max(row["sampler_cm_v"], SAMPLER_LOW), SAMPLER_HIGH) - SAMPLER_LOW) / (SAMPLER_HIGH - SAMPLER_LOW)
+        latch_mv = low + share * (high - low)
+        gain = row["output_mv"] / (vid * 1e3)
+        found[name] = {"gain": gain, "latch_mv": latch_mv, "sigma_mv": math.hypot(pair_sigma_mv, latch_mv / gain)}
+    return found
+
+
+# reset delay chain by simulation
+
+def chain_deck(cells, switches, corner, stage_wiring=STAGE_WIRING, rstn_wiring=RSTN_WIRING):
+    """Every chain length of CHAIN_LENGTHS driven by one clock edge, each node loaded with its wiring."""
+    lines = [f"* reset delay chains at {corner['process']} and {corner['temp']:g} C",
+             *model_lines(corner["process"]), f".temp {corner['temp']:g}",
+             ".subckt delay_inverter VDD VSS A Y", *logic(cells["delay_inverter"]), ".ends delay_inverter",
+             ".subckt reset_switches G0 G1 D0 D1 S VDD VSS", *switch_lines(switches), ".ends reset_switches",
+             f"vdd VDD 0 {VDD}", f"vclk CLK 0 pwl(0 0 {CHAIN_RISE:g} 0 {CHAIN_RISE + 1e-9:g} {VDD} {CHAIN_FALL:g} {VDD} {CHAIN_FALL + 1e-9:g} 0)",
+             # the outputs sit at the sampler common mode when the reset starts
+             "voutput output 0 1.4"]
+    for stages in CHAIN_LENGTHS:
+        nets = ["CLK", *(f"chain{stages}_{index}" for index in range(1, stages)), f"rstn{stages}"]
+        lines += [f"xchain{stages}_{index} VDD 0 {nets[index]} {nets[index + 1]} delay_inverter" for index in range(stages)]
+        lines += [f"cstage{stages}_{index} {net} 0 {stage_wiring:g}" for index, net in enumerate(nets[1:-1])]
+        lines += [f"xswitches{stages} rstn{stages} rstn{stages} output output VDD VDD 0 reset_switches",
+                  f"cwiring{stages} rstn{stages} 0 {rstn_wiring:g}",
+                  f".meas tran started{stages} when v(rstn{stages})={RESET_START * VDD:g} fall=1 td={CHAIN_RISE:g}",
+                  f".meas tran start_ns_{stages} param='1e9*(started{stages}-{CHAIN_RISE:g})'",
+                  f".meas tran released{stages} when v(rstn{stages})={VDD / 2:g} rise=1 td={CHAIN_FALL:g}",
+                  f".meas tran release_ns_{stages} param='1e9*(released{stages}-{CHAIN_FALL:g})'"]
+    return "\n".join(lines + [".tran 0.1n 250n 0 0.5n", ".end", ""])
+
+
+def switch_lines(switches):
+    from habitgrid.netlist.integrating_sampler import Lines
+    lines = Lines()
+    lines.primitive(switches, {})
+    return lines.lines
+
+
+def logic(cell):
+    from habitgrid.netlist.integrating_sampler import logic as logic_lines
+    return logic_lines(cell)
+
+
+def chain_timing(deck):
+    """Reset start after the rising edge and release after the falling edge in ns for each chain length."""
+    with tempfile.TemporaryDirectory(prefix="chain-") as folder:
+        folder = Path(folder)
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+        (folder / "chain.sp").write_text(deck)
+        done = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=folder, capture_output=True, text=True,
+                              env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    log = done.stdout + done.stderr
+    found = {(kind, int(stages)): float(value)
+             for kind, stages, value in re.findall(r"(?m)^(start|release)_ns_(\d+)\s*=\s*(\S+)", log)}
+    expected = {(kind, stages) for kind in ("start", "release") for stages in CHAIN_LENGTHS}
+    if done.returncode != 0 or set(found) != expected or re.search(r"(?im)^\s*(error|fatal)", log):
+        raise SpecificationError(f"ngspice failed on the reset delay chains:\n{log[-2000:]}")
+    return {kind: {stages: found[kind, stages] for stages in CHAIN_LENGTHS} for kind in ("start", "release")}
+
+
+def required_start(decision_ns):
+    """The earliest reset start in ns that leaves the margin after the latest decision."""
+    return decision_ns + RESET_MARGIN_NS
+
+
+def chain_length(starts, decisions=DECISION_NS):
+    """The least chain length whose reset starts late enough at every corner."""
+    missing = sorted(set(decisions) - set(starts))
+    if missing:
+        raise SpecificationError(f"no reset start simulated at {', '.join(missing)}")
+    for stages in CHAIN_LENGTHS:
+        if all(starts[name][stages] >= required_start(decision) for name, decision in decisions.items()):
+            return stages
+    worst = min(decisions, key=lambda name: starts[name][CHAIN_LENGTHS[-1]] - required_start(decisions[name]))
+    raise SpecificationError(f"no chain of {CHAIN_LENGTHS[-1]} stages starts the reset {RESET_MARGIN_NS:g} ns after "
+                             f"a near-threshold decision at {worst}")
+
+
+def reset_chain(corners, cells, switches, jobs=None):
+    """Stage count, and per corner the reset start and release of every chain length."""
+    names = [name for name in corners if name in DECISION_NS]
+    decks = [chain_deck(cells, switches, corners[name]) for name in names]
+    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+        timing = dict(zip(names, pool.map(chain_timing, decks)))
+    starts = {name: found["start"] for name, found in timing.items()}
+    return chain_length(starts), timing
+
+
 # supply current
 
 # gate capacitance per area of the 1.8 V devices, from their 4.1 nm oxide
@@ -341,6 +455,9 @@ def cells(limits=LIMITS, primitives=PRIMITIVES, jobs=None, quiet=True):
     # strongarm at tt
     devices, offsets = strongarm_sizes(corners["tt"], jobs=jobs)
 
+    # reset delay chain over every corner
+    stages, timing = reset_chain(corners, LOGIC, switches, jobs)
+
     table = {
         "integrator": {"pair": "input_pair", "reset_switches": "reset_switches", "capacitor": "integration_capacitor",
                        **{f"tail_{key}": tail[key] for key in ("unit_width", "length", "cascode_width", "cascode_length")},
@@ -350,7 +467,7 @@ def cells(limits=LIMITS, primitives=PRIMITIVES, jobs=None, quiet=True):
                       "ports": PORTS["strongarm"]},
         **{name: {**sizes, "ports": PORTS[name]} for name, sizes in LOGIC.items()},
         "latch_sampler": {"ports": PORTS["latch_sampler"]},
-        "integrating_sampler": {"delay_stages": DELAY_STAGES, "ports": PORTS["integrating_sampler"]},
+        "integrating_sampler": {"delay_stages": stages, "ports": PORTS["integrating_sampler"]},
     }
     check_cell("tail_mirror", tail)
     for key, group in devices.items():
@@ -360,8 +477,10 @@ def cells(limits=LIMITS, primitives=PRIMITIVES, jobs=None, quiet=True):
         for key in ("nfet_width", "pfet_width"):
             check_width(name, key, sizes[key])
         check_length(name, "length", sizes["length"])
-    supply = supply_budget(corners, switched_capacitance(devices, LOGIC, DELAY_STAGES), point["tbit"])
-    return table, {"integrator": figures, "strongarm": offsets, "pair_sigma_mv": pair["sigma_mv"], "supply": supply}
+    supply = supply_budget(corners, switched_capacitance(devices, LOGIC, stages), point["tbit"])
+    block = block_sigma(figures, point["vid"], pair["sigma_mv"], offsets)
+    return table, {"integrator": figures, "strongarm": offsets, "pair_sigma_mv": pair["sigma_mv"], "supply": supply,
+                   "chain": {"stages": stages, "timing": timing}, "block": block}
 
 
 def report(figures):
@@ -371,8 +490,18 @@ def report(figures):
         lines.append(f"{name:<9} {row['tail_na']:7.1f}  {row['capacitance_pf']:5.3f}  {row['drop_v']:6.3f}  "
                      f"{row['sampler_cm_v']:12.3f}  {row['output_mv']:8.1f}")
     lines.append(f"input pair offset sigma {figures['pair_sigma_mv']:.2f} mV")
+    lines.append("block offset sigma: the pair's, and the latch's over the integrator gain")
+    for name, row in figures["block"].items():
+        lines.append(f"  {name:<9} gain {row['gain']:5.2f}  latch {row['latch_mv']:.2f} mV  block {row['sigma_mv']:.3f} mV")
     for name, row in figures["supply"].items():
         lines.append(f"supply at {name}: {row['bias_na']:.1f} nA bias and tail, about {row['switching_na']:.2f} nA switching")
+    chain = figures["chain"]
+    lines.append(f"reset delay chain of {chain['stages']} stages: start after the rising edge, margin after the "
+                 f"latest decision, release after the falling edge")
+    for name, found in chain["timing"].items():
+        start, release = found["start"][chain["stages"]], found["release"][chain["stages"]]
+        lines.append(f"  {name:<9} {start:6.1f} ns  margin {start - DECISION_NS[name]:5.1f} ns  "
+                     f"release {release:6.1f} ns")
     for common_mode, entry in figures["strongarm"].items():
         shares = ", ".join(f"{key} {share:.2f}" for key, share in entry["shares"].items())
         lines.append(f"strongarm at {common_mode:g} V: {entry['total']:.2f} mV sigma ({shares}), "
