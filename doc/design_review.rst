@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps every finding on the design, its severity, the fix or the reason for none, and the test or run that covers it. Findings 1 to 9 come from the first review of the plan, the two cases of the second review of the plan follow, then the findings made while the primitives were built, then those of a review of the finished primitive library by a reviewer who had no part in it, the findings 10 to 19 of the review of the block layout stage and the audit of the signed-off library, the findings S1 to S5 made while the integrating sampler was sized, B1 to B3 made while the latch sampler was drawn, the review R1 to R3 of the sampler's departures from the plan, findings 23 and 24 of the review of the assembly plan, I1 to I5, made while the integrator was drawn, and last the review V1 to V10 of the integrator's layout. A row marked *not built yet* names a part that does not exist in the repository, and its item stands in ``signoff/pending``.
+This table keeps every finding on the design, its severity, the fix or the reason for none, and the test or run that covers it. Findings 1 to 9 come from the first review of the plan, the two cases of the second review of the plan follow, then the findings made while the primitives were built, then those of a review of the finished primitive library by a reviewer who had no part in it, the findings 10 to 19 of the review of the block layout stage and the audit of the signed-off library, the findings S1 to S5 made while the integrating sampler was sized, B1 to B3 made while the latch sampler was drawn, the review R1 to R3 of the sampler's departures from the plan, findings 20 to 24 of the review of the assembly plan, I1 to I5, made while the integrator was drawn, the review V1 to V10 of the integrator's layout, and last the review T1 to T5 of the top cell. A row marked *not built yet* names a part that does not exist in the repository, and its item stands in ``signoff/pending``.
 
 First review of the plan
 ------------------------
@@ -388,7 +388,7 @@ Found sound in that review: over the input common mode from 0.3 V to 1.4 V at al
 Review of the assembly plan
 ---------------------------
 
-Before the integrator and the top cell were drawn, one reviewer who had no part in the plan worked its reset delay, DOUT reads, output balance, block offset bench, views and CI budget by reading and by ngspice runs of the extracted latch sampler. Findings 20 to 22 concern the top cell and are taken up with it. Findings 23 and 24 are answered here.
+Before the integrator and the top cell were drawn, one reviewer who had no part in the plan worked its reset delay, DOUT reads, output balance, block offset bench, views and CI budget by reading and by ngspice runs of the extracted latch sampler. Findings 20 to 22 concern the top cell and were answered with it, findings 23 and 24 with the integrator.
 
 .. list-table::
    :header-rows: 1
@@ -400,6 +400,24 @@ Before the integrator and the top cell were drawn, one reviewer who had no part 
      - Fix
      - Covering test or run
      - Status
+   * - 20
+     - With the extracted latch sampler in the schematic top, its decision at ss_hot moved from 6.4 ns after the edge to 10.2 ns at 6 mV, 12.5 ns at 1 mV and 13.4 ns at 0.5 mV, while the three-stage chain started the reset at 16.4 ns, and DOUT settled after the reset had started.
+     - serious
+     - The chain is sized by the sizing code from the extracted top cell: the least odd count whose reset starts 20 ns after the latest decision at every corner, which is seven stages. The pattern bench prints ``decision_ns`` and ``reset_margin_ns``.
+     - Rows ``reset_margin_6mv`` and ``reset_margin_1mv`` in the sign-off run at commit 5a4b36a, least 39.5 ns and 37.9 ns, at ff_cold.
+     - fixed
+   * - 21
+     - Both DOUT reads of the planned pattern bench fell in the CLK-high half, so a DOUT that flips at the StrongARM precharge would count 32 of 32.
+     - moderate
+     - A bit counts only when DOUT stays on its side of VDD/2 from 1 us after its deciding edge to 0.95 of a bit after it, in the pattern and ripple benches. That interval was taken in place of two reads after finding T3.
+     - ``tests/test_sampler_benches.py``: the schematic block with DOUT inverted over the low half counts 0 on the pattern and ripple benches, and with DOUT inverted for 0.7 us after each falling edge counts 0 on the pattern bench.
+     - fixed
+   * - 22
+     - No row ran the 1 mV pattern, and decisions near the threshold, where the block offset search ends, come later still.
+     - minor
+     - Rows ``pattern_1mv`` and ``reset_margin_1mv`` of the project's own, and the block offset bench prints its slowest decision, held by ``block_reset_margin`` at every corner and ``block_reset_margin_mismatch`` over the 30 samples.
+     - The sign-off run at commit 5a4b36a: 32 bits at 1 mV at every corner, and a least block margin of 26.8 ns at ff_cold and 31.2 ns over the samples.
+     - fixed
    * - 23
      - ``signoff run signoff/primitives.toml`` noted that the ``logic`` bench was not run, as no row read it, so the delay and leakage of the logic cells were held by nothing.
      - moderate
@@ -534,3 +552,51 @@ One reviewer who had no part in the integrator worked its first complete layout 
      - fixed
 
 Found sound in that review: the tail node couples to OUTP and OUTN alike, 3.175 fF and 3.183 fF, and its 28.2 fF is common mode; the capacitors are mirror images, and setting the plate clearance to 0.3 um fails KLayout's capm.2b_a and Magic's capm.11; DRC and LVS pass on the faulty copy of ``guard_ring_removed`` and the ring check flags all twelve nfets of the pair; the source via of the switches carries 104 uA at its peak and 1.32 pC a reset at ff_cold, and the outputs are back at 1.7999 V 0.46 us after the reset starts; the primitives sign-off passes with the new bus order of the switches.
+
+Review of the top cell
+----------------------
+
+One reviewer who had no part in the top cell worked its first complete layout, the sized delay chain and the changed benches by reading, by extraction, by a patched copy and by ngspice runs of the extracted top cell in decks of the reviewer's own, with at most three runs at a time. No sign-off run, DRC, LVS, antenna check or Monte Carlo was part of that review. The figures in the failing cases are the reviewer's. The fixes were then made, and the figures after them come from the sign-off run at commit 5a4b36a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 26 26 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - T1
+     - The decision was timed where the lower StrongARM output fell through VDD/2. Near the threshold both outputs fall together and part later, so in the block offset search at ff_cold that time read 9.0 ns where the outputs stood VDD/2 apart only at 19.5 ns, and the printed margin of 37.4 ns was 26.8 ns. Over the last three search steps at ss_hot it stayed at 18.9 ns to 19.1 ns while the parting moved from 25.9 ns to 28.9 ns, so a slow latch would have passed.
+     - moderate
+     - The decision is taken where the two outputs stand half the supply apart, in the pattern, ripple and block offset benches.
+     - ``tests/test_sampler_benches.py``: a stand-in whose outputs fall together to 0.8 V after 7 ns and part after 15 ns gives 15.6 ns. The sign-off run gives 19.5 ns and 26.8 ns at ff_cold in the offset search.
+     - fixed
+   * - T2
+     - The chain length rested on two figures that cancelled. The factor for decisions near the threshold divided a sense output time by an early decision time, and the sizing code's chain had no wiring on its inner nodes, where the extraction shows 5.1 fF to 6.5 fF, so it ran about 22 % fast. With both corrected the code would have chosen nine stages by its own model.
+     - moderate
+     - The sizing code takes the latest decision at each corner from the block offset search on the extracted top cell, with no factor, and loads each inner node of the chain with 6 fF and RSTN with 17 fF. It still chooses seven stages, and its reset start now agrees with the extracted top cell within 1 %.
+     - ``tests/test_sampler_sizing.py``: the least length in both orders of the corners, and one corner just short moving the choice to nine. The chain deck without wiring against the pattern bench on the schematic top within 10 %.
+     - fixed
+   * - T3
+     - DOUT was read at two instants only, so a dip between them, at the reset release or a ripple step, would pass. None was seen: DOUT stayed within 0.10 V of its rail in every bit the reviewer ran.
+     - minor
+     - A bit counts only when the least or greatest level of DOUT over the held interval lies on the right side of VDD/2.
+     - ``tests/test_sampler_benches.py``: DOUT inverted for 0.7 us after each falling edge counts 0.
+     - fixed
+   * - T4
+     - The top cell's LEF gives every signal pin the direction INOUT, which ``habitgrid.abstract`` writes for every cell.
+     - minor
+     - None here. The directions come with the views of the block.
+     - None yet.
+     - open, not built yet
+   * - T5
+     - The sine bench's window starts 63 ns after the falling edge, the sizing code's release at tt, where the extracted top cell releases the reset about 70 ns after it at tt and 85 ns to 90 ns at ss_hot. That is 0.05 % of the window.
+     - minor
+     - The release is now taken from the chain with its wiring, 70 ns at tt. The bench keeps one window for every corner, so at ss_hot it starts about 14 ns before the release.
+     - ``tests/test_sampler_sizing.py`` checks the bench's window against the sizing code's release. The rows ``sine_rejection``, least 40.1 dB against 30 dB.
+     - fixed in part
+
+Found sound in that review: on the parting measure the reset starts 26.8 ns to 41.4 ns after the latest decision of the offset search at the seven corners; the block offset without mismatch is -0.017 mV to -0.051 mV; the top cell's outputs total 93.05 fF and 92.72 fF, with 1.374 fF and 1.238 fF to RSTN, 0.021 fF each to the buffered clock and nothing to CLK, its inverse or the chain; VDD reaches the outputs with 0.80 fF and 1.50 fF, about 6 uV at the input for a 100 mV supply step; the StrongARM's outputs and its P and Q nodes stay within 0.04 fF of each other in the top cell; with ``halved_input_w`` the 6 mV pattern counted 16 of 32 at tt, ss_hot and ff_cold, the output difference keeping one sign for both input signs; a pattern run on the extracted top cell takes about 10.5 s on one core and an offset search 11.2 s.

@@ -3,7 +3,7 @@ Integrating sampler
 
 The integrating sampler decides each bit of the receiver's baseband. It integrates the differential input over the low half of each bit clock on two capacitors and decides the sign of the result at the rising edge of CLK with a StrongARM latch. DOUT holds that decision until the next rising edge, and it is high when INP was above INN. The block runs from 1.8 V and draws a few tens of nanoamperes, the bias current included.
 
-This is a first draft. The integrator and the latch sampler with its StrongARM core and logic cells are drawn and signed off on their own, and the top cell is not. The two offset rows were run on the extracted latch sampler and the other rows on the schematics.
+The integrator, the latch sampler and the top cell are drawn and signed off, and every row of the specification runs on the extracted top cell, the latch sampler's offset rows on the extracted latch sampler. The LEF pin directions, the behavioural model and the tables written from a named run are not done yet.
 
 Design
 ------
@@ -26,7 +26,7 @@ The latch sampler takes OUTP and OUTN on the gates of its StrongARM input pair. 
    * - ``latch_sampler``
      - ``strongarm``, two ``sense_inverter``, the set-reset latch of two ``nor2`` and the output ``inverter``
    * - ``integrating_sampler``
-     - ``integrator``, ``latch_sampler``, a clock buffer of two inverters and a reset delay of three delay inverters
+     - ``integrator``, ``latch_sampler``, a clock buffer of two inverters and a reset delay of seven delay inverters
 
 Ports
 -----
@@ -61,55 +61,65 @@ Timing
 
 Bit k spans k tbit to (k + 1) tbit. CLK is high for the first half of the bit, which resets the integrator, and low for the second half, which integrates. The rising edge at (k + 1) tbit decides bit k, and DOUT changes a few nanoseconds later.
 
-The reset switches are driven by CLK through the inverting chain of delay inverters, so at the rising edge the latch decides before the outputs are pulled back to VDD. At the falling edge the same delay holds the reset a little longer, and the integration window is half a bit minus that delay.
+The reset switches are driven by CLK through an inverting chain of seven delay inverters, so at the rising edge the latch decides before the outputs are pulled back to VDD. At the falling edge the same chain holds the reset about 70 ns longer, and the integration window is half a bit less that release.
 
-The table gives the delays after each edge from the pattern bench, as the earliest and latest over the 32 bits. The latch has decided when its falling output crosses 0.9 V. A reset switch conducts once its gate is below 1.4 V.
+The latch has decided once its two outputs stand half the supply apart. Near the threshold both outputs first fall together and part only later, so the time at which the lower one crosses VDD/2 came up to 11 ns early in the review of the top cell (finding T1 of the design review). The reset starts when RSTN has fallen to 0.9 of VDD, before either switch conducts at any corner. The table gives the latest decision after a rising edge over the 32 bits of the 6 mV and the 1 mV pattern and over the 14 bits of the block offset search, whose last steps lie within microvolts of the threshold, and the earliest reset start over all three. The figures come from the sign-off run at commit 5a4b36a, which adds the top cell, on its extracted netlist.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Latch decided after the rising edge (ns)
-     - DOUT after the rising edge (ns)
-     - Reset switch on after the rising edge (ns)
-     - Reset switch off after the falling edge (ns)
+     - Latest decision, 6 mV (ns)
+     - Latest decision, 1 mV (ns)
+     - Latest decision, offset search (ns)
+     - Earliest reset start (ns)
+     - Least reset_margin_ns (ns)
    * - tt
-     - 4.3 to 4.6
-     - 6.4 to 6.5
-     - 14.0 to 14.6
-     - 22.9 to 23.2
+     - 9.2
+     - 11.3
+     - 23.5
+     - 57.2
+     - 34.2
    * - ss_cold
-     - 4.1 to 4.5
-     - 6.4 to 6.8
-     - 14.6 to 14.7
-     - 22.7
+     - 8.8
+     - 10.6
+     - 23.9
+     - 58.1
+     - 34.6
    * - ss_hot
-     - 6.6 to 7.7
-     - 9.9 to 10.0
-     - 17.2 to 17.6
-     - 28.0
+     - 13.3
+     - 16.2
+     - 28.9
+     - 70.0
+     - 41.3
    * - ff_cold
-     - 3.1 to 3.3
-     - 4.6 to 4.7
-     - 11.1 to 11.2
-     - 18.6
+     - 6.5
+     - 8.1
+     - 19.5
+     - 46.0
+     - 26.8
    * - ff_hot
-     - 4.5 to 4.8
-     - 6.3
-     - 13.7 to 14.0
-     - 22.1
+     - 9.4
+     - 11.7
+     - 20.9
+     - 54.7
+     - 34.0
    * - sf
-     - 4.1 to 4.4
-     - 6.5 to 6.6
-     - 14.6 to 15.1
-     - 24.4
+     - 9.0
+     - 11.2
+     - 22.5
+     - 60.4
+     - 38.2
    * - fs
-     - 4.5 to 4.9
-     - 6.4 to 6.6
-     - 13.5 to 13.8
-     - 21.7
+     - 9.5
+     - 11.7
+     - 23.9
+     - 55.0
+     - 31.4
 
-The latch therefore decides at least 9.5 ns before the reset starts, at ss_hot. The reset starts earlier than the 20 ns intended for the delay chain, so the margin rests on the latch being fast.
+The least margin is 26.8 ns, at ff_cold in the offset search, against the 20 ns that the rows ``reset_margin_6mv``, ``reset_margin_1mv``, ``block_reset_margin`` and ``block_reset_margin_mismatch`` ask for. Over the 30 Monte Carlo samples at tt the offset search decided at 27.1 ns at the latest and left 31.2 ns at the least.
+
+The chain length is chosen by the sizing code. It simulates chains of 3 to 11 delay inverters at every corner, each node loaded with its extracted wiring (6 fF inside the chain and 17 fF on RSTN besides the two switch gates), and takes the least odd count whose reset starts 20 ns after the latest decision of the table at every corner. ff_cold sets it. Five stages start the reset there 30.7 ns after the edge, against the 39.5 ns needed, and seven stages 46.1 ns. The simulated chain starts the reset within 1 % of the extracted top cell at tt, ss_hot and ff_cold. A chain that is longer than it needs to be costs nothing that matters, because 70 ns is 0.14 % of the window.
 
 The StrongARM's input pair couples its precharge onto the integrator outputs. At each falling edge of CLK the outputs rise 50 mV to 70 mV above VDD while the reset switches are still on, and the integration starts about 15 mV above VDD on both sides. At each rising edge both outputs drop by about 70 mV while the latch evaluates. Both effects are common to the two outputs.
 
@@ -158,8 +168,8 @@ The sizes are written by ``python -m habitgrid.sizing.integrating_sampler`` into
      - nfets 0.42 um, pfets 1 um, all 0.5 um long
      -
    * - delay inverter
-     - nfet and pfet 0.42 um by 4 um, three in the chain
-     - reset delay
+     - nfet and pfet 0.42 um by 4 um, seven in the chain
+     - reset start at least 20 ns after the latest decision
 
 The sizing code predicts the integrator at each corner as below, next to what the pattern bench measured at the decision of a 6 mV bit.
 
@@ -232,66 +242,98 @@ The benches are in ``benches/`` and run under ``signoff sim signoff/integrating_
 
 Every bench draws IBIAS from the VDD node, so it counts in the supply current, and drives CLK as VDD times a clock of 0 and 1, so the clock follows a rippled supply. The clock edges are written out as PWL points, which give the breakpoints. ngspice's pulse source can drop the end of an edge that starts on a whole period, and with a step of 1 us the integrator outputs then start a bit 0.1 V high. The transients use the gear method, because the trapezoidal rule leaves the supply current ringing after each edge.
 
-The pattern bench applies 32 bits of plus and minus 6 mV with 16 of each sign, single bits, runs of two and runs of eight, changing at the bit boundaries. DOUT is read a quarter bit after each rising edge, so the count is printed whatever the circuit does. The supply current is averaged over the 32 whole periods after the first falling edge. The operating point leaves the StrongARM balanced with CLK high, and it draws 1.2 uA to 13 uA, depending on the corner, until the first falling edge, which the average leaves out. The differential output and its common mode are printed at the decision of bit 16, a minus bit after eight plus bits, as ``output_minus_mv`` and ``common_mode_minus_v``, and of bit 26, a plus bit after eight minus bits, as ``output_plus_mv`` and ``common_mode_plus_v``.
+The pattern bench applies 32 bits of plus and minus 6 mV with 16 of each sign, single bits, runs of two and runs of eight, changing at the bit boundaries. A bit counts as correct only when DOUT stays on its side of VDD/2 from 1 us after the rising edge that decides it to 0.95 of a bit after that edge, which takes in the StrongARM precharge at the falling edge, the reset release and any ripple step. The bench measures the least or the greatest level of DOUT over that interval, so the count is printed whatever the circuit does. It also prints ``decision_ns``, the latest decision after the 32 rising edges, and ``reset_margin_ns``, the earliest reset start less that decision, both as defined under Timing. The supply current is averaged over the 32 whole periods after the first falling edge. The operating point leaves the StrongARM balanced with CLK high, and it draws 1.2 uA to 13 uA, depending on the corner, until the first falling edge, which the average leaves out. The differential output and its common mode are printed at the decision of bit 16, a minus bit after eight plus bits, as ``output_minus_mv`` and ``common_mode_minus_v``, and of bit 26, a plus bit after eight minus bits, as ``output_plus_mv`` and ``common_mode_plus_v``.
 
-The ripple bench is the pattern bench with a square wave on VDD at the bit rate, high while CLK is high at ripple_phase 0 and later by ripple_phase of a bit otherwise.
+The ripple bench is the pattern bench with a square wave on VDD at the bit rate, high while CLK is high at ripple_phase 0 and later by ripple_phase of a bit otherwise. It counts the bits and prints the timing in the same way.
+
+The block offset bench finds the input of the whole block at which DOUT changes, by bisection over successive bits of one transient. The differential input is held for a bit, DOUT is read 1 us after the rising edge that decides the bit, and the control script stops the transient there, alters the input for the next bit and resumes, so every input step falls inside the reset phase. The first two bits try plus and minus 10 mV and must decide high and low, or the run prints an error and no figure. Twelve bisection bits follow, down to a step of 4.9 uV. The bench prints ``offset_mv``, and ``decision_ns`` and ``reset_margin_ns`` over its 14 rising edges. It runs with a relative tolerance of 1e-4, because at the default the RSTN crossing came up to 1.5 ns early and differed from edge to edge, while the pattern bench, whose margins are larger, keeps the default.
 
 The offset bench clocks ``latch_sampler`` alone with five rising edges 60 ns apart. A sampler whose load depends on its state has a threshold that depends on its last decision, as the first schematic with a NAND set-reset latch on the StrongARM outputs had (9 mV to 20 mV). The bench therefore sets the latch high, then low, tries the input called upper, sets it high and tries the input called lower. One bisection finds the input that lifts DOUT from a low decision and another the input that drops it from a high one, both within plus and minus 100 mV, in 12 steps that share their 14 transients. Every decision is read 40 ns to 58 ns after its edge, because a decision near the threshold takes over 15 ns at ss_hot after extraction. offset_mv is the mean of the two thresholds and hysteresis_mv half their distance. The run prints an error and no figure when an end of the range or a setting edge does not decide as expected. A Monte Carlo sample keeps its mismatch through the ``alterparam`` and ``reset`` of the search.
 
-The sine bench integrates a sinusoid of amplitude vsin with ``cycles`` whole periods between 20 ns after the falling edge and the rising edge, in one copy of the block, and a DC input of the same amplitude in a second copy. rejection_db is 20 log10 of the ratio of their differential outputs at the rising edge.
+The sine bench integrates a sinusoid of amplitude vsin with ``cycles`` whole periods between 70 ns after the falling edge, the release of the reset at tt, and the rising edge, in one copy of the block, and a DC input of the same amplitude in a second copy. rejection_db is 20 log10 of the ratio of their differential outputs at the rising edge.
 
-``tests/test_sampler_benches.py`` checks the benches themselves. With a stand-in block whose DOUT never leaves VSS or VDD, the pattern bench counts the bits of that level in an unbalanced pattern. With the input inverted the real block must count none. A latch sampler with three StrongARM input fingers on INP against two on INN must give an offset of minus n UT ln 1.5 for n from 1.2 to 1.6, and it gave -13.4 mV at 1.6 V. A latch sampler whose DOUT never moves must make the offset search fail without a figure. The tests also compare the committed pattern and ripple decks with the generator and check the ripple's phase.
+``tests/test_sampler_benches.py`` checks the benches themselves. With a stand-in block whose DOUT never leaves VSS or VDD, the pattern bench counts the bits of that level in an unbalanced pattern. With the input inverted the real block must count none. With DOUT inverted for the whole low half of each bit, or for the 0.7 us after each falling edge, the schematic block must count none on the pattern bench, and with the first of these on the ripple bench too. A behavioural stand-in whose latch decides 7 ns after an edge for a one and 12 ns for a zero and resets 30 ns and 25 ns after it must give a decision of 12.6 ns and a margin of 13 ns, whichever comes first, and one whose outputs fall together to 0.8 V after 7 ns and part after 15 ns must give the later time. ``tests/test_block_offset.py`` runs the block offset bench on the schematic, where the offset must lie within 0.5 mV of zero, and again with 2 mV in series with INP, which must move it by minus 2 mV. Stand-ins whose DOUT never moves must fail the search without a figure, and a stand-in with known decision and reset times checks the timing figures with the extremes at either end of the search. A latch sampler with three StrongARM input fingers on INP against two on INN must give an offset of minus n UT ln 1.5 for n from 1.2 to 1.6, and it gave -13.4 mV at 1.6 V. A latch sampler whose DOUT never moves must make the offset search fail without a figure. The tests also compare the committed pattern and ripple decks with the generator and check the ripple's phase.
 
 Results
 -------
 
-Every row was run at the corners that it names, and the rows with samples over 30 samples at tt, in ``signoff run signoff/integrating_sampler.toml`` on the development machine. The pattern, ripple and sine rows ran on the schematics with the sources of the commit that added this section, and gave the same figures to the digits shown in the run of the commit that adds the latch sampler's layout. The two offset rows ran on the extracted latch sampler in that later run. The top cell has no layout yet, so the other benches run on its schematic with the schematics of its cells. The output figures of the pattern bench were the same at bit 16 and bit 26 to the digits shown.
+Every row was run at the corners that it names, and the rows with samples over 30 samples at tt, in ``signoff run signoff/integrating_sampler.toml`` at commit 5a4b36a on the development machine, which ended in SIGNOFF PASS, and the CI run described under Run time gave the same rows. The pattern, ripple, sine and block offset benches ran on the extracted top cell, and the offset bench on the extracted latch sampler.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - correct_bits (of 32)
+     - correct_bits at 6 mV and at 1 mV (of 32)
      - supply_ua (uA)
      - output_minus_mv and output_plus_mv (mV)
      - common_mode_minus_v and common_mode_plus_v (V)
    * - tt
-     - 32
-     - 0.0432
-     - 63.7
-     - 1.407
+     - 32, 32
+     - 0.0472
+     - 58.6, 59.1
+     - 1.420
    * - ss_cold
-     - 32
-     - 0.0311
-     - 50.6
-     - 1.561
+     - 32, 32
+     - 0.0351
+     - 46.9, 47.3
+     - 1.564
    * - ss_hot
-     - 32
-     - 0.0316
-     - 34.5
-     - 1.560
+     - 32, 32
+     - 0.0357
+     - 31.9, 32.3
+     - 1.563
    * - ff_cold
-     - 32
-     - 0.0549
-     - 113.6
-     - 1.216
+     - 32, 32
+     - 0.0589
+     - 103.9, 104.5
+     - 1.246
    * - ff_hot
-     - 32
-     - 0.0553
-     - 78.4
-     - 1.214
+     - 32, 32
+     - 0.0594
+     - 71.5, 72.2
+     - 1.244
    * - sf
-     - 32
-     - 0.0432
-     - 63.9
-     - 1.406
+     - 32, 32
+     - 0.0473
+     - 58.8, 59.3
+     - 1.420
    * - fs
-     - 32
-     - 0.0432
-     - 63.5
-     - 1.407
+     - 32, 32
+     - 0.0472
+     - 58.4, 58.9
+     - 1.421
 
-All 30 Monte Carlo samples at tt gave 32 correct bits (row ``pattern_mismatch``). The ripple bench gave 32 correct bits at every corner for a 20 mV ripple at the phases 0, 0.25, 0.5 and 0.75 (row ``ripple_20mv``), and at tt for a 100 mV ripple at the phases 0 and 0.5 (row ``ripple_100mv``). Before this run, ``signoff sim signoff/integrating_sampler.toml pattern --schematic --corner tt --at vid=-0.006`` printed 0 correct bits, as it must with the input inverted.
+The output and common-mode figures are those of the 6 mV pattern. The plus bit reads 0.4 mV to 0.7 mV more than the minus bit, 0.03 mV to 0.08 mV at the input, which agrees in sign and size with the block offset below. All 30 Monte Carlo samples at tt gave 32 correct bits on the 6 mV pattern (row ``pattern_mismatch``). The ripple bench gave 32 correct bits at every corner for a 20 mV ripple at the phases 0, 0.25, 0.5 and 0.75 (row ``ripple_20mv``), and at tt for a 100 mV ripple at the phases 0 and 0.5 (row ``ripple_100mv``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Block offset (mV)
+     - Block offset predicted sigma (mV)
+   * - tt
+     - -0.027
+     - 1.007
+   * - ss_cold
+     - -0.032
+     - 1.020
+   * - ss_hot
+     - -0.051
+     - 1.056
+   * - ff_cold
+     - -0.017
+     - 0.994
+   * - ff_hot
+     - -0.027
+     - 0.999
+   * - sf
+     - -0.027
+     - 1.007
+   * - fs
+     - -0.027
+     - 1.007
+
+The block offset without mismatch lies within 0.06 mV at every corner (row ``block_offset``, within 0.5 mV). Over 30 samples at tt it was 1.085 mV sigma, from -2.69 mV to 2.45 mV (row ``block_offset_sigma``, at most 1.5 mV), so the 6 mV rows stand 5.5 sigma from it. The sizing code predicts the block's sigma as the pair's 0.99 mV and the latch's sigma over the integrator gain, added in quadrature, with the latch's sigma taken at the corner's sampler common mode between its figures at 1.1 V and 1.6 V. At tt the gain is 10.4 and the latch gives 0.18 mV, so the prediction is 1.007 mV, 7 % under the 30 samples. With the extracted latch sampler's 2.00 mV in place of the sizing code's 1.90 mV the prediction becomes 1.008 mV, because the pair gives nearly all of it.
 
 .. list-table::
    :header-rows: 1
@@ -337,9 +379,7 @@ All 30 Monte Carlo samples at tt gave 32 correct bits (row ``pattern_mismatch``)
      - 0.02
      - 0.02
 
-The table gives the extracted latch sampler without mismatch (row ``sampler_systematic_offset``, within 5 mV). The offset search resolves to about 0.025 mV. Over 30 samples at tt the offset was 1.64 mV sigma at 1.1 V, from -3.52 mV to 4.05 mV, and 2.00 mV sigma at 1.6 V, from -4.91 mV to 3.44 mV (row ``sampler_offset``, at most 5 mV). No sample showed more than 0.05 mV of hysteresis. The goal ``sampler_offset_to_prediction``, the worse sigma over the sizing code's 2.06 mV, was 0.970. With 100 samples, ``signoff sim signoff/integrating_sampler.toml offset --corner tt --samples 100`` on the extracted netlist gave 1.69 mV at 1.1 V, from -4.25 mV to 4.05 mV, and 2.09 mV at 1.6 V, from -5.05 mV to 4.81 mV, within 2 % of the prediction.
-
-On the schematic, ``signoff sim signoff/integrating_sampler.toml offset --schematic --samples 30`` with the same bench gave 2.10 mV and 2.94 mV sigma over the 30 samples and an offset within 0.05 mV at every corner.
+The table gives the extracted latch sampler without mismatch (row ``sampler_systematic_offset``, within 5 mV, and row ``sampler_hysteresis``, within 1 mV). The offset search resolves to about 0.025 mV. Over 30 samples at tt the offset was 1.64 mV sigma at 1.1 V and 2.00 mV at 1.6 V (row ``sampler_offset``, at most 5 mV), and no sample showed more than 0.05 mV of hysteresis. The goal ``sampler_offset_to_prediction``, the worse sigma over the sizing code's 2.06 mV, was 0.970. With 100 samples, ``signoff sim signoff/integrating_sampler.toml offset --corner tt --samples 100`` on the extracted netlist gave 1.69 mV at 1.1 V, from -4.25 mV to 4.05 mV, and 2.09 mV at 1.6 V, from -5.05 mV to 4.81 mV, within 2 % of the prediction. That run was made on the change that adds the latch sampler's layout, which this one leaves as it was.
 
 .. list-table::
    :header-rows: 1
@@ -348,28 +388,97 @@ On the schematic, ``signoff sim signoff/integrating_sampler.toml offset --schema
      - rejection_db, 1 cycle (dB)
      - rejection_db, 4 cycles (dB)
    * - tt
-     - 41.8
-     - 53.9
+     - 50.9
+     - 51.1
    * - ss_hot
-     - 47.1
-     - 59.2
+     - 51.4
+     - 44.9
    * - ff_cold
-     - 36.8
-     - 48.8
+     - 40.1
+     - 89.2
 
 Run time
 --------
 
-The sign-off run whose offset figures are given above took 3 min 43 s on the eight cores of the development machine, 27.6 minutes of processor time, before the two faults of ``signoff/integrating_sampler.toml`` were added.
+On two cores, in ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone at commit 5a4b36a, which adds the top cell, the whole of ``.ci/run`` took 31.8 minutes and passed. The stages took 29 s to set up, 47 s to build, 140 s for pytest, 3 s for the guard ring check, 6 s for the balance check with its extractions, 1503 s for this sign-off and 140 s for the primitives' sign-off. This sign-off's spec check took 1052 s and its faults check 450 s for five faults, the two halved input pair faults each building and extracting a copy before their runs.
 
-On two cores, in ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone at commit 3c1fda0, which adds the integrator, the sign-off took 757 s, of which the spec check took 558 s and the faults check 198 s for three faults. By the elapsed times in the ngspice logs, a ``pattern`` run took 5.25 s on average (9.82 s at most), a ``ripple`` run 4.65 s (7.10 s at most), a ``sine`` run 1.70 s and an ``offset`` run on the extracted latch sampler 10.11 s (17.10 s at most), two runs at a time. The whole of ``.ci/run`` took 20.3 minutes: 42 s to set up, 50 s to build, 120 s for pytest, 4 s for the guard ring check, 5 s for the balance check with its extractions, 757 s for this sign-off and 194 s for the primitives' sign-off.
+The seconds per run below come from the times at which each run's deck and log were written in that sign-off, two runs at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Netlist
+     - Runs
+     - Mean (s)
+     - Longest (s)
+   * - ``pattern``
+     - extracted top cell
+     - 44
+     - 11.9
+     - 19.3
+   * - ``ripple``
+     - extracted top cell
+     - 30
+     - 12.3
+     - 15.6
+   * - ``sine``
+     - extracted top cell, two copies
+     - 6
+     - 3.5
+     - 4.0
+   * - ``block_offset``
+     - extracted top cell
+     - 37
+     - 10.4
+     - 12.0
+   * - ``offset``
+     - extracted latch sampler
+     - 74
+     - 10.5
+     - 13.0
+
+On the eight cores of the development machine the same sign-off took 9 min 16 s, 40 minutes of processor time.
 
 A largest step of 1 ns in the ``offset`` bench would halve its run time, but it moved the thresholds of three Monte Carlo samples by 0.4 mV to 0.8 mV against 200 ps, so the bench keeps 200 ps. Against 100 ps those samples moved by 0.05 mV at most.
 
 Layout
 ------
 
-The integrator, the latch sampler, its StrongARM core and the logic cells pass DRC, LVS with device sizes, extraction, the LEF check and the guard ring check in ``signoff run signoff/integrating_sampler.toml``. The block cells are drawn by code, ``python -m habitgrid.blocks.strongarm``, ``python -m habitgrid.blocks.latch_sampler`` and ``python -m habitgrid.blocks.integrator``, from ``sizes/integrating_sampler.toml``.
+The top cell, the integrator, the latch sampler, its StrongARM core and the logic cells pass DRC, LVS with device sizes, extraction, the LEF check and the guard ring check in ``signoff run signoff/integrating_sampler.toml``. The block cells are drawn by code, ``python -m habitgrid.blocks.strongarm``, ``python -m habitgrid.blocks.latch_sampler``, ``python -m habitgrid.blocks.integrator`` and ``python -m habitgrid.blocks.integrating_sampler``, from ``sizes/integrating_sampler.toml``. The integrator and the top cell place their cells as laygo2 virtual instances through the helpers of ``habitgrid.blocks.placement``, and the latch sampler still moves its cells' shapes itself.
+
+.. image:: images/integrating_sampler.png
+   :alt: integrating_sampler layout, the integrator at the left, the latch sampler at the upper right above two rows of delay inverters, and a column of delay inverters at the right edge
+
+The top cell has the three columns of the floorplan. The integrator, with its capacitors on the left and its devices in the middle, stands at the origin as it is signed off. The latch sampler stands to its right, mirrored left to right, with its bottom edge 24.6 um up, and the clock buffer and the delay chain stand in rows of logic cells under it and in a column further right. The chain's last stage stands nearest the integrator's RSTN pin. The latch sampler is mirrored because OUTP leaves the integrator's channel above OUTN, and the mirror puts its INP pin on the side where OUTP arrives, so that neither output crosses the other.
+
+OUTP and OUTN run on their channel tracks to the latch sampler's axis, rise side by side 1 um apart and part into two legs to the latch sampler's inputs, which are 22.96 um apart. VSS shields run beside both outputs all the way and land on the latch sampler's VSS strap. The two routes are mirror images above the point where they part, and below it OUTP is 2 um longer. RSTN, CLK and the buffered clock cross neither output. The supplies, IBIAS, RSTN and the clock run on met4 columns 1 um apart, and the supply straps of each row of logic cells are joined on met1 and landed on the VDD and VSS columns. The links between the stages of the chain, the RSTN and clock runs along the row of logic cells and the clock into the latch sampler's CLK pin run at the pins' own heights, and the VSS wire over the output legs runs along the latch sampler's strap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place (um)
+   * - INP, INN
+     - met4
+     - top edge, x 55.59 and 59.59, the integrator's pins carried up
+   * - DOUT
+     - met3
+     - top edge, x 115.405
+   * - CLK
+     - met3
+     - right edge, y 11.0
+   * - IBIAS
+     - met4
+     - bottom edge, x 108.975
+   * - VDD, VSS
+     - met4
+     - bottom edge, x 154.975 and 155.975
+
+``make balance`` checks the extracted top cell's outputs within 2 fF and their capacitance to RSTN, CLK and the buffered clock within 0.3 fF. In the run at commit 5a4b36a, OUTP had 93.045 fF in all and OUTN 92.715 fF, 1.374 fF and 1.238 fF of it to RSTN, 0.021 fF each to the buffered clock and nothing to CLK or its inverse. The difference to RSTN is the integrator's own.
+
+The top cell is 177.01 um by 53.555 um, 9479.8 um2, and misses the 5000 um2 of the stretch row ``area``, which the integrator alone, at 5417.4 um2, already exceeds. With the latch sampler above the channel the top cell is 3.4 um taller than the integrator, and four of the seven delay inverters, of 171.5 um2 each, stand in a column of their own. Three stages would give 8371.2 um2.
 
 .. image:: images/strongarm.png
    :alt: strongarm layout, the nfet section below and the pfet row in its n-well above
@@ -440,6 +549,9 @@ For the switches to see the same neighbours on both outputs, the ``switch_array`
    * - Cell
      - Width by height (um)
      - Area (um2)
+   * - ``integrating_sampler``
+     - 177.01 by 53.555
+     - 9479.8
    * - ``integrator``
      - 107.97 by 50.175
      - 5417.4
@@ -611,9 +723,9 @@ Each device's share of the offset sigma on the extracted latch sampler at tt was
 
 The sum of the shares agrees with the 30 locked samples of the extracted netlist (1.64 mV and 2.00 mV) within 6 %, and with the sizing code's prediction from the schematic (1.70 mV and 2.06 mV) within 5 %.
 
-The extracted latch sampler decides later than its schematic. At ss_hot and a 1.6 V common mode the falling StrongARM output crosses 0.9 V 9.2 ns after the clock starts to rise for a 34.5 mV input and 11.7 ns for 6 mV, and DOUT follows at 14.0 ns to 15.2 ns and 16.2 ns to 17.6 ns. The schematic's pattern bench gave a decision at 6.6 ns to 7.7 ns there and the start of the reset at 17.2 ns, so the margin is to be checked again on the extracted top cell.
+The extracted latch sampler decides later than its schematic. At ss_hot and a 1.6 V common mode the falling StrongARM output crosses 0.9 V 9.2 ns after the clock starts to rise for a 34.5 mV input and 11.7 ns for 6 mV, and DOUT follows at 14.0 ns to 15.2 ns and 16.2 ns to 17.6 ns.
 
 Not run
 -------
 
-The top cell has no layout, so its DRC, LVS, extraction and LEF, the ``area`` row and the pattern, ripple and supply rows after extraction are still to run, and ``signoff/pending`` lists those three binding rows as met on the schematic only. The extracted integrator has run in those benches only in the copies of the decks described under Layout, outside CI. The faults ``halved_input_w`` and ``halved_input_w_ripple`` are not planted yet. No row bounds the hysteresis or the decision time, and the antenna and density rules are not checked.
+The antenna and density rules are not checked. The LEF gives every signal pin the direction INOUT, there is no behavioural model, and the tables here are typed from the runs they name rather than written from a report. The latch sampler still places its cells by its own code rather than the shared placement helpers.

@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from habitgrid.blocks import integrating_sampler, integrator, latch_sampler, symmetry
+from habitgrid.blocks import integrating_sampler, integrator, latch_sampler, placement, symmetry
 from habitgrid.checks import pins, rings
 from habitgrid.netlist import integrating_sampler as netlist
 from habitgrid.netlist.primitives import load
@@ -47,7 +47,7 @@ def build():
 def drawn(build, tmp_path_factory):
     folder = tmp_path_factory.mktemp(CELL)
     made, shapes = build()
-    gds = write_gds(integrating_sampler.assemble(made, shapes), folder / f"{CELL}.gds")
+    gds = write_gds(placement.assemble(integrating_sampler.NAME, made, shapes), folder / f"{CELL}.gds")
     netlist.write(SIZES, netlist.PRIMITIVES, folder)
     return made, shapes, gds, folder
 

@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from habitgrid.blocks import integrator, symmetry
+from habitgrid.blocks import integrator, placement, symmetry
 from habitgrid.checks import pins, rings
 from habitgrid.netlist import integrating_sampler as netlist
 from habitgrid.netlist.primitives import load
@@ -20,7 +20,7 @@ OUTPUTS = {"OUTP": "OUTN", "OUTN": "OUTP"}
 def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("integrator")
     made, shapes = integrator.build_shapes(load(SIZES), load(netlist.PRIMITIVES))
-    gds = write_gds(integrator.assemble(made, shapes), folder / f"{CELL}.gds")
+    gds = write_gds(placement.assemble(integrator.NAME, made, shapes), folder / f"{CELL}.gds")
     netlist.write(SIZES, netlist.PRIMITIVES, folder)
     return made, shapes, gds, folder
 

@@ -4,11 +4,11 @@ import sys
 
 from habitgrid import build
 from habitgrid.blocks import integrator, latch_sampler
-from habitgrid.blocks.placement import put, virtual
+from habitgrid.blocks.placement import assemble, put, virtual
 from habitgrid.blocks.wiring import PAD, WIRE, landing, riser, strap_landing, wire
 from habitgrid.netlist.integrating_sampler import PRIMITIVES
 from habitgrid.tech import grids, rules
-from habitgrid.tech.draw import Shapes, design
+from habitgrid.tech.draw import Shapes
 from habitgrid.tech.mos import ParameterError
 
 NAME = "integrating_sampler"
@@ -393,18 +393,10 @@ def build_shapes(sizes, library):
     return made, shapes
 
 
-def assemble(made, shapes):
-    """The laygo2 design of the block: its cells as virtual instances and the block wiring."""
-    result = design(NAME, shapes)
-    for cell in made.values():
-        result.append(cell.instance)
-    return result
-
-
 def make(sizes, library=None):
     """The laygo2 design of the integrating sampler from the sizes tables."""
     library = library if library is not None else build.read_sizes(PRIMITIVES)
-    return assemble(*build_shapes(sizes, library))
+    return assemble(NAME, *build_shapes(sizes, library))
 
 
 def main(argv=None):

@@ -5,6 +5,8 @@ from dataclasses import dataclass, field
 import laygo2.object.physical as physical
 import numpy as np
 
+from habitgrid.tech.draw import design
+
 
 @dataclass
 class Cell:
@@ -88,3 +90,11 @@ def put(grid, cell, left, bottom):
     origin_x = left + x1 if cell.instance.transform == "MY" else left - x0
     grid.place(cell.instance, [-(-origin_x // pitch_x), -(-(bottom - y0) // pitch_y)])
     return cell
+
+
+def assemble(name, made, shapes):
+    """The laygo2 design of a block: its cells as virtual instances and the block wiring."""
+    result = design(name, shapes)
+    for cell in made.values():
+        result.append(cell.instance)
+    return result

@@ -10,6 +10,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from habitgrid.netlist.integrating_sampler import Lines, logic
 from habitgrid.netlist.primitives import SizesError, load
 from habitgrid.sizing import capacitor as capacitors
 from habitgrid.sizing import mismatch, tables
@@ -249,17 +250,23 @@ def offset_deck(devices, corner, common_mode, shifted=None):
         ".endc", ".end", ""])
 
 
-def simulate(deck):
-    """The offset in mV that one bisection deck prints."""
-    with tempfile.TemporaryDirectory(prefix="strongarm-") as folder:
+def ngspice(deck):
+    """The exit status and the log of one deck run alone in a folder of its own, one thread."""
+    with tempfile.TemporaryDirectory(prefix="sizing-") as folder:
         folder = Path(folder)
         (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-        (folder / "offset.sp").write_text(deck)
-        done = subprocess.run(["ngspice", "-b", "offset.sp"], cwd=folder, capture_output=True, text=True,
+        (folder / "deck.sp").write_text(deck)
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                               env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
     log = done.stdout + done.stderr
+    return done.returncode != 0 or bool(re.search(r"(?im)^\s*(error|fatal)", log)), log
+
+
+def simulate(deck):
+    """The offset in mV that one bisection deck prints."""
+    failed, log = ngspice(deck)
     found = re.findall(r"(?m)^offset_mv (\S+)$", log)
-    if done.returncode != 0 or not found or re.search(r"(?im)^\s*(error|fatal)", log):
+    if failed or not found:
         raise SpecificationError(f"ngspice failed on the strongarm offset search:\n{log[-2000:]}")
     return float(found[-1])
 
@@ -341,30 +348,18 @@ def chain_deck(cells, switches, corner, stage_wiring=STAGE_WIRING, rstn_wiring=R
 
 
 def switch_lines(switches):
-    from habitgrid.netlist.integrating_sampler import Lines
     lines = Lines()
     lines.primitive(switches, {})
     return lines.lines
 
 
-def logic(cell):
-    from habitgrid.netlist.integrating_sampler import logic as logic_lines
-    return logic_lines(cell)
-
-
 def chain_timing(deck):
     """Reset start after the rising edge and release after the falling edge in ns for each chain length."""
-    with tempfile.TemporaryDirectory(prefix="chain-") as folder:
-        folder = Path(folder)
-        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-        (folder / "chain.sp").write_text(deck)
-        done = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=folder, capture_output=True, text=True,
-                              env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    log = done.stdout + done.stderr
+    failed, log = ngspice(deck)
     found = {(kind, int(stages)): float(value)
              for kind, stages, value in re.findall(r"(?m)^(start|release)_ns_(\d+)\s*=\s*(\S+)", log)}
     expected = {(kind, stages) for kind in ("start", "release") for stages in CHAIN_LENGTHS}
-    if done.returncode != 0 or set(found) != expected or re.search(r"(?im)^\s*(error|fatal)", log):
+    if failed or set(found) != expected:
         raise SpecificationError(f"ngspice failed on the reset delay chains:\n{log[-2000:]}")
     return {kind: {stages: found[kind, stages] for stages in CHAIN_LENGTHS} for kind in ("start", "release")}
 
