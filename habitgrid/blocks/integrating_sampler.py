@@ -5,7 +5,7 @@ import sys
 from habitgrid import build
 from habitgrid.blocks import integrator, latch_sampler
 from habitgrid.blocks.placement import assemble, put, virtual
-from habitgrid.blocks.wiring import PAD, WIRE, landing, riser, strap_landing, wire
+from habitgrid.blocks.wiring import PAD, WIRE, check_ports, landing, riser, strap_landing, wire
 from habitgrid.netlist.integrating_sampler import PRIMITIVES
 from habitgrid.tech import grids, rules
 from habitgrid.tech.draw import Shapes
@@ -387,9 +387,7 @@ def build_shapes(sizes, library):
     top_edge = max(cell.box[3] for cell in made.values())
     clocks(shapes, made, tracks, right_edge)
     ports(shapes, made, tracks, top_edge)
-    missing = [net for net in PORTS if net not in shapes.pins]
-    if missing:
-        raise ValueError(f"{NAME}: ports {missing} have no shape")
+    check_ports(NAME, PORTS, shapes)
     return made, shapes
 
 

@@ -4,7 +4,7 @@ import sys
 
 from habitgrid import build
 from habitgrid.blocks.placement import assemble, put, virtual
-from habitgrid.blocks.wiring import PAD, WIRE, landing, riser, strap_landing, wire
+from habitgrid.blocks.wiring import PAD, WIRE, check_ports, landing, riser, strap_landing, wire
 from habitgrid.netlist.integrating_sampler import PRIMITIVES, tail_mirror
 from habitgrid.primitives.library import cascode_mirror
 from habitgrid.tech import grids, rules
@@ -222,9 +222,7 @@ def build_shapes(sizes, library):
     for name, net in CHANNEL.items():
         y = tracks[name]
         shapes.pin(net, "met3", right_edge - rules.PIN_LENGTH, y - WIRE // 2, right_edge, y + WIRE // 2)
-    missing = [net for net in PORTS if net not in shapes.pins]
-    if missing:
-        raise ValueError(f"{NAME}: ports {missing} have no shape")
+    check_ports(NAME, PORTS, shapes)
     return made, shapes
 
 

@@ -4,7 +4,7 @@ import sys
 from dataclasses import dataclass
 
 from habitgrid.blocks import strongarm
-from habitgrid.blocks.wiring import WIRE, jumper, landing, riser, wire
+from habitgrid.blocks.wiring import WIRE, check_ports, jumper, landing, riser, wire
 from habitgrid.build import block_command
 from habitgrid.primitives.logic import logic_cell
 from habitgrid.tech import rules
@@ -236,9 +236,7 @@ def build(cells):
     # supply pins on the core's VSS strap and on its n-tap ring's lower strap
     shapes.pin("VSS", "met1", *core.pins["VSS"][0])
     shapes.pin("VDD", "met1", *core.pins["VDD"][0])
-    missing = [net for net in PORTS if net not in shapes.pins]
-    if missing:
-        raise ValueError(f"{NAME}: ports {missing} have no shape")
+    check_ports(NAME, PORTS, shapes)
     return shapes
 
 

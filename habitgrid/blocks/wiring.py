@@ -48,3 +48,10 @@ def wire(shapes, layer, points, net, width=WIRE):
         if x0 != x1 and y0 != y1:
             raise ValueError(f"{net}: segment from ({x0}, {y0}) to ({x1}, {y1}) is not straight")
         shapes.rect(layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half, net)
+
+
+def check_ports(name, ports, shapes):
+    """Fail unless every port of a block has a pin shape."""
+    missing = [net for net in ports if net not in shapes.pins]
+    if missing:
+        raise ValueError(f"{name}: ports {missing} have no shape")
