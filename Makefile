@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables sizes netlists layouts views rings balance shares pytest signoff test images clean
+.PHONY: all setup tables sizes netlists layouts views rings antenna balance shares pytest signoff test images clean
 
 # every view is built under build/, and signoff compares the committed copies with it
 all: tables sizes netlists layouts
@@ -47,6 +47,10 @@ rings:
 	$(PYTHON) -m habitgrid.checks.rings --config signoff/primitives.toml --sizes sizes/primitives.toml
 	$(PYTHON) -m habitgrid.checks.rings --config signoff/integrating_sampler.toml --sizes sizes/integrating_sampler.toml
 
+antenna:
+	$(PYTHON) -m habitgrid.checks.antenna --config signoff/primitives.toml
+	$(PYTHON) -m habitgrid.checks.antenna --config signoff/integrating_sampler.toml
+
 # wiring capacitance of the matched halves after extraction
 BALANCED := input_pair centroid_pair_wide
 balance:
@@ -89,6 +93,7 @@ signoff:
 test: all
 	@start=$$(date +%s); $(MAKE) pytest; status=$$?; echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) rings; status=$$?; echo "stage rings: $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); $(MAKE) antenna; status=$$?; echo "stage antenna: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) balance; status=$$?; echo "stage balance: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) signoff; status=$$?; echo "stage signoff: $$(( $$(date +%s) - start )) s"; exit $$status
 

@@ -23,11 +23,23 @@ xdut in out vcasc 0 cascode_mirror
 biout iout_na 0 v=-1e9*i(eout)
 bdeviation deviation 0 v=100*(-i(eout)/(4*iref)-1)
 berror error 0 v=abs(v(deviation))
-.dc vstep 0 1 0.04
 .meas dc ratio_error_pct find v(error) at=1
 .meas dc ratio_deviation_pct find v(deviation) at=1
 .meas dc iout_na find v(iout_na) at=1
 
-* the last fall of the error through 2 % below 0.3 V, which holds whenever the error at 0.3 V is under 2 %
-.meas dc compliance_v find v(out) when v(error)=2 fall=last from=0 to=0.99
+.control
+dc vstep 0 1 0.04
+
+* error against the sample's own current at vout, the last point of the sweep
+let last = length(v(out)) - 1
+let own_error = 100*abs(i(eout)/i(eout)[last] - 1)
+
+* the held point is always within 1 %, so it is the answer when no swept point below 0.3 V stays within 1 %
+let compliance_v = v(out)[last]
+if own_error[last - 1] < 1
+  meas dc crossing_v find v(out) when own_error=1 fall=last from=0 to=0.99
+  let compliance_v = crossing_v
+end
+echo compliance_v = $&compliance_v
+.endc
 .end

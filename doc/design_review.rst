@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps every finding on the design, its severity, the fix or the reason for none, and the test or run that covers it. Findings 1 to 9 come from the first review of the plan, the two cases of the second review of the plan follow, then the findings made while the primitives were built, then those of a review of the finished primitive library by a reviewer who had no part in it, the findings 10 to 19 of the review of the block layout stage and the audit of the signed-off library, the findings S1 to S5 made while the integrating sampler was sized, B1 to B3 made while the latch sampler was drawn, the review R1 to R3 of the sampler's departures from the plan, findings 20 to 24 of the review of the assembly plan, I1 to I5, made while the integrator was drawn, the review V1 to V10 of the integrator's layout, and last the review T1 to T5 of the top cell. A row marked *not built yet* names a part that does not exist in the repository, and its item stands in ``signoff/pending``.
+This table keeps every finding on the design, its severity, the fix or the reason for none, and the test or run that covers it. Findings 1 to 9 come from the first review of the plan, the two cases of the second review of the plan follow, then the findings made while the primitives were built, then those of a review of the finished primitive library by a reviewer who had no part in it, the findings 10 to 19 of the review of the block layout stage and the audit of the signed-off library, the findings S1 to S5 made while the integrating sampler was sized, B1 to B3 made while the latch sampler was drawn, the review R1 to R3 of the sampler's departures from the plan, findings 20 to 24 of the review of the assembly plan, I1 to I5, made while the integrator was drawn, the review V1 to V10 of the integrator's layout, the review T1 to T5 of the top cell, and last findings 29 to 32 of the review of the landed integrator. A row marked *not built yet* names a part that does not exist in the repository, and its item stands in ``signoff/pending``.
 
 First review of the plan
 ------------------------
@@ -600,3 +600,45 @@ One reviewer who had no part in the top cell worked its first complete layout, t
      - fixed in part
 
 Found sound in that review: on the parting measure the reset starts 26.8 ns to 41.4 ns after the latest decision of the offset search at the seven corners; the block offset without mismatch is -0.017 mV to -0.051 mV; the top cell's outputs total 93.05 fF and 92.72 fF, with 1.374 fF and 1.238 fF to RSTN, 0.021 fF each to the buffered clock and nothing to CLK, its inverse or the chain; VDD reaches the outputs with 0.80 fF and 1.50 fF, about 6 uV at the input for a 100 mV supply step; the StrongARM's outputs and its P and Q nodes stay within 0.04 fF of each other in the top cell; with ``halved_input_w`` the 6 mV pattern counted 16 of 32 at tt, ss_hot and ff_cold, the output difference keeping one sign for both input signs; a pattern run on the extracted top cell takes about 10.5 s on one core and an offset search 11.2 s.
+
+Review of the landed integrator
+-------------------------------
+
+After the integrator was signed off, one reviewer who had no part in it put both extracted halves into the schematic top, drew two fresh Monte Carlo seeds on every matching row with ``signoff sim --seed``, and ran Magic's antenna check with the kit's tech file on the extracted blocks. The figures in the failing cases are the reviewer's. Finding 29 was answered with the top cell, and findings 30 to 32 with the repairs that followed it. The runs named in the last two columns were made for those repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 26 26 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - 29
+     - With both halves extracted, the three-stage chain started the reset 13.9 ns (ff_cold) to 21.7 ns (ss_hot) after the clock edge, while the latest decision came 14.0 ns after it (ss_hot, 0.5 mV), so the reset margin was 7.2 ns to 11.4 ns against the 20 ns rule. Every pattern still counted 32 of 32.
+     - serious
+     - The chain is sized from the extracted top cell's latest decision at every corner, which gives seven stages, as under finding 20.
+     - Rows ``reset_margin_6mv``, ``reset_margin_1mv``, ``block_reset_margin`` and ``block_reset_margin_mismatch`` in the sign-off run at commit 5a4b36a, least 39.5 ns, 37.9 ns, 26.8 ns and 31.2 ns.
+     - fixed
+   * - 30
+     - ``signoff sim signoff/integrating_sampler.toml offset --samples 30 --seed 40961`` on the extracted latch sampler gave 2.090 mV at 1.1 V and 2.591 mV at 1.6 V, so the goal ``sampler_offset_to_prediction`` read 1.258 against its bound of 1.2. Seed 8893 gave 1.873 mV and 2.220 mV, a ratio of 1.078.
+     - minor
+     - None to the goal or the circuit, as under finding 24. The sigma at 1.6 V pooled about each draw's own mean over the 190 samples that exist, seeds 1 to 100, 52817, 40961 and 8893, is 2.258 mV, 9.6 % above the prediction of 2.06 mV, and 14.6 % above the 1.97 mV that the extracted shares of ``habitgrid.sizing.extracted_offset`` add up to. At 1.1 V it is 1.846 mV, 8.6 % above the prediction of 1.70 mV. The comparison and what the shares leave out are given in the integrating sampler's datasheet.
+     - The four ``signoff sim ... offset --corner tt`` runs, ``--samples 100`` and ``--samples 30 --seed`` 52817, 40961 and 8893, on the layout of commit 260ff4b, which the later changes leave as it was. They reproduced the reviewer's figures and the earlier 100-sample figures to the digits given. The goal in CI reads the locked seeds.
+     - open, listed miss
+   * - 31
+     - With seeds 40961 (samples 4 and 17) and 8893 (samples 3 and 20) the ``mirror`` bench's ``compliance_v`` found no crossing, because those samples' ratio error stayed above 2 % down to 0.3 V. No row read the figure, so nothing showed it.
+     - minor
+     - The compliance is taken against each sample's own current at 0.9 V, as the lowest output voltage above which the current stays within 1 % of it. Where no swept point below 0.3 V is within 1 %, the bench prints the held 0.9 V, which fails the row. Rows ``mirror_compliance`` (every corner) and ``mirror_compliance_mismatch`` (30 samples) of the project's own hold it at 0.3 V, below the input pair's common source.
+     - ``signoff sim signoff/primitives.toml mirror --samples 30 --seed 40961`` and ``--seed 8893``: every sample gives a figure, 0.129 V to 0.132 V. ``tests/test_benches.py``: a stand-in that settles at 30 mV ln 5 by hand, one whose 2 % dip ends the settling late, and two that never settle below 0.3 V, which print 0.9 V and fail the limit.
+     - fixed
+   * - 32
+     - signoff notes that antenna rules are not run, and nothing else ran them, while the specification asks for no errors on the kit's full deck. Magic's ``antennacheck`` found none on the extracted integrator and latch sampler, and flagged an nfet gate planted on a 2 mm met1 line.
+     - moderate
+     - ``make antenna`` runs Magic's ``antennacheck`` with the kit's tech file on every cell of both configurations as a stage of ``make test``, and fails on a violation, a missing or unreadable layout, a missing top cell and a Magic run that does not finish.
+     - ``tests/test_antenna.py``: lines 3 % past and 3 % under the limit on met1, met2 and li1, a gate with and without a diode, a missing top cell, a garbled, truncated and missing file. The fault ``antenna_violations_kept_as_notes``. Magic checks no poly, which the test keeps as an expected failure.
+     - fixed in part
+
+Found sound in that review: with both halves extracted every pattern, input level and ripple rate counted 32 of 32 at every corner it was run at, and the supply current read 0.033 uA to 0.057 uA; on both fresh seeds the pair offset (1.016 mV, 1.139 mV), the mirror match (1.059 %, 1.212 %) and the sampler offset (2.591 mV, 2.220 mV) hold their limits; the locked seeds run again gave the locked figures exactly.

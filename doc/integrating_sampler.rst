@@ -381,6 +381,44 @@ The block offset without mismatch lies within 0.06 mV at every corner (row ``blo
 
 The table gives the extracted latch sampler without mismatch (row ``sampler_systematic_offset``, within 5 mV, and row ``sampler_hysteresis``, within 1 mV). The offset search resolves to about 0.025 mV. Over 30 samples at tt the offset was 1.64 mV sigma at 1.1 V and 2.00 mV at 1.6 V (row ``sampler_offset``, at most 5 mV), and no sample showed more than 0.05 mV of hysteresis. The goal ``sampler_offset_to_prediction``, the worse sigma over the sizing code's 2.06 mV, was 0.970. With 100 samples, ``signoff sim signoff/integrating_sampler.toml offset --corner tt --samples 100`` on the extracted netlist gave 1.69 mV at 1.1 V, from -4.25 mV to 4.05 mV, and 2.09 mV at 1.6 V, from -5.05 mV to 4.81 mV, within 2 % of the prediction. That run was made on the change that adds the latch sampler's layout, which this one leaves as it was.
 
+Fresh seeds spread further. ``signoff sim signoff/integrating_sampler.toml offset --corner tt --samples 30 --seed N`` gave the following sigmas on the extracted latch sampler of commit 260ff4b, whose layout the later changes leave as they were. The 100-sample run was repeated on the same layout and gave the figures above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Samples
+     - Sigma at 1.1 V (mV)
+     - Sigma at 1.6 V (mV)
+     - Goal ``sampler_offset_to_prediction``
+   * - 1 (``--samples 100``)
+     - 100
+     - 1.692
+     - 2.090
+     - 1.015
+   * - 52817
+     - 30
+     - 2.053
+     - 2.478
+     - 1.203, missed
+   * - 40961
+     - 30
+     - 2.090
+     - 2.591
+     - 1.258, missed
+   * - 8893
+     - 30
+     - 1.873
+     - 2.220
+     - 1.078
+   * - pooled
+     - 190
+     - 1.846
+     - 2.258
+     - 1.096
+
+Seeds 52817 and 40961 miss the goal's bound of 1.2, and both stand as listed misses. The goal is kept, because a 30-sample sigma has a standard error of about 13 %, so a band of 20 % about the prediction is about 1.5 standard errors wide. The pooled sigma is taken about each draw's own mean, and it agrees with the root of the sum of (n - 1) times each draw's printed sigma squared, over 186. At 1.6 V it lies 9.6 % above the sizing code's prediction of 2.06 mV and 14.6 % above the 1.97 mV that the extracted shares below add up to. With a standard error of about 5 % for 190 samples, these are 1.9 and 2.8 standard errors.
+
 .. list-table::
    :header-rows: 1
 
@@ -445,7 +483,7 @@ A largest step of 1 ns in the ``offset`` bench would halve its run time, but it 
 Layout
 ------
 
-The top cell, the integrator, the latch sampler, its StrongARM core and the logic cells pass DRC, LVS with device sizes, extraction, the LEF check and the guard ring check in ``signoff run signoff/integrating_sampler.toml``. The block cells are drawn by code, ``python -m habitgrid.blocks.strongarm``, ``python -m habitgrid.blocks.latch_sampler``, ``python -m habitgrid.blocks.integrator`` and ``python -m habitgrid.blocks.integrating_sampler``, from ``sizes/integrating_sampler.toml``. The integrator and the top cell place their cells as laygo2 virtual instances through the helpers of ``habitgrid.blocks.placement``, and the latch sampler still moves its cells' shapes itself.
+The top cell, the integrator, the latch sampler, its StrongARM core and the logic cells pass DRC, LVS with device sizes, extraction, the LEF check and the guard ring check in ``signoff run signoff/integrating_sampler.toml``, and ``make antenna`` finds no antenna violation on any of them. The block cells are drawn by code, ``python -m habitgrid.blocks.strongarm``, ``python -m habitgrid.blocks.latch_sampler``, ``python -m habitgrid.blocks.integrator`` and ``python -m habitgrid.blocks.integrating_sampler``, from ``sizes/integrating_sampler.toml``. The latch sampler, the integrator and the top cell place their cells as laygo2 virtual instances through the helpers of ``habitgrid.blocks.placement``. The latch sampler abuts its logic cells on the core's edges, which lie off the placement grid, so it sets their origins directly, and its left column is the mirror image of the right one with the middle cells turned upside down.
 
 .. image:: images/integrating_sampler.png
    :alt: integrating_sampler layout, the integrator at the left, the latch sampler at the upper right above two rows of delay inverters, and a column of delay inverters at the right edge
@@ -723,9 +761,11 @@ Each device's share of the offset sigma on the extracted latch sampler at tt was
 
 The sum of the shares agrees with the 30 locked samples of the extracted netlist (1.64 mV and 2.00 mV) within 6 %, and with the sizing code's prediction from the schematic (1.70 mV and 2.06 mV) within 5 %.
 
+Over the 190 pooled samples the sigma at 1.6 V, 2.258 mV, lies 14.6 % above the sum of the shares. No device is missing from the sum, because every active device of the extracted netlist is stepped, and the devices of the logic cells add at most 0.016 mV each. Nor is one device's response far from linear: in a one-off run of ``habitgrid.sizing.extracted_offset`` with its step set to 30 mV in place of 10 mV, the shares at 1.6 V summed to 2.00 mV against 1.97 mV. What the shares leave out is the interaction of devices drawn together, chiefly of the input pair with the cross-coupled nfets, whose share depends on how far the pair has already parted P and Q, and the difference in readout, since the shares read OUTP 21 ns into a single evaluation while the offset bench decides by DOUT over successive bits. Neither has been measured on its own.
+
 The extracted latch sampler decides later than its schematic. At ss_hot and a 1.6 V common mode the falling StrongARM output crosses 0.9 V 9.2 ns after the clock starts to rise for a 34.5 mV input and 11.7 ns for 6 mV, and DOUT follows at 14.0 ns to 15.2 ns and 16.2 ns to 17.6 ns.
 
 Not run
 -------
 
-The antenna and density rules are not checked. The LEF gives every signal pin the direction INOUT, there is no behavioural model, and the tables here are typed from the runs they name rather than written from a report. The latch sampler still places its cells by its own code rather than the shared placement helpers.
+The density rules are not checked, and the antenna check of ``make antenna`` leaves out poly, which Magic does not check. The LEF gives every signal pin the direction INOUT, there is no behavioural model, and the tables here are typed from the runs they name rather than written from a report.

@@ -504,7 +504,7 @@ A parameter outside its range raises ``ParameterError`` naming the parameter, th
 Where klayout.db draws
 ----------------------
 
-laygo2 holds every shape of the templates and cells, but three steps are done with klayout.db. The GDS is written by ``habitgrid.tech.draw.write_gds``, because laygo2's own GDS output needs gdspy, which is not used here; the same function draws the pin purpose shapes and the text labels of the ports. The LEF abstract is written by ``habitgrid.abstract`` from the GDS, with pins and obstructions on li1 to met4. The pictures below are drawn by ``habitgrid.images`` with klayout.lay. The MIM capacitor adds no step of its own. Its capm, via3 and met4 shapes are laygo2 rectangles like those of the other layers, and ``write_gds`` maps them through the layer map. The logic cells add none either, and neither does the integrator, which places its cells as laygo2 virtual instances with their origins on the placement grid and adds its wiring as laygo2 rectangles; ``write_gds`` opens the instances.
+laygo2 holds every shape of the templates and cells, but three steps are done with klayout.db. The GDS is written by ``habitgrid.tech.draw.write_gds``, because laygo2's own GDS output needs gdspy, which is not used here; the same function draws the pin purpose shapes and the text labels of the ports. The LEF abstract is written by ``habitgrid.abstract`` from the GDS, with pins and obstructions on li1 to met4. The pictures below are drawn by ``habitgrid.images`` with klayout.lay. The MIM capacitor adds no step of its own. Its capm, via3 and met4 shapes are laygo2 rectangles like those of the other layers, and ``write_gds`` maps them through the layer map. The logic cells add none either, and neither do the blocks, which place their cells as laygo2 virtual instances and add their wiring as laygo2 rectangles. ``write_gds`` opens the instances itself rather than through laygo2's ``get_element_position``, which has no R180 transform, and the latch sampler turns its left middle cell by R180.
 
 Signed-off cells
 ----------------
@@ -802,30 +802,32 @@ The three binding rows of ``signoff/primitives.limits.toml`` were met after extr
 
    * - Corner
      - ``mirror_ratio`` (%, at most 2)
-     - Output compliance (V)
+     - ``mirror_compliance`` (V, at most 0.3)
    * - tt
      - 0.062
-     - 0.102
+     - 0.131
    * - ss_cold
      - 0.069
-     - 0.092
+     - 0.117
    * - ss_hot
      - 0.052
-     - 0.113
+     - 0.146
    * - ff_cold
      - 0.083
-     - 0.090
+     - 0.114
    * - ff_hot
      - 0.063
-     - 0.110
+     - 0.142
    * - sf
      - 0.071
-     - 0.101
+     - 0.129
    * - fs
      - 0.055
-     - 0.103
+     - 0.132
 
-The output compliance is the lowest output voltage at which the magnitude of the ratio error stays under 2 %, printed by the ``mirror`` bench as ``compliance_v`` from a sweep of the output from 0 V to 0.3 V in 12 mV steps, before the last point sets it to 0.9 V. The bench prints the magnitude of the error, ``ratio_error_pct``, for ``mirror_ratio``, so an output that is too low fails the row as surely as one too high, and the signed ``ratio_deviation_pct`` for ``mirror_match``.
+The output compliance is the lowest output voltage above which the output current stays within 1 % of its own value at 0.9 V. The ``mirror`` bench sweeps the output from 0 V to 0.288 V in 12 mV steps before the last point sets it to 0.9 V, and prints the last fall of that error through 1 % as ``compliance_v``. Where no swept point below 0.3 V is within 1 %, it prints the held 0.9 V itself, which fails the row. The row ``mirror_compliance`` of the project's own holds it at 0.3 V or less at every corner, and ``mirror_compliance_mismatch`` holds every one of the 30 fixed-seed samples to the same limit, because a mirror that serves as a tail has its output on the input pair's common source, which stays at 0.345 V or more over the corners and input common modes in the review of the sampler's departures from the plan. Over the 30 samples the compliance read 0.129 V to 0.132 V. Taken against each sample's own current, the figure no longer depends on the ratio error, which in some samples of other seeds stays above 2 % down to 0.3 V. With ``signoff sim signoff/primitives.toml mirror --samples 30 --seed 40961`` and ``--seed 8893`` every sample gave a figure, 0.129 V to 0.132 V, among them samples 4 and 17 of the first seed and 3 and 20 of the second, whose ratio errors of -2.57 %, -2.56 %, -2.08 % and -2.09 % had left the former 2 % measure without a crossing.
+
+The bench prints the magnitude of the ratio error, ``ratio_error_pct``, for ``mirror_ratio``, so an output that is too low fails the row as surely as one too high, and the signed ``ratio_deviation_pct`` for ``mirror_match``.
 
 ``mirror_match`` gave a sigma of 0.957 % over 30 fixed-seed samples at tt (at most 2 %). On the schematic, ``signoff sim signoff/primitives.toml mirror --schematic`` gave 1.44 %. The extracted netlist draws one sample per finger instance, in another order than the schematic, so its 30 samples differ from the schematic's.
 
@@ -836,6 +838,32 @@ Diffusion length and well proximity are not simulated, because the extracted net
 The ``mirror`` bench biases VCASC from a diode-connected nfet_01v8 of 0.42 um by 10 um fed with three times the reference current. The fault ``mirror_output_low`` removes one output unit from the layout and the schematic alike and is caught by ``spec:mirror_ratio`` at every corner (24.8 % to 24.9 %).
 
 The guard ring check ``python -m habitgrid.checks.rings`` passes on every transistor cell (``make rings``). The five MIM capacitor cells hold no MOS device in their schematics, and the check reports them as not applicable. Given a configuration, the check reads the schematics of all its cells, so that a block's schematic may instantiate the subckt of another cell, and an instance of a subckt that no schematic read defines fails the cell. Given ``--config`` and ``--sizes``, it takes the cells, their layouts and their schematics from the configuration, and it fails before checking anything when the configuration lists no cell or when its list differs from the cells that the build's loader reads from the sizes file. It fails a device unless the innermost closed ring of its own body tap around it, judged on the tap layer alone, lies within 5 um of its diffusion on the nearest side, and unless that ring holds no other ring of the same tap. The second condition catches a device whose own ring is missing inside a block ring that passes close by it, because the block ring holds the rings of the other primitives. The distance is not required on every side, because a row of islands in one ring puts the far side of an end island more than 5 um away.
+
+Antenna check
+-------------
+
+signoff does not run the kit's antenna rules, so ``make antenna`` runs ``python -m habitgrid.checks.antenna`` on every cell of ``signoff/primitives.toml`` and ``signoff/integrating_sampler.toml``, the blocks included, as a stage of ``make test`` after the guard ring check. For each cell Magic reads the GDS in a folder of its own with the kit's ``sky130A.magicrc``, extracts it and runs ``antennacheck``. The check fails a cell on any violation, and also when its layout is missing or unreadable, when the GDS holds no cell of its name, when Magic exits with an error or does not print the marker that follows the report, and when a report line cannot be read.
+
+The kit's Magic tech file uses the partial model, in which the wiring of each layer is weighed against the gate area on its own. The line's sidewall area, its perimeter times the layer's thickness, may be 400 times the gate area on met1 to met3 and 75 times on li1, and a diode on the net raises the limit by 2200 and more. Magic adds the area of the contact under a line to the line's area, and it prints every layer's ratio scaled to the met1 limit of 400.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Cells
+     - Violations
+   * - ``signoff/primitives.toml``
+     - 38
+     - none
+   * - ``signoff/integrating_sampler.toml``
+     - 8, the top cell, the integrator, the latch sampler, the StrongARM core and the four logic cells
+     - none
+
+A one-off run with every limit of a copy of the tech file divided by 8 showed how far the cells stand from the rules. The closest gates were in ``nmos_switches``, at about 0.40 of the met2 limit, and ``pmos_switches_shared``, at about 0.31, and no other gate reached 0.17 of a limit. The blocks showed no violation even then, because most of their gates are wired to drains, which count as diodes.
+
+``tests/test_antenna.py`` draws its cases with ``tests/cases/make_antenna_cases.py`` into a temporary folder on every run: an nfet of 0.42 um by 0.15 um on a line 3 % past and 3 % under the limit on met1, met2 and li1, a gate on a met1 line three times the limit with and without an n+ diode, a GDS whose only cell has another name, and a garbled, a truncated and a missing file. The met1 and li1 ratios that Magic prints agree with the sidewall area over the gate area measured on the drawn GDS within 0.01 %.
+
+Magic does not check poly. Its antenna check starts from the plane above the gate, and a gate on a poly line three times the kit's poly limit of 50 passes, which ``tests/test_antenna.py`` keeps as an expected failure. A one-off measurement with klayout.db of every joined poly shape of the built cells, its perimeter times the poly thickness of 0.18 um over its gate area, gave at most 18.0 in ``mirror_unity`` and ``cascode_mirror_unity``, against the limit of 50. No check holds that figure.
 
 Run times
 ---------

@@ -1,7 +1,9 @@
+import math
 import os
 import re
 import statistics
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -46,31 +48,57 @@ def bench(folder, deck, cell_file, may_fail=(), **parameters):
     return simulate(folder, "tt", [f".include {cell_file}", f".include {folder / deck}"], may_fail=may_fail)
 
 
+def compliance_limit():
+    rows = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())["spec"]
+    return next(row["max"] for row in rows if row["name"] == "mirror_compliance")
+
+
 def test_mirror_bench_on_schematic(tmp_path):
     log = bench(tmp_path, "mirror.sp", ROOT / "cells" / "cascode_mirror.spice")
     assert figure(log, "ratio_error_pct") < 2.0
     assert figure(log, "ratio_deviation_pct") == pytest.approx(figure(log, "ratio_error_pct"), abs=1e-6)
     assert figure(log, "iout_na") == pytest.approx(80, rel=0.02)
-    assert 0.05 < figure(log, "compliance_v") < 0.3
+    assert 0.05 < figure(log, "compliance_v") < compliance_limit()
 
 
 def test_mirror_bench_fails_an_output_3pct_low(tmp_path):
-    log = bench(tmp_path, "mirror.sp", CASES / "bench_mirror_3pct_low.spice", may_fail=["compliance_v"])
+    log = bench(tmp_path, "mirror.sp", CASES / "bench_mirror_3pct_low.spice")
     assert figure(log, "iout_na") < 80
     assert figure(log, "ratio_deviation_pct") < -2.0
     assert figure(log, "ratio_error_pct") == pytest.approx(-figure(log, "ratio_deviation_pct"), abs=1e-6)
     assert figure(log, "ratio_error_pct") > 2.0
 
-    # the error never gets under 2 %, so there is no compliance voltage
-    assert not re.search(r"(?m)^compliance_v\s*=", log)
+    # compliance is judged against the cell's own current, so a low ratio leaves it as it was
+    assert 0.05 < figure(log, "compliance_v") < compliance_limit()
 
 
-@pytest.mark.parametrize("step, under", [(0.01, True), (-0.01, False)])
-def test_mirror_compliance_just_past(tmp_path, step, under):
+@pytest.mark.parametrize("step, within", [(0.01, True), (-0.01, False)])
+def test_mirror_compliance_just_past(tmp_path, step, within):
     cell = ROOT / "cells" / "cascode_mirror.spice"
-    compliance = figure(bench(tmp_path, "mirror.sp", cell), "compliance_v")
-    log = bench(tmp_path, "mirror.sp", cell, may_fail=["compliance_v"], vout=round(compliance + step, 4))
-    assert (figure(log, "ratio_error_pct") < 2.0) == under
+    log = bench(tmp_path, "mirror.sp", cell)
+    compliance, held = figure(log, "compliance_v"), figure(log, "iout_na")
+    moved = figure(bench(tmp_path, "mirror.sp", cell, vout=round(compliance + step, 4)), "iout_na")
+    assert (abs(moved / held - 1) < 0.01) == within
+
+
+def test_mirror_compliance_by_hand(tmp_path):
+    # 80 nA (1 - 0.05 exp(-v / 30 mV)) is within 1 % of its value at 0.9 V from 30 mV ln 5
+    log = bench(tmp_path, "mirror.sp", CASES / "bench_mirror_settling.spice")
+    assert figure(log, "compliance_v") == pytest.approx(0.03 * math.log(5), abs=0.002)
+
+
+def test_mirror_compliance_takes_the_last_settling(tmp_path):
+    # a 2 % dip centred on 0.25 V is back within 1 % at 0.25 V + 30 mV sqrt(ln 2)
+    log = bench(tmp_path, "mirror.sp", CASES / "bench_mirror_dip.spice")
+    assert figure(log, "compliance_v") == pytest.approx(0.25 + 0.03 * math.sqrt(math.log(2)), abs=0.002)
+
+
+@pytest.mark.parametrize("case", ["bench_mirror_never_settles.spice", "bench_mirror_late_rise.spice"])
+def test_mirror_compliance_unsettled_fails_the_row(tmp_path, case):
+    # with no settled point below 0.3 V the held point itself is printed, never a blank
+    log = bench(tmp_path, "mirror.sp", CASES / case)
+    assert figure(log, "compliance_v") == pytest.approx(0.9)
+    assert figure(log, "compliance_v") > compliance_limit()
 
 
 def test_pair_bench_on_schematic(tmp_path):

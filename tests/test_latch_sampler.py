@@ -3,12 +3,12 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from habitgrid.blocks import latch_sampler, strongarm, symmetry
+from habitgrid.blocks import latch_sampler, placement, strongarm, symmetry
 from habitgrid.checks import pins, rings
 from habitgrid.netlist import integrating_sampler as netlist
 from habitgrid.netlist.primitives import load
 from habitgrid.tech import rules
-from habitgrid.tech.draw import Shapes, design, write_gds
+from habitgrid.tech.draw import Shapes, write_gds
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "sizes" / "integrating_sampler.toml"
@@ -22,14 +22,23 @@ TWINS = {**strongarm.EXCHANGE, "set": "reset", "reset": "set"}
 def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("latch_sampler")
     cells = load(SIZES)
-    shapes = latch_sampler.build(cells)
-    gds = write_gds(design(CELL, shapes), folder / f"{CELL}.gds")
+    made, wiring = latch_sampler.build_shapes(cells)
+    gds = write_gds(placement.assemble(CELL, made, wiring), folder / f"{CELL}.gds")
     netlist.write(SIZES, netlist.PRIMITIVES, folder)
-    core_shapes, windows = strongarm.build(cells["strongarm"])
-    core = latch_sampler.place(core_shapes, {}, latch_sampler.Move())
-    placed = latch_sampler.columns(cells, core)
-    top = int(max(placed[name].extent[3] for name in ("sense_p", "sense_n")))
-    return shapes, windows, gds, folder, top
+    _, windows = strongarm.build(cells["strongarm"])
+    top = max(made[name].box[3] for name in ("sense_p", "sense_n"))
+    return flattened(made, wiring), windows, gds, folder, top
+
+
+def flattened(made, wiring):
+    """The block wiring and every placed cell's shapes in block coordinates, on block nets."""
+    shapes = Shapes()
+    for cell in made.values():
+        for element in cell.instance.native_elements.values():
+            (x0, y0), (x1, y1) = element.xy
+            shapes.rect(element.layer[0], *cell.moved((x0, y0, x1, y1)), cell.nets.get(element.netname, element.netname))
+    shapes.extend(wiring)
+    return shapes
 
 
 def lower_band(shapes, top):

@@ -1,9 +1,9 @@
 """The latch sampler: the StrongARM core between two columns of logic cells, wired on met3 and met4."""
 
 import sys
-from dataclasses import dataclass
 
 from habitgrid.blocks import strongarm
+from habitgrid.blocks.placement import abut, assemble, virtual
 from habitgrid.blocks.wiring import WIRE, check_ports, jumper, landing, riser, wire
 from habitgrid.build import block_command
 from habitgrid.primitives.logic import logic_cell
@@ -28,6 +28,9 @@ INSTANCES = {
 # cell below and its VSS strap with the cell above
 FLIPPED = 1
 
+# transforms by column and by whether the cell stands upside down
+TRANSFORMS = {("right", False): "R0", ("right", True): "MX", ("left", False): "MY", ("left", True): "R180"}
+
 # state_n leaves its gate's Y pin sideways by this much before it climbs, clear of the B pin beside it,
 # and runs over the core this far above the set-reset gates' input pins
 STATE_N_JOG = 700
@@ -35,41 +38,6 @@ STATE_N_RISE = 910
 
 # the VDD jumpers land on the core's n-tap ring this far inside its corners
 JUMPER_INSET = 205
-
-
-@dataclass
-class Move:
-    dx: int = 0
-    dy: int = 0
-    mirror_x: bool = False
-    mirror_y: bool = False
-
-    def box(self, xy):
-        (x0, y0), (x1, y1) = xy
-        x0, y0, x1, y1 = int(x0), int(y0), int(x1), int(y1)
-        if self.mirror_x:
-            x0, x1 = -x1, -x0
-        if self.mirror_y:
-            y0, y1 = -y1, -y0
-        return x0 + self.dx, y0 + self.dy, x1 + self.dx, y1 + self.dy
-
-
-@dataclass
-class Placed:
-    shapes: Shapes
-    pins: dict
-    well: tuple
-    extent: tuple
-
-
-def place(shapes, nets, move):
-    """A cell's shapes turned and moved into the block, nets renamed, pin shapes kept as plain wiring."""
-    moved = Shapes()
-    for shape in shapes.elements.values():
-        moved.rect(shape.layer[0], *move.box(shape.xy), nets.get(shape.netname, shape.netname))
-    pins = {net: [move.box(pin.xy) for pin in found] for net, found in shapes.pins.items()}
-    wells = [move.box(shape.xy) for shape in shapes.elements.values() if shape.layer[0] == "nwell"]
-    return Placed(moved, pins, wells[0] if wells else None, moved.extent())
 
 
 def grown(box, amount):
@@ -92,21 +60,29 @@ def logic_shapes(cells, name):
         raise ParameterError(f"the sizes of {name} give no {error.args[0]}") from None
 
 
+def well(cell):
+    """The cell's n-well in block coordinates."""
+    return cell.rects("nwell")[0]
+
+
+def core_cell(cells):
+    """The StrongARM core, left at its own origin, so that the block's axis is the core's."""
+    return virtual("latch", strongarm.make(cells["strongarm"]), {net: net for net in strongarm.PORTS})
+
+
 def columns(cells, core):
     """The logic cells of both columns, each column stacked up from the bottom of the core and abutted."""
-    _, bottom, right, _ = core.extent
-    placed = {}
+    left, bottom, right, _ = core.box
+    made = {}
     tops = {"left": bottom, "right": bottom}
     for name, (cell, nets, side, level) in sorted(INSTANCES.items(), key=lambda item: item[1][3]):
-        shapes = logic_shapes(cells, cell)
-        x0, y0, _, y1 = shapes.extent()
-        flip = level == FLIPPED
-        move = Move(right - x0, tops[side] + y1 if flip else tops[side] - y0, mirror_y=flip)
-        if side == "left":
-            move = Move(-move.dx, move.dy, mirror_x=True, mirror_y=flip)
-        placed[name] = place(shapes, {"stack": f"{name}_stack", **nets}, move)
-        tops[side] = placed[name].extent[3]
-    return placed
+        transform = TRANSFORMS[side, level == FLIPPED]
+        placed = virtual(name, design(cell, logic_shapes(cells, cell)), nets, transform)
+        width = placed.extent[2] - placed.extent[0]
+        abut(placed, right if side == "right" else left - width, tops[side])
+        made[name] = placed
+        tops[side] = placed.box[3]
+    return made
 
 
 def supplies(shapes, core, placed):
@@ -114,18 +90,18 @@ def supplies(shapes, core, placed):
 
     The core's n-tap ring lies inside its p-tap ring, so the column's VDD reaches it on met2.
     """
-    core_vss = core.pins["VSS"][0]
-    core_vdd = shrunk(core.well, rules.NWELL_ENCLOSURE)
+    core_vss = core.pin("VSS")
+    core_vdd = shrunk(well(core), rules.NWELL_ENCLOSURE)
     outer_right = core_vss[2]
     for side, sign in (("right", 1), ("left", -1)):
         stack = [placed[name] for name, spec in sorted(INSTANCES.items(), key=lambda item: item[1][3]) if spec[2] == side]
 
         # abutted straps of one supply merged into one, because their taps and implants stand closer than the spacing rules
         for lower, upper in zip(stack, stack[1:]):
-            net = max(("VDD", "VSS"), key=lambda supply: lower.pins[supply][0][1])
-            if net != min(("VDD", "VSS"), key=lambda supply: upper.pins[supply][0][1]):
+            net = max(("VDD", "VSS"), key=lambda supply: lower.pin(supply)[1])
+            if net != min(("VDD", "VSS"), key=lambda supply: upper.pin(supply)[1]):
                 raise ValueError(f"{NAME}: abutted cells face each other with different supplies")
-            low, high = lower.pins[net][0], upper.pins[net][0]
+            low, high = lower.pin(net), upper.pin(net)
             joint = (max(low[0], high[0]), low[1], min(low[2], high[2]), high[3])
             for layer in ("tap", "li1", "met1"):
                 shapes.rect(layer, *joint, net if layer != "tap" else None)
@@ -134,7 +110,7 @@ def supplies(shapes, core, placed):
 
         # VSS straps bridged to the side of the core's outer p-tap ring
         for cell in stack:
-            strap = cell.pins["VSS"][0]
+            strap = cell.pin("VSS")
             inner = strap[0] if sign > 0 else strap[2]
             edge = outer_right - rules.RING_WIDTH
             x0, x1 = sorted((sign * edge, inner + sign * rules.RING_WIDTH))
@@ -142,7 +118,7 @@ def supplies(shapes, core, placed):
 
         # VDD jumpers to the core's n-tap ring, one from each n-well of the column, the lowest two cells sharing one
         for cell in [cell for index, cell in enumerate(stack) if index != FLIPPED]:
-            ring = shrunk(cell.well, rules.NWELL_ENCLOSURE)
+            ring = shrunk(well(cell), rules.NWELL_ENCLOSURE)
             side_x = ring[0] + rules.RING_WIDTH // 2 if sign > 0 else ring[2] - rules.RING_WIDTH // 2
             core_x = sign * (core_vdd[2] - rules.RING_WIDTH // 2)
             if ring[3] < core_vdd[1]:
@@ -159,13 +135,13 @@ def supplies(shapes, core, placed):
 def signals(shapes, core, placed):
     """Signal wiring: OUTP and OUTN, set and reset on met3 as mirror images, state on met4, the ports on met3."""
     def pin(name, net):
-        return centre(placed[name].pins[net][0])
+        return placed[name].centre(net)
 
     def core_pin(net):
         # the clock has a pin at each side, and the left one is used
-        return centre(min(core.pins[net], key=lambda box: box[0]))
+        return centre(min(map(core.moved, core.pins[net]), key=lambda box: box[0]))
 
-    _, bottom, _, _ = core.extent
+    _, bottom, _, _ = core.box
     x0, y0, x1, y1 = block_extent(core, placed)
 
     # core outputs to the sense inverters, and the sense outputs to the set-reset gates
@@ -215,34 +191,29 @@ def signals(shapes, core, placed):
 
 
 def block_extent(core, placed):
-    boxes = [core.extent] + [cell.extent for cell in placed.values()]
+    boxes = [core.box] + [cell.box for cell in placed.values()]
     return (min(box[0] for box in boxes), min(box[1] for box in boxes),
             max(box[2] for box in boxes), max(box[3] for box in boxes))
 
 
-def build(cells):
-    """Shapes of the whole block."""
-    core_shapes, _ = strongarm.build(cells["strongarm"])
-    core = place(core_shapes, {}, Move())
+def build_shapes(cells):
+    """The placed cells and the block wiring."""
+    core = core_cell(cells)
     placed = columns(cells, core)
-
     shapes = Shapes()
-    shapes.extend(core.shapes)
-    for cell in placed.values():
-        shapes.extend(cell.shapes)
     supplies(shapes, core, placed)
     signals(shapes, core, placed)
 
     # supply pins on the core's VSS strap and on its n-tap ring's lower strap
-    shapes.pin("VSS", "met1", *core.pins["VSS"][0])
-    shapes.pin("VDD", "met1", *core.pins["VDD"][0])
+    shapes.pin("VSS", "met1", *core.pin("VSS"))
+    shapes.pin("VDD", "met1", *core.pin("VDD"))
     check_ports(NAME, PORTS, shapes)
-    return shapes
+    return {"latch": core, **placed}, shapes
 
 
 def make(cells):
     """The laygo2 design of the block from its sizes table."""
-    return design(NAME, build(cells))
+    return assemble(NAME, *build_shapes(cells))
 
 
 def main(argv=None):

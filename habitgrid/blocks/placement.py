@@ -1,11 +1,11 @@
-"""Signed-off cells placed in a block as laygo2 virtual instances on the placement grid."""
+"""Signed-off cells placed in a block as laygo2 virtual instances, on the placement grid or abutting a neighbour."""
 
 from dataclasses import dataclass, field
 
 import laygo2.object.physical as physical
 import numpy as np
 
-from habitgrid.tech.draw import design
+from habitgrid.tech.draw import design, placed, turned
 
 
 @dataclass
@@ -18,11 +18,7 @@ class Cell:
 
     def moved(self, box):
         """A box of the cell's own coordinates in block coordinates."""
-        x, y = (int(value) for value in self.instance.xy)
-        x0, y0, x1, y1 = box
-        if self.instance.transform == "MY":
-            return x - x1, y + y0, x - x0, y + y1
-        return x + x0, y + y0, x + x1, y + y1
+        return placed(self.instance, box)
 
     def rects(self, layer, net=None):
         """Boxes of the cell's shapes on a layer, in block coordinates, of one of its own nets where given."""
@@ -71,9 +67,8 @@ def virtual(name, source, nets, transform="R0"):
             rects[key] = item
         elif isinstance(item, physical.VirtualInstance):
             for inner, element in item.native_elements.items():
-                low, high = item.get_element_position(element)
-                xy = [[int(low[0]), int(low[1])], [int(high[0]), int(high[1])]]
-                rects[f"{key}_{inner}"] = physical.Rect(xy=xy, layer=element.layer, netname=element.netname)
+                x0, y0, x1, y1 = placed(item, _box(element))
+                rects[f"{key}_{inner}"] = physical.Rect(xy=[[x0, y0], [x1, y1]], layer=element.layer, netname=element.netname)
     extent = (min(int(item.xy[0][0]) for item in rects.values()), min(int(item.xy[0][1]) for item in rects.values()),
               max(int(item.xy[1][0]) for item in rects.values()), max(int(item.xy[1][1]) for item in rects.values()))
     size = np.array([extent[2] - extent[0], extent[3] - extent[1]])
@@ -86,9 +81,16 @@ def put(grid, cell, left, bottom):
     """Place a cell's origin on the first placement grid point that keeps its extent at or beyond (left, bottom)."""
     pitch_x = int(grid.vgrid.range[1] - grid.vgrid.range[0])
     pitch_y = int(grid.hgrid.range[1] - grid.hgrid.range[0])
-    x0, y0, x1, _ = cell.extent
-    origin_x = left + x1 if cell.instance.transform == "MY" else left - x0
-    grid.place(cell.instance, [-(-origin_x // pitch_x), -(-(bottom - y0) // pitch_y)])
+    x0, y0, _, _ = turned(cell.instance.transform, cell.extent)
+    grid.place(cell.instance, [-(-(left - x0) // pitch_x), -(-(bottom - y0) // pitch_y)])
+    return cell
+
+
+def abut(cell, left, bottom):
+    """Place a cell with the lower left corner of its extent at (left, bottom)."""
+    # a cell abutting another's drawn edge may fall between placement grid points, which put would round it off
+    x0, y0, _, _ = turned(cell.instance.transform, cell.extent)
+    cell.instance.xy = np.array([left - x0, bottom - y0])
     return cell
 
 

@@ -11,6 +11,9 @@ from habitgrid.tech.layers import gds_number
 
 DBU_UM = 0.001
 
+# x and y signs of the transforms that a virtual instance may take
+SIGNS = {"R0": (1, 1), "MX": (1, -1), "MY": (-1, 1), "R180": (-1, -1)}
+
 
 def snap(value):
     """Nearest multiple of the 5 nm grid."""
@@ -76,6 +79,26 @@ class Shapes:
         return (min(b[0][0] for b in boxes), min(b[0][1] for b in boxes), max(b[1][0] for b in boxes), max(b[1][1] for b in boxes))
 
 
+def turned(transform, box):
+    """A box (x0, y0, x1, y1) turned about the origin by a laygo2 transform."""
+    if transform not in SIGNS:
+        raise ValueError(f"transform {transform} is not one of {sorted(SIGNS)}")
+    sign_x, sign_y = SIGNS[transform]
+    x0, x1 = sorted((sign_x * int(box[0]), sign_x * int(box[2])))
+    y0, y1 = sorted((sign_y * int(box[1]), sign_y * int(box[3])))
+    return x0, y0, x1, y1
+
+
+def placed(instance, box):
+    """A box of a virtual instance's own coordinates in the coordinates of the design that holds it.
+
+    laygo2's get_element_position has no R180, so the transform is applied here instead.
+    """
+    x, y = (int(value) for value in instance.xy)
+    x0, y0, x1, y1 = turned(instance.transform, box)
+    return x + x0, y + y0, x + x1, y + y1
+
+
 def design(name, shapes):
     """A laygo2 design holding the shapes and pins."""
     result = database.Design(name=name, libname="habitgrid")
@@ -93,9 +116,8 @@ def _flatten(objects):
         if isinstance(item, physical.VirtualInstance):
             for element in item.native_elements.values():
                 if isinstance(element, (physical.Rect, physical.Pin)):
-                    low, high = item.get_element_position(element)
-                    yield (int(low[0]), int(low[1]), int(high[0]), int(high[1])), element.layer, element.netname, \
-                        isinstance(element, physical.Pin)
+                    (x0, y0), (x1, y1) = element.bbox
+                    yield placed(item, (x0, y0, x1, y1)), element.layer, element.netname, isinstance(element, physical.Pin)
         elif isinstance(item, (physical.Rect, physical.Pin)):
             (x0, y0), (x1, y1) = item.xy
             yield (int(x0), int(y0), int(x1), int(y1)), item.layer, item.netname, isinstance(item, physical.Pin)

@@ -11,14 +11,14 @@ make setup
 make test
 ```
 
-`make setup` installs the Debian packages that the build uses and a Python environment in `.venv` with the package and its test tools. `make test` builds every layout, netlist and LEF from source, runs the unit tests, the guard ring check and the wiring balance check of the pairs, the latch and the integrator, and then runs `signoff run` on every configuration in `signoff/`. Generated views are built under `build/`, and signoff compares the committed copies in `cells/`, `sizes/` and `lef/` with them. After a change to a generator, `make views` copies the new views into the committed folders.
+`make setup` installs the Debian packages that the build uses and a Python environment in `.venv` with the package and its test tools. `make test` builds every layout, netlist and LEF from source, runs the unit tests, the guard ring check, the antenna check and the wiring balance check of the pairs, the latch and the integrator, and then runs `signoff run` on every configuration in `signoff/`. Generated views are built under `build/`, and signoff compares the committed copies in `cells/`, `sizes/` and `lef/` with them. After a change to a generator, `make views` copies the new views into the committed folders.
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
 | ngspice | device tables, benches and the sizing comparisons |
-| Magic, Netgen, KLayout | DRC, LVS and extraction, called by `signoff` |
+| Magic, Netgen, KLayout | DRC, LVS and extraction, called by `signoff`, and Magic's antenna check |
 | `signoff` | the project's sign-off command |
 | Python 3.11 with laygo2, klayout, numpy | sizing, schematics, layouts and abstracts |
 
@@ -37,7 +37,7 @@ The process kit is read from `$PDK_ROOT/sky130A`.
 | `habitgrid/blocks/` | block cells: the StrongARM latch core, the latch sampler built of the core and the logic cells, and the integrator assembled from signed-off cells |
 | `habitgrid/sizing/` | mismatch model, device tables, the sizing of every cell and each device's share of the sampler offset on an extracted netlist |
 | `habitgrid/netlist/` | topologies of every cell, written out with the sizes |
-| `habitgrid/checks/` | the guard ring, wiring balance and pin landing checks |
+| `habitgrid/checks/` | the guard ring, antenna, wiring balance and pin landing checks |
 | `cells/`, `sizes/`, `lef/` | committed generated views; `sizes/tables/` holds the device tables that `make tables` writes |
 | `benches/` | ngspice testbenches; `pattern.sp` and `ripple.sp` are written by `python -m habitgrid.benches` |
 | `signoff/` | configurations, locked limits and the pending list |
