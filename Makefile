@@ -48,8 +48,7 @@ rings:
 	$(PYTHON) -m habitgrid.checks.rings --config signoff/integrating_sampler.toml --sizes sizes/integrating_sampler.toml
 
 antenna:
-	$(PYTHON) -m habitgrid.checks.antenna --config signoff/primitives.toml
-	$(PYTHON) -m habitgrid.checks.antenna --config signoff/integrating_sampler.toml
+	@status=0; for config in $(CONFIGS); do $(PYTHON) -m habitgrid.checks.antenna --config $$config || status=1; done; exit $$status
 
 # wiring capacitance of the matched halves after extraction
 BALANCED := input_pair centroid_pair_wide

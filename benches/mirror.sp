@@ -8,7 +8,7 @@
 vsup vdd 0 {vdd}
 iin vdd in {iref}
 
-* output swept from 0 V to 0.3 V in 12 mV steps, then held at vout
+* output swept from 0 V to 0.288 V in 12 mV steps, then held at vout
 * the last point of the sweep falls just short of 1, so vout holds from 0.995
 vstep step 0 0
 eout out 0 table {v(step)} = (0, 0) (0.99, 0.297) (0.995, {vout}) (2, {vout})
@@ -34,7 +34,7 @@ dc vstep 0 1 0.04
 let last = length(v(out)) - 1
 let own_error = 100*abs(i(eout)/i(eout)[last] - 1)
 
-* the held point is always within 1 %, so it is the answer when no swept point below 0.3 V stays within 1 %
+* the held point is always within 1 %, so it is the answer when the last swept point is not
 let compliance_v = v(out)[last]
 if own_error[last - 1] < 1
   meas dc crossing_v find v(out) when own_error=1 fall=last from=0 to=0.99

@@ -428,7 +428,7 @@ Before the integrator and the top cell were drawn, one reviewer who had no part 
      - With a fresh seed, 52817, 30 samples of the extracted latch sampler gave a ``sampler_offset`` sigma of 2.053 mV at 1.1 V and 2.478 mV at 1.6 V, so the goal ``sampler_offset_to_prediction`` read 1.203 against its bound of 1.2. The binding row holds at half its 5 mV limit.
      - minor
      - None to the goal or the circuit. A sigma from 30 samples has a standard error of about 13 %, so the band of 20 % about the prediction is about 1.5 standard errors wide and some seeds fall outside it. The goal stays with its bound, and this seed's result stands as a miss.
-     - The goal in ``signoff/integrating_sampler.toml`` on the locked seeds, 0.970. The run with seed 52817 is the reviewer's and is not repeated in CI.
+     - The goal in ``signoff/integrating_sampler.toml`` on the locked seeds, 0.970. Seed 52817 was run again for finding 30 and gave the same figures. It is not run in CI. Seed 40961 misses as well, finding 30.
      - open, listed miss
 
 Found while the integrator was drawn
@@ -632,13 +632,85 @@ After the integrator was signed off, one reviewer who had no part in it put both
      - With seeds 40961 (samples 4 and 17) and 8893 (samples 3 and 20) the ``mirror`` bench's ``compliance_v`` found no crossing, because those samples' ratio error stayed above 2 % down to 0.3 V. No row read the figure, so nothing showed it.
      - minor
      - The compliance is taken against each sample's own current at 0.9 V, as the lowest output voltage above which the current stays within 1 % of it. Where no swept point below 0.3 V is within 1 %, the bench prints the held 0.9 V, which fails the row. Rows ``mirror_compliance`` (every corner) and ``mirror_compliance_mismatch`` (30 samples) of the project's own hold it at 0.3 V, below the input pair's common source.
-     - ``signoff sim signoff/primitives.toml mirror --samples 30 --seed 40961`` and ``--seed 8893``: every sample gives a figure, 0.129 V to 0.132 V. ``tests/test_benches.py``: a stand-in that settles at 30 mV ln 5 by hand, one whose 2 % dip ends the settling late, and two that never settle below 0.3 V, which print 0.9 V and fail the limit.
+     - ``signoff sim signoff/primitives.toml mirror --samples 30 --seed 40961`` and ``--seed 8893``: every sample gives a figure, 0.129 V to 0.132 V. ``tests/test_benches.py``: a stand-in that settles at 30 mV ln 5 by hand, one whose 2 % dip ends the settling late, one that never settles and one that leaves 1 % again at the top of the sweep, which both print 0.9 V and fail the limit.
      - fixed
    * - 32
      - signoff notes that antenna rules are not run, and nothing else ran them, while the specification asks for no errors on the kit's full deck. Magic's ``antennacheck`` found none on the extracted integrator and latch sampler, and flagged an nfet gate planted on a 2 mm met1 line.
      - moderate
      - ``make antenna`` runs Magic's ``antennacheck`` with the kit's tech file on every cell of both configurations as a stage of ``make test``, and fails on a violation, a missing or unreadable layout, a missing top cell and a Magic run that does not finish.
-     - ``tests/test_antenna.py``: lines 3 % past and 3 % under the limit on met1, met2 and li1, a gate with and without a diode, a missing top cell, a garbled, truncated and missing file. The fault ``antenna_violations_kept_as_notes``. Magic checks no poly, which the test keeps as an expected failure.
+     - ``tests/test_antenna.py``: lines 3 % past and 3 % under the limit on met1, met2 and li1, a gate with and without a diode, a missing top cell, a layer that Magic cannot read, a device count that differs from the schematic, a garbled, truncated and missing file. The fault ``antenna_violations_kept_as_notes``. Magic checks no poly, which the test keeps as an expected failure.
      - fixed in part
 
 Found sound in that review: with both halves extracted every pattern, input level and ripple rate counted 32 of 32 at every corner it was run at, and the supply current read 0.033 uA to 0.057 uA; on both fresh seeds the pair offset (1.016 mV, 1.139 mV), the mirror match (1.059 %, 1.212 %) and the sampler offset (2.591 mV, 2.220 mV) hold their limits; the locked seeds run again gave the locked figures exactly.
+
+Review of the repairs
+---------------------
+
+One reviewer who had no part in the repairs for findings 29 to 32 worked the change at commit ffd2fbf by reading, by mutations in copies, by the antenna check on altered cases and by ngspice runs of the mirror bench and of the integrator's tail. No CI run or sign-off run was part of that review. The fixes were then made in the change that follows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 26 26 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - A1
+     - The antenna check passed a cell whose failing met1 line lay on a datatype that Magic could not read, and one whose diffusion Magic did not read, so that no device was extracted. Magic said so on stderr before the report, which the check did not read.
+     - moderate
+     - The check fails on any error line of Magic's output before the report and any stderr line there other than its count of warnings, and on an extracted MOS count that differs from the count of the cell's schematic.
+     - ``tests/test_antenna.py``: the line past the limit on datatype 99, the device count given as 0 and as 2 for a one-device case, a configuration cell without a schematic. ``make antenna`` passes all 46 cells with their counts.
+     - fixed
+   * - A2
+     - The compliance rows were justified by the integrator's tail, which is not the cell they measure. The integrator's own tail, a 1:1 cascode mirror with its cascode gates on IBIAS, settles within 1 % only at 0.361 V at ss_cold and 0.350 V at ff_cold by the reviewer's sweep of its schematic devices, and at ss_cold its current at the 0.344 V tail node is 1.04 % below its value at 0.9 V.
+     - moderate
+     - The reason now names the library's 1:4 cell, which the rows hold, and ``doc/primitives.rst`` says that no row holds the integrator's tail. Its 1 % moves only the integrator's common-mode drop, so no row was added.
+     - The reviewer's sweep, not repeated here. The pattern rows of ``signoff/integrating_sampler.toml`` at every corner.
+     - open, listed
+   * - A3
+     - No CI run or stage times were recorded for the change, and the run times in ``doc/primitives.rst`` still gave eight faults.
+     - moderate
+     - The run times in both datasheets are taken from the CI run of this change.
+     - The ``.ci/run`` named in the run time sections.
+     - fixed
+   * - A4
+     - The documents said the bench prints 0.9 V when no swept point below 0.3 V is within 1 %, while it does so when the last swept point, 0.288 V, is not, and one stand-in that settles and leaves 1 % again was counted as never settling.
+     - minor
+     - The documents and the deck's comments give the bench's rule and say that the output is not swept between 0.288 V and 0.9 V.
+     - ``tests/test_benches.py``, the late rise case.
+     - fixed
+   * - A5
+     - No test failed when the check ignored Magic's exit status.
+     - minor
+     - A stand-in Magic that prints a clean report and exits with status 3 must fail.
+     - ``tests/test_antenna.py``
+     - fixed
+   * - A6
+     - The pooled comparison gave the shares' readout as 21 ns into the evaluation, where it is 19 ns, stated an unmeasured cause as the one, and named no run for the 30 mV step.
+     - minor
+     - Both causes are given as candidates, the readout as 19 ns, and the run is named.
+     - ``doc/integrating_sampler.rst``
+     - fixed
+   * - A7
+     - The antenna section gave the 400 limit to met1 to met3 only, gave li1's diode term wrongly and left out the contact and via rules.
+     - minor
+     - The section gives met1 to met5, the contact and via ratios, and the diode terms as the tech file's own.
+     - ``doc/primitives.rst``
+     - fixed
+   * - A8
+     - ``make antenna`` named the two configurations by hand, so a new one would go unchecked.
+     - minor
+     - The target runs the check on every configuration in ``signoff/``, as the sign-off target does.
+     - ``make antenna`` in ``make test``
+     - fixed
+   * - A9
+     - The seed 40961 miss was not listed beside finding 24.
+     - minor
+     - Finding 24 points to finding 30.
+     - ``doc/design_review.rst``
+     - fixed
+
+Found sound in that review: ``make antenna`` passes all 46 cells; the planted fault fails five tests; a poly line at 20 times the limit passes, as the expected failure says; the flattened geometry of the StrongARM core, the latch sampler, the integrator and the top cell is the same before and after the placement change, and the MX, MY and R180 transforms agree with laygo2's own matrices; the mirror compliance figures at the seven corners and over the three seeds; the hand-worked stand-ins; the seed 40961 offsets and the pooled sigmas and goal values recomputed from the per-draw sigmas.

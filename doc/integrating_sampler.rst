@@ -438,7 +438,7 @@ Seeds 52817 and 40961 miss the goal's bound of 1.2, and both stand as listed mis
 Run time
 --------
 
-On two cores, in ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone at commit 5a4b36a, which adds the top cell, the whole of ``.ci/run`` took 31.8 minutes and passed. The stages took 29 s to set up, 47 s to build, 140 s for pytest, 3 s for the guard ring check, 6 s for the balance check with its extractions, 1503 s for this sign-off and 140 s for the primitives' sign-off. This sign-off's spec check took 1052 s and its faults check 450 s for five faults, the two halved input pair faults each building and extracting a copy before their runs.
+On two cores, in ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone at commit ffd2fbf, which adds the antenna check, the whole of ``.ci/run`` took 34.4 minutes and passed. The stages took 30 s to set up, 56 s to build, 170 s for pytest, 3 s for the guard ring check, 30 s for the antenna check, 5 s for the balance check with its extractions, 1527 s for this sign-off and 193 s for the primitives' sign-off. This sign-off's spec check took 1052 s and its faults check 473 s for five faults, the two halved input pair faults each building and extracting a copy before their runs.
 
 The seconds per run below come from the times at which each run's deck and log were written in that sign-off, two runs at a time.
 
@@ -453,30 +453,30 @@ The seconds per run below come from the times at which each run's deck and log w
    * - ``pattern``
      - extracted top cell
      - 44
-     - 11.9
-     - 19.3
+     - 12.4
+     - 21.4
    * - ``ripple``
      - extracted top cell
      - 30
-     - 12.3
-     - 15.6
+     - 11.5
+     - 14.3
    * - ``sine``
      - extracted top cell, two copies
      - 6
-     - 3.5
-     - 4.0
+     - 3.6
+     - 4.3
    * - ``block_offset``
      - extracted top cell
      - 37
-     - 10.4
-     - 12.0
+     - 10.3
+     - 11.7
    * - ``offset``
      - extracted latch sampler
      - 74
-     - 10.5
-     - 13.0
+     - 10.7
+     - 13.3
 
-On the eight cores of the development machine the same sign-off took 9 min 16 s, 40 minutes of processor time.
+On the eight cores of the development machine the sign-off of commit 5a4b36a took 9 min 16 s, 40 minutes of processor time.
 
 A largest step of 1 ns in the ``offset`` bench would halve its run time, but it moved the thresholds of three Monte Carlo samples by 0.4 mV to 0.8 mV against 200 ps, so the bench keeps 200 ps. Against 100 ps those samples moved by 0.05 mV at most.
 
@@ -761,7 +761,7 @@ Each device's share of the offset sigma on the extracted latch sampler at tt was
 
 The sum of the shares agrees with the 30 locked samples of the extracted netlist (1.64 mV and 2.00 mV) within 6 %, and with the sizing code's prediction from the schematic (1.70 mV and 2.06 mV) within 5 %.
 
-Over the 190 pooled samples the sigma at 1.6 V, 2.258 mV, lies 14.6 % above the sum of the shares. No device is missing from the sum, because every active device of the extracted netlist is stepped, and the devices of the logic cells add at most 0.016 mV each. Nor is one device's response far from linear: in a one-off run of ``habitgrid.sizing.extracted_offset`` with its step set to 30 mV in place of 10 mV, the shares at 1.6 V summed to 2.00 mV against 1.97 mV. What the shares leave out is the interaction of devices drawn together, chiefly of the input pair with the cross-coupled nfets, whose share depends on how far the pair has already parted P and Q, and the difference in readout, since the shares read OUTP 21 ns into a single evaluation while the offset bench decides by DOUT over successive bits. Neither has been measured on its own.
+Over the 190 pooled samples the sigma at 1.6 V, 2.258 mV, lies 14.6 % above the sum of the shares. No device is missing from the sum, because every active device of the extracted netlist is stepped, the devices of the logic cells add at most 0.016 mV each, and the kit's models draw a threshold shift alone, which the step in series with the gate covers. Nor is one device's response far from linear. The functions ``offsets`` and ``shares`` of ``habitgrid.sizing.extracted_offset``, run once at tt and 1.6 V on the extracted latch sampler of commit 260ff4b with the sizing code's step set to 30 mV in place of 10 mV, gave shares that summed to 2.00 mV against 1.97 mV. Two things that the shares leave out remain as candidates, and neither has been measured. One is the interaction of devices drawn together, such as the input pair with the cross-coupled nfets, whose share may depend on how far the pair has already parted P and Q. The other is the readout, since the shares read OUTP 19 ns into a single evaluation while the offset bench decides by DOUT over successive bits.
 
 The extracted latch sampler decides later than its schematic. At ss_hot and a 1.6 V common mode the falling StrongARM output crosses 0.9 V 9.2 ns after the clock starts to rise for a 34.5 mV input and 11.7 ns for 6 mV, and DOUT follows at 14.0 ns to 15.2 ns and 16.2 ns to 17.6 ns.
 

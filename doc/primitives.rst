@@ -795,7 +795,7 @@ The two rows of a common-centroid pair are offset along the placement grid where
 Results
 -------
 
-The three binding rows of ``signoff/primitives.limits.toml`` were met after extraction in the ``signoff run signoff/primitives.toml`` of the ``.ci/run`` below, which ended in SIGNOFF PASS.
+The three binding rows of ``signoff/primitives.limits.toml`` and the rows of the project's own were met after extraction in the ``signoff run signoff/primitives.toml`` of the ``.ci/run`` below, which ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -825,7 +825,9 @@ The three binding rows of ``signoff/primitives.limits.toml`` were met after extr
      - 0.055
      - 0.132
 
-The output compliance is the lowest output voltage above which the output current stays within 1 % of its own value at 0.9 V. The ``mirror`` bench sweeps the output from 0 V to 0.288 V in 12 mV steps before the last point sets it to 0.9 V, and prints the last fall of that error through 1 % as ``compliance_v``. Where no swept point below 0.3 V is within 1 %, it prints the held 0.9 V itself, which fails the row. The row ``mirror_compliance`` of the project's own holds it at 0.3 V or less at every corner, and ``mirror_compliance_mismatch`` holds every one of the 30 fixed-seed samples to the same limit, because a mirror that serves as a tail has its output on the input pair's common source, which stays at 0.345 V or more over the corners and input common modes in the review of the sampler's departures from the plan. Over the 30 samples the compliance read 0.129 V to 0.132 V. Taken against each sample's own current, the figure no longer depends on the ratio error, which in some samples of other seeds stays above 2 % down to 0.3 V. With ``signoff sim signoff/primitives.toml mirror --samples 30 --seed 40961`` and ``--seed 8893`` every sample gave a figure, 0.129 V to 0.132 V, among them samples 4 and 17 of the first seed and 3 and 20 of the second, whose ratio errors of -2.57 %, -2.56 %, -2.08 % and -2.09 % had left the former 2 % measure without a crossing.
+The output compliance is the lowest output voltage above which the output current stays within 1 % of its own value at 0.9 V. The ``mirror`` bench sweeps the output from 0 V to 0.288 V in 12 mV steps before the last point sets it to 0.9 V, and prints the last fall of that error through 1 % as ``compliance_v``. Where the last swept point, at 0.288 V, is not within 1 %, it prints the held 0.9 V itself, which fails the row. Between 0.288 V and 0.9 V the output is not swept. The row ``mirror_compliance`` of the project's own holds the figure at 0.3 V or less at every corner, and ``mirror_compliance_mismatch`` holds every one of the 30 fixed-seed samples to the same limit. A cascode mirror serving as a tail has its output on an input pair's common source, which sits at 0.345 V or more in the integrator at its 0.9 V input common mode, by the review of the sampler's departures from the plan.
+
+The rows hold the library's 1:4 ``cascode_mirror`` only. The integrator's tail is a 1:1 cascode mirror of its own sizes with its cascode gates on IBIAS, drawn by the same generator, and no row holds its compliance. By the reviewer's sweep of its schematic devices it settles within 1 % only at 0.361 V at ss_cold and 0.350 V at ff_cold, so at ss_cold its current at the tail node is about 1.04 % below its value at 0.9 V. That moves only the common-mode drop of the integrator, and the pattern rows hold. Over the 30 samples the compliance read 0.129 V to 0.132 V. Taken against each sample's own current, the figure no longer depends on the ratio error, which in some samples of other seeds stays above 2 % down to 0.3 V. With ``signoff sim signoff/primitives.toml mirror --samples 30 --seed 40961`` and ``--seed 8893`` every sample gave a figure, 0.129 V to 0.132 V, among them samples 4 and 17 of the first seed and 3 and 20 of the second, whose ratio errors of -2.57 %, -2.56 %, -2.08 % and -2.09 % had left the former 2 % measure without a crossing.
 
 The bench prints the magnitude of the ratio error, ``ratio_error_pct``, for ``mirror_ratio``, so an output that is too low fails the row as surely as one too high, and the signed ``ratio_deviation_pct`` for ``mirror_match``.
 
@@ -844,7 +846,7 @@ Antenna check
 
 signoff does not run the kit's antenna rules, so ``make antenna`` runs ``python -m habitgrid.checks.antenna`` on every cell of ``signoff/primitives.toml`` and ``signoff/integrating_sampler.toml``, the blocks included, as a stage of ``make test`` after the guard ring check. For each cell Magic reads the GDS in a folder of its own with the kit's ``sky130A.magicrc``, extracts it and runs ``antennacheck``. The check fails a cell on any violation, and also when its layout is missing or unreadable, when the GDS holds no cell of its name, when Magic exits with an error or does not print the marker that follows the report, and when a report line cannot be read.
 
-The kit's Magic tech file uses the partial model, in which the wiring of each layer is weighed against the gate area on its own. The line's sidewall area, its perimeter times the layer's thickness, may be 400 times the gate area on met1 to met3 and 75 times on li1, and a diode on the net raises the limit by 2200 and more. Magic adds the area of the contact under a line to the line's area, and it prints every layer's ratio scaled to the met1 limit of 400.
+The kit's Magic tech file uses the partial model, in which the wiring of each layer is weighed against the gate area on its own. A line's sidewall area, its perimeter times the layer's thickness, may be 400 times the gate area on met1 to met5 and 75 times on li1, and the area of a contact or via 3 to 6 times. A diode on the net raises the limit by the terms that the tech file gives for each layer. Magic adds the area of the contact under a line to the line's area, and it prints every layer's ratio scaled to the met1 limit of 400. The check also fails a cell when Magic reports an error while reading or extracting it, and when the number of MOS devices that Magic extracts differs from the MOS count of the cell's schematic, because in either case gates may go unchecked.
 
 .. list-table::
    :header-rows: 1
@@ -861,14 +863,14 @@ The kit's Magic tech file uses the partial model, in which the wiring of each la
 
 A one-off run with every limit of a copy of the tech file divided by 8 showed how far the cells stand from the rules. The closest gates were in ``nmos_switches``, at about 0.40 of the met2 limit, and ``pmos_switches_shared``, at about 0.31, and no other gate reached 0.17 of a limit. The blocks showed no violation even then, because most of their gates are wired to drains, which count as diodes.
 
-``tests/test_antenna.py`` draws its cases with ``tests/cases/make_antenna_cases.py`` into a temporary folder on every run: an nfet of 0.42 um by 0.15 um on a line 3 % past and 3 % under the limit on met1, met2 and li1, a gate on a met1 line three times the limit with and without an n+ diode, a GDS whose only cell has another name, and a garbled, a truncated and a missing file. The met1 and li1 ratios that Magic prints agree with the sidewall area over the gate area measured on the drawn GDS within 0.01 %.
+``tests/test_antenna.py`` draws its cases with ``tests/cases/make_antenna_cases.py`` into a temporary folder on every run: an nfet of 0.42 um by 0.15 um on a line 3 % past and 3 % under the limit on met1, met2 and li1, a gate on a met1 line three times the limit with and without an n+ diode, a GDS whose only cell has another name, one whose line past the limit lies on a datatype that Magic cannot read, and a garbled, a truncated and a missing file. The met1 and li1 ratios that Magic prints agree with the sidewall area over the gate area measured on the drawn GDS within 0.01 %.
 
 Magic does not check poly. Its antenna check starts from the plane above the gate, and a gate on a poly line three times the kit's poly limit of 50 passes, which ``tests/test_antenna.py`` keeps as an expected failure. A one-off measurement with klayout.db of every joined poly shape of the built cells, its perimeter times the poly thickness of 0.18 um over its gate area, gave at most 18.0 in ``mirror_unity`` and ``cascode_mirror_unity``, against the limit of 50. No check holds that figure.
 
 Run times
 ---------
 
-The times below are from ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone of main at commit 3c1fda0, beside a copy of the locked files, on two cores of the development machine. The results above come from the sign-off run of the CI run at commit 704f325, and this run gave the same figures to the digits shown. The logic tables come from this run's sign-off.
+The times below are from ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone of main at commit ffd2fbf, beside a copy of the locked files, on two cores of the development machine. The whole run took 34.4 minutes and passed. The results above, the logic tables among them, come from its primitives sign-off, which gave the figures of the earlier runs to the digits shown.
 
 .. list-table::
    :header-rows: 1
@@ -876,18 +878,20 @@ The times below are from ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a 
    * - Stage
      - Seconds
    * - ``make setup`` (Debian packages, virtual environment)
-     - 42
+     - 30
    * - ``make`` (device tables, sizes, schematics, layouts, abstracts)
-     - 50
+     - 56
    * - pytest
-     - 120
+     - 170
    * - guard ring check, both configurations
-     - 4
+     - 3
+   * - antenna check, both configurations
+     - 30
    * - wiring balance check, with ``signoff extract``
      - 5
-   * - ``signoff run signoff/integrating_sampler.toml``, with its three faults
-     - 757
-   * - ``signoff run signoff/primitives.toml``, with its eight faults
-     - 194
+   * - ``signoff run signoff/integrating_sampler.toml``, with its five faults
+     - 1527
+   * - ``signoff run signoff/primitives.toml``, with its nine faults
+     - 193
 
-In the primitives sign-off the spec check took 85 s and the faults check 108 s. By the elapsed times in the ngspice logs, a ``mirror`` run took 1.82 s on average (3.21 s at most), a ``pair`` sample 1.22 s (2.50 s at most) and a ``logic`` run 3.71 s (5.13 s at most), two runs at a time. The ``mirror`` bench sweeps the output in 26 points for the compliance, where a sweep of 201 points had taken about 9 s a run. signoff loads the models from the files of the kit's combined library directly, which takes well under a second, where loading them through ``.lib`` of ``sky130.lib.spice`` takes 10 s to 13 s per run.
+In the primitives sign-off the spec check took 63 s and the faults check 129 s. By the times at which each run's deck and log were written, a ``mirror`` run took 1.87 s on average (10.3 s at most), a ``pair`` sample 0.93 s (1.55 s at most) and a ``logic`` run 2.95 s (3.29 s at most), two runs at a time. The ``mirror`` bench sweeps the output in 26 points for the compliance, where a sweep of 201 points had taken about 9 s a run. signoff loads the models from the files of the kit's combined library directly, which takes well under a second, where loading them through ``.lib`` of ``sky130.lib.spice`` takes 10 s to 13 s per run.

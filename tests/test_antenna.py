@@ -37,15 +37,16 @@ def drawn_cases(tmp_path_factory):
     make_antenna_cases.main(CASES)
 
 
-def run(name, cell=None):
-    return antenna.check(CASES / f"{name}.gds", cell or name)
+def run(name, cell=None, mos_count=1):
+    return antenna.check(CASES / f"{name}.gds", cell or name, mos_count)
 
 
 # drawn cases
 
 def test_generator_draws_every_case():
     drawn = sorted(path.stem for path in CASES.iterdir())
-    assert drawn == sorted([*make_antenna_cases.CASES, "antenna_no_top", "antenna_garbled", "antenna_truncated"])
+    assert drawn == sorted([*make_antenna_cases.CASES, "antenna_no_top", "antenna_unknown_layer", "antenna_garbled",
+                            "antenna_truncated"])
 
 
 def test_kit_rules_are_the_partial_sidewall_model():
@@ -149,6 +150,21 @@ def test_absent_case_is_not_drawn():
     assert not (CASES / "antenna_absent.gds").exists()
 
 
+def test_layer_that_magic_cannot_read_fails(magic):
+    # the line past the limit is dropped on reading, so the gate would pass without it
+    result = run("antenna_unknown_layer")
+    assert result.violations == []
+    assert len(result.faults) == 1
+    assert result.faults[0].startswith("antenna_unknown_layer: Magic reported while reading or extracting: Error while")
+    assert "layer=68 type=99" in result.faults[0]
+
+
+@pytest.mark.parametrize("mos_count", [0, 2])
+def test_extracted_device_count_differing_from_the_schematic_fails(magic, mos_count):
+    result = run("antenna_met1_under", mos_count=mos_count)
+    assert result.faults == [f"antenna_met1_under: Magic extracted 1 MOS devices where the schematic holds {mos_count}"]
+
+
 def test_missing_top_cell_fails(magic):
     result = run("antenna_no_top")
     assert result.faults == [f"antenna_no_top: GDS {CASES / 'antenna_no_top.gds'}: no cell named antenna_no_top"]
@@ -164,7 +180,7 @@ def stub(folder, body):
 
 
 def test_hung_magic_fails(tmp_path):
-    result = antenna.check(CASES / "antenna_met1_under.gds", "antenna_met1_under", timeout=1,
+    result = antenna.check(CASES / "antenna_met1_under.gds", "antenna_met1_under", 1, timeout=1,
                            magic=stub(tmp_path, "sleep 30"))
     assert result.faults == ["antenna_met1_under: Magic did not finish within 1 s"]
     assert result.seconds < 10
@@ -172,13 +188,21 @@ def test_hung_magic_fails(tmp_path):
 
 def test_magic_stopping_early_fails(tmp_path):
     body = "echo 'Running antenna checks.'\necho 'antennacheck finished.'"
-    result = antenna.check(CASES / "antenna_met1_under.gds", "antenna_met1_under", magic=stub(tmp_path, body))
+    result = antenna.check(CASES / "antenna_met1_under.gds", "antenna_met1_under", 1, magic=stub(tmp_path, body))
     assert len(result.faults) == 1
     assert result.faults[0].startswith("antenna_met1_under: Magic output ends before the final marker")
 
 
+def test_magic_failing_after_a_clean_report_fails(tmp_path):
+    stdout = REPORT.format(feedback=0).replace("\n", "\\n")
+    stderr = errors("").replace("\n", "\\n")
+    body = f"printf '{stdout}'\nprintf '{stderr}' >&2\nexit 3"
+    result = antenna.check(CASES / "antenna_met1_under.gds", "antenna_met1_under", 1, magic=stub(tmp_path, body))
+    assert result.faults == ["antenna_met1_under: Magic exited with status 3"]
+
+
 def test_missing_magic_fails(tmp_path):
-    result = antenna.check(CASES / "antenna_met1_under.gds", "antenna_met1_under", magic=str(tmp_path / "magic"))
+    result = antenna.check(CASES / "antenna_met1_under.gds", "antenna_met1_under", 1, magic=str(tmp_path / "magic"))
     assert result.faults == ["antenna_met1_under: cannot run " + str(tmp_path / "magic") + ": No such file or directory"]
 
 
@@ -260,19 +284,25 @@ def test_unexpected_report_fails(stdout, stderr, fault):
 def test_configured_layouts_of_the_primitives():
     cells = antenna.configured_layouts(ROOT / "signoff" / "primitives.toml")
     assert len(cells) == 38
-    assert cells[0] == ("nmos_row", "build/gds/nmos_row.gds")
+    assert cells[0] == ("nmos_row", "build/gds/nmos_row.gds", "cells/nmos_row.spice")
 
 
 def test_configured_layouts_of_the_integrating_sampler_come_from_its_cell_entries():
-    cells = dict(antenna.configured_layouts(ROOT / "signoff" / "integrating_sampler.toml"))
+    cells = {cell: (layout, schematic)
+             for cell, layout, schematic in antenna.configured_layouts(ROOT / "signoff" / "integrating_sampler.toml")}
     assert len(cells) == 8
-    assert cells["integrator"] == "build/gds/integrator.gds"
-    assert all(cells.values())
+    assert cells["integrator"] == ("build/gds/integrator.gds", "cells/integrator.spice")
+    assert all(all(paths) for paths in cells.values())
 
 
 def write_config(folder, cells, entries=""):
+    """A configuration of the drawn cases, each with a schematic of its one nfet."""
+    for cell in cells:
+        (folder / f"{cell}.spice").write_text(
+            f".subckt {cell} d g s b\nXM1 d g s b sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n.ends {cell}\n")
     path = folder / "antenna.toml"
-    path.write_text(f'[library]\ncells = {cells!r}\nlayout = "{CASES}/{{cell}}.gds"\n'.replace("'", '"') + entries)
+    path.write_text(f'[library]\ncells = {cells!r}\nlayout = "{CASES}/{{cell}}.gds"\n'
+                    f'schematic = "{folder}/{{cell}}.spice"\n'.replace("'", '"') + entries)
     return path
 
 
@@ -286,6 +316,7 @@ def test_command_fails_on_any_cell_and_keeps_the_order(magic, tmp_path):
     entries = '[[cell]]\nname = "antenna_unlisted"\nlayout = ""\n'
     config = write_config(tmp_path, ["antenna_met1_past", "antenna_li1_under", "antenna_absent",
                                      "antenna_met1_under"], entries)
+    (tmp_path / "antenna_unlisted.spice").write_text(".subckt antenna_unlisted\n.ends antenna_unlisted\n")
     done = command(config)
     assert done.returncode == 1, done.stdout + done.stderr
     lines = done.stdout.splitlines()
@@ -294,6 +325,13 @@ def test_command_fails_on_any_cell_and_keeps_the_order(magic, tmp_path):
     assert lines[1] == "antenna_li1_under: no antenna violation"
     assert lines[4] == "antenna_unlisted: the configuration gives no layout path"
     assert lines[-1] == "5 cells checked, 3 failed"
+
+
+def test_command_fails_a_cell_without_a_schematic(magic, tmp_path):
+    entries = f'[[cell]]\nname = "antenna_met1_diode"\nlayout = "{CASES}/antenna_met1_diode.gds"\nschematic = ""\n'
+    done = command(write_config(tmp_path, ["antenna_met1_under"], entries))
+    assert done.returncode == 1, done.stdout + done.stderr
+    assert "antenna_met1_diode: the configuration gives no schematic to count its devices" in done.stdout.splitlines()
 
 
 def test_command_passes_when_every_cell_passes(magic, tmp_path):

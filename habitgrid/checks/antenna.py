@@ -16,6 +16,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from habitgrid.checks.rings import MOS_MODELS, SchematicError, schematic_mos_count
+
 GDS_MAGIC = b"\x00\x06\x00\x02"
 TIMEOUT_S = 600
 PARALLEL = 2
@@ -59,6 +61,8 @@ VIOLATION_LINES = (
     re.compile(r"Antenna rect \((-?\d+) (-?\d+)\) to \((-?\d+) (-?\d+)\)"),
 )
 PROGRESS = re.compile(r"\s*\d+ gates analyzed\.")
+WARNING_COUNT = re.compile(r"Total of \d+ warnings?\.")
+READING_ERROR = re.compile(r"(?i)\berror\b")
 
 
 @dataclass
@@ -92,20 +96,20 @@ class Result:
     seconds: float = 0.0
 
 
-def check(gds_path, cell, timeout=TIMEOUT_S, magic="magic"):
-    """Result of one cell of a GDS file."""
+def check(gds_path, cell, mos_count, timeout=TIMEOUT_S, magic="magic"):
+    """Result of one cell of a GDS file, whose schematic holds mos_count MOS devices."""
     start = time.monotonic()
     result = Result(cell, str(gds_path))
     try:
         with tempfile.TemporaryDirectory(prefix="antenna_") as folder:
-            _check_in(Path(gds_path), cell, Path(folder), timeout, magic, result)
+            _check_in(Path(gds_path), cell, mos_count, Path(folder), timeout, magic, result)
     except Exception as error:
         result.faults.append(f"{cell}: antenna check crashed: {type(error).__name__}: {error}")
     result.seconds = time.monotonic() - start
     return result
 
 
-def _check_in(gds_path, cell, folder, timeout, magic, result):
+def _check_in(gds_path, cell, mos_count, folder, timeout, magic, result):
     # copied first, so that a layout rebuilt meanwhile is read whole by both readers
     copy = folder / "layout.gds"
     try:
@@ -146,6 +150,11 @@ def _check_in(gds_path, cell, folder, timeout, magic, result):
     result.faults.extend(violation_fault(cell, violation, unit) for violation in violations)
     result.faults.extend(faults)
     result.devices = extracted_devices(folder)
+
+    # a layer that magic could not read, or a device it did not find, leaves gates unchecked
+    extracted = sum(count for model, count in extracted_counts(folder).items() if model.lower() in MOS_MODELS)
+    if not faults and extracted != mos_count:
+        result.faults.append(f"{cell}: Magic extracted {extracted} MOS devices where the schematic holds {mos_count}")
 
 
 def _unreadable(copy, original):
@@ -217,6 +226,12 @@ def parse(cell, stdout, stderr):
     errors = [line.rstrip() for line in stderr.splitlines() if line.strip()]
     if errors.count(BEGIN) != 1 or errors.count(END) != 1 or errors.index(END) < errors.index(BEGIN):
         return [], None, faults + [f"{cell}: Magic's report markers are missing on stderr"]
+
+    # reading and extraction may only count their warnings, because an error there drops shapes unseen
+    outside = errors[:errors.index(BEGIN)] + errors[errors.index(END) + 1:]
+    reported = [line for line in lines[:first] if READING_ERROR.search(line)]
+    reported += [line for line in outside if not WARNING_COUNT.fullmatch(line.strip())]
+    faults.extend(f"{cell}: Magic reported while reading or extracting: {line.strip()}" for line in reported)
     violations, report_faults = parse_violations(cell, errors[errors.index(BEGIN) + 1:errors.index(END)])
     faults.extend(report_faults)
 
@@ -260,15 +275,20 @@ def parse_violations(cell, lines):
     return violations, faults
 
 
-def extracted_devices(folder):
-    """Device models in the .ext files that extraction wrote."""
-    models = set()
+def extracted_counts(folder):
+    """Number of devices of each model in the .ext files that extraction wrote."""
+    counts = {}
     for path in Path(folder).glob("*.ext"):
         for line in path.read_text(errors="replace").splitlines():
             words = line.split()
             if len(words) > 2 and words[0] == "device":
-                models.add(words[2])
-    return tuple(sorted(models))
+                counts[words[2]] = counts.get(words[2], 0) + 1
+    return counts
+
+
+def extracted_devices(folder):
+    """Device models in the .ext files that extraction wrote."""
+    return tuple(sorted(extracted_counts(folder)))
 
 
 # cell list
@@ -278,7 +298,7 @@ class ConfigError(Exception):
 
 
 def configured_layouts(config_path):
-    """(cell, layout) of every cell of a signoff configuration, a cell's own entry over the library's path."""
+    """(cell, layout, schematic) of every cell of a signoff configuration, a cell's own entry over the library's."""
     try:
         config = tomllib.loads(Path(config_path).read_text())
     except OSError as error:
@@ -293,18 +313,32 @@ def configured_layouts(config_path):
     cells += [entry["name"] for entry in entries if entry["name"] not in cells]
     if not cells:
         raise ConfigError(f"configuration {config_path} lists no cell")
-    layouts = {entry["name"]: entry["layout"] for entry in entries if "layout" in entry}
-    default = library.get("layout", "")
-    return [(cell, layouts.get(cell, default).format(cell=cell)) for cell in cells]
+    own = {entry["name"]: entry for entry in entries}
+
+    def path(cell, key):
+        return own.get(cell, {}).get(key, library.get(key, "")).format(cell=cell)
+
+    return [(cell, path(cell, "layout"), path(cell, "schematic")) for cell in cells]
 
 
 def check_all(cells, timeout=TIMEOUT_S, magic="magic"):
-    """Results of (cell, layout) pairs in their order, two Magic runs at a time."""
-    def one(pair):
-        cell, layout = pair
+    """Results of (cell, layout, schematic) in their order, two Magic runs at a time.
+
+    The schematics of all the cells are read together, because a block's schematic instantiates its cells.
+    """
+    library = [schematic for _, _, schematic in cells if schematic]
+
+    def one(entry):
+        cell, layout, schematic = entry
         if not layout:
             return Result(cell, layout, [f"{cell}: the configuration gives no layout path"])
-        return check(layout, cell, timeout, magic)
+        if not schematic:
+            return Result(cell, layout, [f"{cell}: the configuration gives no schematic to count its devices"])
+        try:
+            mos_count = schematic_mos_count(Path(schematic), cell, library)
+        except SchematicError as error:
+            return Result(cell, layout, [f"{cell}: schematic {schematic}: {error}"])
+        return check(layout, cell, mos_count, timeout, magic)
 
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         return list(pool.map(one, cells))
@@ -317,22 +351,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m habitgrid.checks.antenna", description=__doc__)
     parser.add_argument("gds", nargs="?")
     parser.add_argument("--cell")
+    parser.add_argument("--schematic")
     parser.add_argument("--config", help="check every cell of a signoff configuration")
     parser.add_argument("--timeout", type=float, default=TIMEOUT_S, help="seconds a Magic run may take")
     arguments = parser.parse_args(argv)
 
     if arguments.config:
-        if arguments.gds or arguments.cell:
-            parser.error("--config takes no GDS or --cell")
+        if arguments.gds or arguments.cell or arguments.schematic:
+            parser.error("--config takes no GDS, --cell or --schematic")
         try:
             cells = configured_layouts(arguments.config)
         except ConfigError as error:
             print(error)
             return 1
-    elif arguments.gds and arguments.cell:
-        cells = [(arguments.cell, arguments.gds)]
+    elif arguments.gds and arguments.cell and arguments.schematic:
+        cells = [(arguments.cell, arguments.gds, arguments.schematic)]
     else:
-        parser.error("give a GDS with --cell, or --config")
+        parser.error("give a GDS with --cell and --schematic, or --config")
 
     failed = 0
     for result in check_all(cells, arguments.timeout):

@@ -240,6 +240,16 @@ def main(folder):
     # a readable GDS whose only cell has another name
     gate_on_line(folder, "antenna_no_top", "met1", UNDER, cell_name="antenna_other")
 
+    # the failing met1 line moved to a datatype that the kit's GDS input does not know
+    layout = kdb.Layout()
+    layout.read(str(folder / "antenna_met1_past.gds"))
+    layout.cell("antenna_met1_past").name = "antenna_unknown_layer"
+    layout.move_layer(layout.layer(*LAYERS["met1"]), layout.layer(LAYERS["met1"][0], 99))
+    options = kdb.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    options.gds2_libname = "GENERATED_BY_MAKE_ANTENNA_CASES"
+    layout.write(str(folder / "antenna_unknown_layer.gds"), options)
+
     # fixed seed so the file is the same on every run
     (folder / "antenna_garbled.gds").write_bytes(random.Random(7).randbytes(512))
     whole = (folder / "antenna_met1_under.gds").read_bytes()
