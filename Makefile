@@ -1,14 +1,14 @@
 PYTHON ?= .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables sizes netlists layouts views rings antenna balance shares pytest signoff test images clean
+.PHONY: all setup tables sizes netlists layouts views rings antenna balance shares pytest signoff results test images datasheet clean
 
 # every view is built under build/, and signoff compares the committed copies with it
 all: tables sizes netlists layouts
 
 setup:
 	apt-get update -qq
-	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch rsync coreutils util-linux >/dev/null
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch rsync coreutils util-linux iverilog >/dev/null
 	python3 -m venv .venv
 	.venv/bin/pip install -q --upgrade pip
 	.venv/bin/pip install -q -e '.[test]'
@@ -42,6 +42,13 @@ views:
 images: layouts
 	$(PYTHON) -m habitgrid.images
 	$(PYTHON) -m habitgrid.images strongarm latch_sampler integrator integrating_sampler
+
+# results tables and plots from the sign-off run RUN of COMMIT
+datasheet:
+	$(PYTHON) -m habitgrid.datasheet $(or $(RUN),build/signoff/integrating_sampler) --commit $(or $(COMMIT),HEAD) \
+		--output doc/integrating_sampler_results.rst
+	signoff extract -j 1 --out build/datasheet/extract --to build/datasheet signoff/integrating_sampler.toml integrating_sampler
+	$(PYTHON) -m habitgrid.datasheet_plots $(or $(RUN),build/signoff/integrating_sampler) --commit $(or $(COMMIT),HEAD)
 
 rings:
 	$(PYTHON) -m habitgrid.checks.rings --config signoff/primitives.toml --sizes sizes/primitives.toml
@@ -89,12 +96,18 @@ signoff:
 		echo "signoff $$config: $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
 
+# committed results tables against the sign-off run of this commit
+results:
+	$(PYTHON) -m habitgrid.datasheet build/signoff/integrating_sampler --commit HEAD \
+		--check doc/integrating_sampler_results.rst
+
 test: all
 	@start=$$(date +%s); $(MAKE) pytest; status=$$?; echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) rings; status=$$?; echo "stage rings: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) antenna; status=$$?; echo "stage antenna: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) balance; status=$$?; echo "stage balance: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) signoff; status=$$?; echo "stage signoff: $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); $(MAKE) results; status=$$?; echo "stage results: $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:
 	rm -rf build spec

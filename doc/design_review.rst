@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps every finding on the design, its severity, the fix or the reason for none, and the test or run that covers it. Findings 1 to 9 come from the first review of the plan, the two cases of the second review of the plan follow, then the findings made while the primitives were built, then those of a review of the finished primitive library by a reviewer who had no part in it, the findings 10 to 19 of the review of the block layout stage and the audit of the signed-off library, the findings S1 to S5 made while the integrating sampler was sized, B1 to B3 made while the latch sampler was drawn, the review R1 to R3 of the sampler's departures from the plan, findings 20 to 24 of the review of the assembly plan, I1 to I5, made while the integrator was drawn, the review V1 to V10 of the integrator's layout, the review T1 to T5 of the top cell, and last findings 29 to 32 of the review of the landed integrator. A row marked *not built yet* names a part that does not exist in the repository, and its item stands in ``signoff/pending``.
+This table keeps every finding on the design, its severity, the fix or the reason for none, and the test or run that covers it. Findings 1 to 9 come from the first review of the plan, the two cases of the second review of the plan follow, then the findings made while the primitives were built, then those of a review of the finished primitive library by a reviewer who had no part in it, the findings 10 to 19 of the review of the block layout stage and the audit of the signed-off library, the findings S1 to S5 made while the integrating sampler was sized, B1 to B3 made while the latch sampler was drawn, the review R1 to R3 of the sampler's departures from the plan, findings 20 to 24 of the review of the assembly plan, I1 to I5, made while the integrator was drawn, the review V1 to V10 of the integrator's layout, the review T1 to T5 of the top cell, findings 29 to 32 of the review of the landed integrator, the review A1 to A9 of the repairs, and last the findings W1 to W3 made while the views of the integrating sampler were built. A row marked *not built yet* names a part that does not exist in the repository, and its item stands in ``signoff/pending``.
 
 First review of the plan
 ------------------------
@@ -589,9 +589,9 @@ One reviewer who had no part in the top cell worked its first complete layout, t
    * - T4
      - The top cell's LEF gives every signal pin the direction INOUT, which ``habitgrid.abstract`` writes for every cell.
      - minor
-     - None here. The directions come with the views of the block.
-     - None yet.
-     - open, not built yet
+     - Each pin takes its direction from the port table of its kind of cell in ``habitgrid.ports``, signal pins INPUT or OUTPUT, VDD and VSS INOUT with USE POWER and USE GROUND, and every metal that a cell uses is obstructed over the whole cell but for its pins.
+     - ``tests/test_primitives.py``: the directions of a row, numbered switch ports, a port or a kind that the table lacks, obstructions and pins covering every drawn metal. The LEF check and the rebuilt LEF rows of both sign-off configurations.
+     - fixed
    * - T5
      - The sine bench's window starts 63 ns after the falling edge, the sizing code's release at tt, where the extracted top cell releases the reset about 70 ns after it at tt and 85 ns to 90 ns at ss_hot. That is 0.05 % of the window.
      - minor
@@ -714,3 +714,35 @@ One reviewer who had no part in the repairs for findings 29 to 32 worked the cha
      - fixed
 
 Found sound in that review: ``make antenna`` passes all 46 cells; the planted fault fails five tests; a poly line at 20 times the limit passes, as the expected failure says; the flattened geometry of the StrongARM core, the latch sampler, the integrator and the top cell is the same before and after the placement change, and the MX, MY and R180 transforms agree with laygo2's own matrices; the mirror compliance figures at the seven corners and over the three seeds; the hand-worked stand-ins; the seed 40961 offsets and the pooled sigmas and goal values recomputed from the per-draw sigmas.
+
+Findings made while the views were built
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 26 26 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - W1
+     - The behavioural model decided at any bias current from 0.5 to 1.5 times 20 nA, while the corners run from 0.7 to 1.3 times, so it gave valid decisions where no run signs the block off.
+     - minor
+     - DOUT is unknown while IBIAS lies outside 14 nA to 26 nA.
+     - ``tests/test_verilog_model.py``: 13.9 nA and 26.1 nA leave every bit unknown, 14.1 nA and 25.9 nA decide every bit.
+     - fixed
+   * - W2
+     - Two rising edges closer together than DOUT_VALID, 1 us, let the decision of the first land after the second edge, where it stands until the second decision.
+     - minor
+     - Each decision carries the number of its edge, and DOUT takes it only while no later edge has come.
+     - ``tests/test_verilog_model.py``: edges 500 ns apart leave DOUT unknown past the first decision's time and give the second decision 1 us after the second edge. The model before the fix gave the first decision there.
+     - fixed
+   * - W3
+     - The plot script's checks, that the sample logs give the sigma of ``spec/values.csv`` over the row's count of samples and that the extracted layout is the one the run hashed, had no tests.
+     - minor
+     - Tests on cases, each check just past its bound in both directions and with a missing or garbled input.
+     - ``tests/test_datasheet_plots.py``
+     - fixed

@@ -3,7 +3,7 @@ Integrating sampler
 
 The integrating sampler decides each bit of the receiver's baseband. It integrates the differential input over the low half of each bit clock on two capacitors and decides the sign of the result at the rising edge of CLK with a StrongARM latch. DOUT holds that decision until the next rising edge, and it is high when INP was above INN. The block runs from 1.8 V and draws a few tens of nanoamperes, the bias current included.
 
-The integrator, the latch sampler and the top cell are drawn and signed off, and every row of the specification runs on the extracted top cell, the latch sampler's offset rows on the extracted latch sampler. The LEF pin directions, the behavioural model and the tables written from a named run are not done yet.
+The integrator, the latch sampler and the top cell are drawn and signed off, and every row of the specification runs on the extracted top cell, the latch sampler's offset rows on the extracted latch sampler. The block is delivered as a LEF abstract, a behavioural Verilog model and this datasheet, which are described under Views.
 
 Design
 ------
@@ -63,7 +63,7 @@ Bit k spans k tbit to (k + 1) tbit. CLK is high for the first half of the bit, w
 
 The reset switches are driven by CLK through an inverting chain of seven delay inverters, so at the rising edge the latch decides before the outputs are pulled back to VDD. At the falling edge the same chain holds the reset about 70 ns longer, and the integration window is half a bit less that release.
 
-The latch has decided once its two outputs stand half the supply apart. Near the threshold both outputs first fall together and part only later, so the time at which the lower one crosses VDD/2 came up to 11 ns early in the review of the top cell (finding T1 of the design review). The reset starts when RSTN has fallen to 0.9 of VDD, before either switch conducts at any corner. The table gives the latest decision after a rising edge over the 32 bits of the 6 mV and the 1 mV pattern and over the 14 bits of the block offset search, whose last steps lie within microvolts of the threshold, and the earliest reset start over all three. The figures come from the sign-off run at commit 5a4b36a, which adds the top cell, on its extracted netlist.
+The latch has decided once its two outputs stand half the supply apart. Near the threshold both outputs first fall together and part only later, so the time at which the lower one crosses VDD/2 came up to 11 ns early in the review of the top cell (finding T1 of the design review). The reset starts when RSTN has fallen to 0.9 of VDD, before either switch conducts at any corner. The table gives the latest decision after a rising edge over the 32 bits of the 6 mV and the 1 mV pattern and over the 14 bits of the block offset search, whose last steps lie within microvolts of the threshold, and the earliest reset start over all three. These bench figures are not rows of the specification, so they are typed from the logs of the sign-off run at commit ffd2fbf on the extracted top cell, where they are the same as in the run at commit 5a4b36a, which added the top cell. The reset margins are rows, and their table under Results is written from the report.
 
 .. list-table::
    :header-rows: 1
@@ -73,51 +73,43 @@ The latch has decided once its two outputs stand half the supply apart. Near the
      - Latest decision, 1 mV (ns)
      - Latest decision, offset search (ns)
      - Earliest reset start (ns)
-     - Least reset_margin_ns (ns)
    * - tt
      - 9.2
      - 11.3
      - 23.5
      - 57.2
-     - 34.2
    * - ss_cold
      - 8.8
      - 10.6
      - 23.9
      - 58.1
-     - 34.6
    * - ss_hot
      - 13.3
      - 16.2
      - 28.9
      - 70.0
-     - 41.3
    * - ff_cold
      - 6.5
      - 8.1
      - 19.5
      - 46.0
-     - 26.8
    * - ff_hot
      - 9.4
      - 11.7
      - 20.9
      - 54.7
-     - 34.0
    * - sf
      - 9.0
      - 11.2
      - 22.5
      - 60.4
-     - 38.2
    * - fs
      - 9.5
      - 11.7
      - 23.9
      - 55.0
-     - 31.4
 
-The least margin is 26.8 ns, at ff_cold in the offset search, against the 20 ns that the rows ``reset_margin_6mv``, ``reset_margin_1mv``, ``block_reset_margin`` and ``block_reset_margin_mismatch`` ask for. Over the 30 Monte Carlo samples at tt the offset search decided at 27.1 ns at the latest and left 31.2 ns at the least.
+The least margin falls at ff_cold in the offset search, whose decisions come latest. Over the 30 Monte Carlo samples at tt the offset search decided at 27.1 ns at the latest.
 
 The chain length is chosen by the sizing code. It simulates chains of 3 to 11 delay inverters at every corner, each node loaded with its extracted wiring (6 fF inside the chain and 17 fF on RSTN besides the two switch gates), and takes the least odd count whose reset starts 20 ns after the latest decision of the table at every corner. ff_cold sets it. Five stages start the reset there 30.7 ns after the edge, against the 39.5 ns needed, and seven stages 46.1 ns. The simulated chain starts the reset within 1 % of the extracted top cell at tt, ss_hot and ff_cold. A chain that is longer than it needs to be costs nothing that matters, because 70 ns is 0.14 % of the window.
 
@@ -257,129 +249,82 @@ The sine bench integrates a sinusoid of amplitude vsin with ``cycles`` whole per
 Results
 -------
 
-Every row was run at the corners that it names, and the rows with samples over 30 samples at tt, in ``signoff run signoff/integrating_sampler.toml`` at commit 5a4b36a on the development machine, which ended in SIGNOFF PASS, and the CI run described under Run time gave the same rows. The pattern, ripple, sine and block offset benches ran on the extracted top cell, and the offset bench on the extracted latch sampler.
+Every row was run at the corners that it names, and the rows with samples over 30 samples at tt, in ``signoff run signoff/integrating_sampler.toml``. The pattern, ripple, sine and block offset benches ran on the extracted top cell, and the offset bench on the extracted latch sampler.
+
+The tables below are written by ``python -m habitgrid.datasheet`` from the report and ``spec/values.csv`` of the run that their captions name, the sign-off of the CI run at commit ffd2fbf described under Run time. The command fails unless every input of the report that git tracks at the named commit has the hash that the report gives, and unless the run passed. A row swept over a condition has a line for each of its values, a row with samples gives its statistic or its extreme over the samples, and Worst is the value nearest the limit over the corners. ``make datasheet RUN=FOLDER COMMIT=REV`` writes the tables into ``doc/integrating_sampler_results.rst`` and draws the plots of this section. ``python -m habitgrid.datasheet FOLDER --commit REV --check doc/integrating_sampler_results.rst`` fails unless the file holds the tables of the run in FOLDER, apart from the commit and the verdict in the captions. ``make test`` ends with that check on the sign-off run that it has just made, as ``make results``.
+
+.. include:: integrating_sampler_results.rst
+
+The supply current of each corner is drawn below from ``spec/values.csv`` of the same run at commit ffd2fbf.
+
+.. image:: images/integrating_sampler_supply.png
+   :alt: supply current of the row supply_current at each corner, from 35.1 nA at ss_cold to 59.4 nA at ff_hot
+
+The pattern bench also prints the integrator output and its common mode at the decisions of bits 16 and 26 of the 6 mV pattern. They are not rows, so the table below is typed from the logs of the pattern bench in the same run.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - correct_bits at 6 mV and at 1 mV (of 32)
-     - supply_ua (uA)
      - output_minus_mv and output_plus_mv (mV)
      - common_mode_minus_v and common_mode_plus_v (V)
    * - tt
-     - 32, 32
-     - 0.0472
      - 58.6, 59.1
      - 1.420
    * - ss_cold
-     - 32, 32
-     - 0.0351
      - 46.9, 47.3
      - 1.564
    * - ss_hot
-     - 32, 32
-     - 0.0357
      - 31.9, 32.3
      - 1.563
    * - ff_cold
-     - 32, 32
-     - 0.0589
      - 103.9, 104.5
      - 1.246
    * - ff_hot
-     - 32, 32
-     - 0.0594
      - 71.5, 72.2
      - 1.244
    * - sf
-     - 32, 32
-     - 0.0473
      - 58.8, 59.3
      - 1.420
    * - fs
-     - 32, 32
-     - 0.0472
      - 58.4, 58.9
      - 1.421
 
-The output and common-mode figures are those of the 6 mV pattern. The plus bit reads 0.4 mV to 0.7 mV more than the minus bit, 0.03 mV to 0.08 mV at the input, which agrees in sign and size with the block offset below. All 30 Monte Carlo samples at tt gave 32 correct bits on the 6 mV pattern (row ``pattern_mismatch``). The ripple bench gave 32 correct bits at every corner for a 20 mV ripple at the phases 0, 0.25, 0.5 and 0.75 (row ``ripple_20mv``), and at tt for a 100 mV ripple at the phases 0 and 0.5 (row ``ripple_100mv``).
+The plus bit reads 0.4 mV to 0.7 mV more than the minus bit, 0.03 mV to 0.08 mV at the input, which agrees in sign and size with the block offset below.
+
+The waveforms below come from ngspice runs of the decks ``build/datasheet/waveforms_tt.sp`` and ``build/datasheet/waveforms_ss_hot.sp``, which ``make datasheet`` writes. Each drives the extracted top cell as the pattern bench does, with the bits 1, 0, 0 and 1 at 6 mV, and the plot script refuses a layout other than the one hashed in the report of the sign-off run at commit ffd2fbf. DOUT changes a few nanoseconds after the rising edge that ends each bit, and the spikes on the outputs at the clock edges are the StrongARM coupling described under Timing.
+
+.. image:: images/integrating_sampler_waveforms.png
+   :alt: OUTP, OUTN, CLK and DOUT over four bits at tt and at ss_hot on the extracted top cell
+
+The block offset without mismatch lies within 0.06 mV at every corner. Over the 30 samples at tt it lay between -2.69 mV and 2.45 mV, and its sigma puts the 6 mV rows 5.5 sigma out. The sizing code predicts the block's sigma as the pair's 0.99 mV and the latch's sigma over the integrator gain, added in quadrature, with the latch's sigma taken at the corner's sampler common mode between its figures at 1.1 V and 1.6 V. At tt the gain is 10.4 and the latch gives 0.18 mV, so the prediction is 1.007 mV, 7 % under the 30 samples. With the extracted latch sampler's 2.00 mV in place of the sizing code's 1.90 mV the prediction becomes 1.008 mV, because the pair gives nearly all of it.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Block offset (mV)
      - Block offset predicted sigma (mV)
    * - tt
-     - -0.027
      - 1.007
    * - ss_cold
-     - -0.032
      - 1.020
    * - ss_hot
-     - -0.051
      - 1.056
    * - ff_cold
-     - -0.017
      - 0.994
    * - ff_hot
-     - -0.027
      - 0.999
    * - sf
-     - -0.027
      - 1.007
    * - fs
-     - -0.027
      - 1.007
 
-The block offset without mismatch lies within 0.06 mV at every corner (row ``block_offset``, within 0.5 mV). Over 30 samples at tt it was 1.085 mV sigma, from -2.69 mV to 2.45 mV (row ``block_offset_sigma``, at most 1.5 mV), so the 6 mV rows stand 5.5 sigma from it. The sizing code predicts the block's sigma as the pair's 0.99 mV and the latch's sigma over the integrator gain, added in quadrature, with the latch's sigma taken at the corner's sampler common mode between its figures at 1.1 V and 1.6 V. At tt the gain is 10.4 and the latch gives 0.18 mV, so the prediction is 1.007 mV, 7 % under the 30 samples. With the extracted latch sampler's 2.00 mV in place of the sizing code's 1.90 mV the prediction becomes 1.008 mV, because the pair gives nearly all of it.
+The offsets of the 30 samples are drawn below from the logs of each sample in the sign-off run at commit ffd2fbf. The plot script fails unless their sigmas are those of ``spec/values.csv``.
 
-.. list-table::
-   :header-rows: 1
+.. image:: images/integrating_sampler_offsets.png
+   :alt: latch sampler offset at 1.1 V and 1.6 V and block offset of each of the 30 Monte Carlo samples at tt
 
-   * - Corner
-     - offset_mv at 1.1 V (mV)
-     - offset_mv at 1.6 V (mV)
-     - hysteresis_mv at 1.1 V (mV)
-     - hysteresis_mv at 1.6 V (mV)
-   * - tt
-     - 0.00
-     - -0.10
-     - 0.02
-     - 0.02
-   * - ss_cold
-     - 0.02
-     - -0.07
-     - 0.10
-     - 0.00
-   * - ss_hot
-     - 0.00
-     - -0.07
-     - 0.46
-     - 0.20
-   * - ff_cold
-     - 0.02
-     - -0.07
-     - 0.00
-     - 0.00
-   * - ff_hot
-     - 0.00
-     - -0.12
-     - 0.02
-     - 0.00
-   * - sf
-     - 0.00
-     - -0.10
-     - 0.02
-     - 0.02
-   * - fs
-     - 0.00
-     - -0.10
-     - 0.02
-     - 0.02
-
-The table gives the extracted latch sampler without mismatch (row ``sampler_systematic_offset``, within 5 mV, and row ``sampler_hysteresis``, within 1 mV). The offset search resolves to about 0.025 mV. Over 30 samples at tt the offset was 1.64 mV sigma at 1.1 V and 2.00 mV at 1.6 V (row ``sampler_offset``, at most 5 mV), and no sample showed more than 0.05 mV of hysteresis. The goal ``sampler_offset_to_prediction``, the worse sigma over the sizing code's 2.06 mV, was 0.970. With 100 samples, ``signoff sim signoff/integrating_sampler.toml offset --corner tt --samples 100`` on the extracted netlist gave 1.69 mV at 1.1 V, from -4.25 mV to 4.05 mV, and 2.09 mV at 1.6 V, from -5.05 mV to 4.81 mV, within 2 % of the prediction. That run was made on the change that adds the latch sampler's layout, which this one leaves as it was.
+The rows ``sampler_systematic_offset`` and ``sampler_hysteresis`` are taken on the extracted latch sampler without mismatch, and the offset search resolves to about 0.025 mV. No sample of the row ``sampler_offset`` showed more than 0.05 mV of hysteresis. The goal ``sampler_offset_to_prediction``, the worse sigma over the sizing code's 2.06 mV, was 0.970. With 100 samples, ``signoff sim signoff/integrating_sampler.toml offset --corner tt --samples 100`` on the extracted netlist gave 1.69 mV at 1.1 V, from -4.25 mV to 4.05 mV, and 2.09 mV at 1.6 V, from -5.05 mV to 4.81 mV, within 2 % of the prediction. That run was made on the change that adds the latch sampler's layout, which this one leaves as it was.
 
 Fresh seeds spread further. ``signoff sim signoff/integrating_sampler.toml offset --corner tt --samples 30 --seed N`` gave the following sigmas on the extracted latch sampler of commit 260ff4b, whose layout the later changes leave as they were. The 100-sample run was repeated on the same layout and gave the figures above.
 
@@ -418,22 +363,6 @@ Fresh seeds spread further. ``signoff sim signoff/integrating_sampler.toml offse
      - 1.096
 
 Seeds 52817 and 40961 miss the goal's bound of 1.2, and both stand as listed misses. The goal is kept, because a 30-sample sigma has a standard error of about 13 %, so a band of 20 % about the prediction is about 1.5 standard errors wide. The pooled sigma is taken about each draw's own mean, and it agrees with the root of the sum of (n - 1) times each draw's printed sigma squared, over 186. At 1.6 V it lies 9.6 % above the sizing code's prediction of 2.06 mV and 14.6 % above the 1.97 mV that the extracted shares below add up to. With a standard error of about 5 % for 190 samples, these are 1.9 and 2.8 standard errors.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - rejection_db, 1 cycle (dB)
-     - rejection_db, 4 cycles (dB)
-   * - tt
-     - 50.9
-     - 51.1
-   * - ss_hot
-     - 51.4
-     - 44.9
-   * - ff_cold
-     - 40.1
-     - 89.2
 
 Run time
 --------
@@ -476,7 +405,7 @@ The seconds per run below come from the times at which each run's deck and log w
      - 10.7
      - 13.3
 
-On the eight cores of the development machine the sign-off of commit 5a4b36a took 9 min 16 s, 40 minutes of processor time.
+On the eight cores of the development machine the sign-off of commit 5a4b36a took 9 min 16 s, 40 minutes of processor time. On the same machine ``make datasheet`` took 8 s for the sign-off run of commit ffd2fbf, the extraction of the top cell and the two ngspice runs of four bits included.
 
 A largest step of 1 ns in the ``offset`` bench would halve its run time, but it moved the thresholds of three Monte Carlo samples by 0.4 mV to 0.8 mV against 200 ps, so the bench keeps 200 ps. Against 100 ps those samples moved by 0.05 mV at most.
 
@@ -765,7 +694,67 @@ Over the 190 pooled samples the sigma at 1.6 V, 2.258 mV, lies 14.6 % above the 
 
 The extracted latch sampler decides later than its schematic. At ss_hot and a 1.6 V common mode the falling StrongARM output crosses 0.9 V 9.2 ns after the clock starts to rise for a 34.5 mV input and 11.7 ns for 6 mV, and DOUT follows at 14.0 ns to 15.2 ns and 16.2 ns to 17.6 ns.
 
+Views
+-----
+
+The LEF abstract of every cell in ``lef/`` is written by ``habitgrid.abstract`` from the cell's GDS. Each pin takes its direction and use from the port table of its kind of cell in ``habitgrid.ports``, and every metal from li1 to met4 that the cell uses is obstructed over the whole cell but for its pins, so a router reaches the block at its pins only. ``signoff run`` rebuilds every abstract and compares it with the committed one. The top cell's pins are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Use
+     - Layer
+   * - VDD
+     - INOUT
+     - POWER
+     - met4
+   * - VSS
+     - INOUT
+     - GROUND
+     - met4
+   * - INP, INN, IBIAS
+     - INPUT
+     - SIGNAL
+     - met4
+   * - CLK
+     - INPUT
+     - SIGNAL
+     - met3
+   * - DOUT
+     - OUTPUT
+     - SIGNAL
+     - met3
+
+The behavioural model ``verilog/integrating_sampler.v`` is written for Icarus Verilog with ``-g2012``. Its ports are those of the schematic in the same order. INP and INN are ``real`` ports in volts and IBIAS a ``real`` port in amperes, VDD and VSS are wires that must stand at 1 and 0, and CLK and DOUT are logic. While CLK is low the model integrates INP minus INN minus OFFSET over time. At each rising edge DOUT becomes unknown, and DOUT_VALID later it takes the sign of the integral, high when the integral is positive. DOUT stays unknown before the first rising edge that ends a whole low phase, after an integral of exactly zero, and while a supply is off or IBIAS lies outside the range of the corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - DOUT_VALID
+     - 1000 ns
+     - time from a rising edge to a valid DOUT
+   * - OFFSET
+     - 0 V
+     - input offset of the block
+   * - BIAS_NOMINAL
+     - 20 nA
+     - bias current
+   * - BIAS_LEAST, BIAS_GREATEST
+     - 0.7, 1.3
+     - range of IBIAS as fractions of BIAS_NOMINAL, outside which DOUT is unknown
+
+DOUT_VALID is the delay from which the pattern bench reads DOUT, and the circuit decides within 30 ns of the edge, as the table under Timing shows, so a design that reads DOUT earlier than 1 us after the edge is outside what the rows check. A rising edge that comes within DOUT_VALID of the one before it takes the place of that edge's decision, so DOUT stays unknown until DOUT_VALID after the later edge. The model has no noise and no offset of its own, and a simulation of mismatch sets OFFSET from the row ``block_offset_sigma``.
+
+``tests/test_verilog_model.py`` compiles the model with the testbench ``verilog/integrating_sampler_testbench.v`` and drives it from a stimulus file, a line per change with the time in ns, CLK, INP and INN, which ``python -m habitgrid.stimulus`` writes from the sources of ``benches/pattern.sp``. The testbench reads DOUT over the pattern bench's window of each bit and prints the same lowest and highest figures. They must fall on the same side of half the supply as those of the pattern bench at tt in the sign-off run of the CI run at commit ffd2fbf, whose log is committed as ``tests/cases/signoff_pattern_tt_vid_6mv.txt``, and all 32 bits agree. With INP and INN swapped in the stimulus all 32 bits must differ. A garbled line or a line cut short stops the testbench with the file and the line number, and so does a missing file. The tests also take the integral over 49.93 us of low phase against a hand calculation, the offset 0.1 mV to either side of the input, the bias 0.1 nA to either side of each end of its range, a first bit that starts with CLK low, and two rising edges 500 ns apart.
+
+The datasheet tables under Results and the plots are described there.
+
 Not run
 -------
 
-The density rules are not checked, and the antenna check of ``make antenna`` leaves out poly, which Magic does not check. The LEF gives every signal pin the direction INOUT, there is no behavioural model, and the tables here are typed from the runs they name rather than written from a report.
+The density rules are not checked, and the antenna check of ``make antenna`` leaves out poly, which Magic does not check. The behavioural model is compared with the pattern bench at tt only, and not with the ripple, sine or offset benches. The plots are drawn by ``make datasheet``, which CI does not run, and the checks of the plot script are tested on cases in ``tests/test_datasheet_plots.py``. The tables of bench figures that are not rows, and the tables of runs other than the named sign-off run, are typed from the runs they name.

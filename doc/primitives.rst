@@ -504,7 +504,7 @@ A parameter outside its range raises ``ParameterError`` naming the parameter, th
 Where klayout.db draws
 ----------------------
 
-laygo2 holds every shape of the templates and cells, but three steps are done with klayout.db. The GDS is written by ``habitgrid.tech.draw.write_gds``, because laygo2's own GDS output needs gdspy, which is not used here; the same function draws the pin purpose shapes and the text labels of the ports. The LEF abstract is written by ``habitgrid.abstract`` from the GDS, with pins and obstructions on li1 to met4. The pictures below are drawn by ``habitgrid.images`` with klayout.lay. The MIM capacitor adds no step of its own. Its capm, via3 and met4 shapes are laygo2 rectangles like those of the other layers, and ``write_gds`` maps them through the layer map. The logic cells add none either, and neither do the blocks, which place their cells as laygo2 virtual instances and add their wiring as laygo2 rectangles. ``write_gds`` opens the instances itself rather than through laygo2's ``get_element_position``, which has no R180 transform, and the latch sampler turns its left middle cell by R180.
+laygo2 holds every shape of the templates and cells, but three steps are done with klayout.db. The GDS is written by ``habitgrid.tech.draw.write_gds``, because laygo2's own GDS output needs gdspy, which is not used here; the same function draws the pin purpose shapes and the text labels of the ports. The LEF abstract is written by ``habitgrid.abstract`` from the GDS. Each pin takes its direction and use from the port table of its kind of cell in ``habitgrid.ports``, VDD and VSS being INOUT with USE POWER and USE GROUND, and every metal from li1 to met4 that the cell uses is obstructed over the whole cell but for the pins on it. The pictures below are drawn by ``habitgrid.images`` with klayout.lay. The MIM capacitor adds no step of its own. Its capm, via3 and met4 shapes are laygo2 rectangles like those of the other layers, and ``write_gds`` maps them through the layer map. The logic cells add none either, and neither do the blocks, which place their cells as laygo2 virtual instances and add their wiring as laygo2 rectangles. ``write_gds`` opens the instances itself rather than through laygo2's ``get_element_position``, which has no R180 transform, and the latch sampler turns its left middle cell by R180.
 
 Signed-off cells
 ----------------

@@ -2,10 +2,10 @@
 
 import klayout.db as kdb
 
+from habitgrid.ports import pin
 from habitgrid.tech.layers import gds_number
 
 METALS = {"li1": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
-SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 
 
 def _um(value):
@@ -27,8 +27,12 @@ def _polygons(region):
     return boxes
 
 
-def abstract(gds_path, cell_name, ports):
-    """The LEF text of one cell: size, a PIN per port on its labelled pin shapes, the rest of the metal as OBS."""
+def abstract(gds_path, cell_name, ports, kind):
+    """The LEF text of one cell: size, a PIN per port on its labelled pin shapes, and OBS over each metal it uses.
+
+    The directions come from the port table of the cell's kind.
+    """
+    directions = {port: pin(kind, port) for port in ports}
     layout = kdb.Layout()
     layout.read(str(gds_path))
     cell = layout.cell(cell_name)
@@ -57,21 +61,22 @@ def abstract(gds_path, cell_name, ports):
     if missing:
         raise ValueError(f"{cell_name}: ports without a labelled pin shape: {missing}")
     for name in ports:
-        use = SUPPLIES.get(name, "SIGNAL")
-        direction = "INOUT"
+        direction, use = directions[name]
         lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
         for metal, region in pins[name].items():
             lines.append(f"      LAYER {metal} ;")
             lines += [f"        {_rect(box)}" for box in _polygons(region)]
         lines += ["    END", f"  END {name}"]
+    # every metal that the cell uses is blocked over the whole cell but for its pins, so that a router
+    # reaches a pin only on its own shape
     lines.append("  OBS")
+    whole = kdb.Region(kdb.Box(0, 0, origin.width(), origin.height()))
     for metal in METALS:
         drawn = kdb.Region(cell.shapes(layout.layer(*gds_number(metal)))).transformed(shift)
-        covered = sum((pins[name].get(metal, kdb.Region()) for name in ports), kdb.Region())
-        rest = drawn - covered
-        if rest.is_empty():
+        if drawn.is_empty():
             continue
+        covered = sum((pins[name].get(metal, kdb.Region()) for name in ports), kdb.Region())
         lines.append(f"    LAYER {metal} ;")
-        lines += [f"      {_rect(box)}" for box in _polygons(rest)]
+        lines += [f"      {_rect(box)}" for box in _polygons(whole - covered)]
     lines += ["  END", f"END {cell_name}"]
     return "\n".join(["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', *lines, "END LIBRARY", ""])

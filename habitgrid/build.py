@@ -6,6 +6,7 @@ from pathlib import Path
 
 from habitgrid.abstract import abstract
 from habitgrid.netlist.primitives import SizesError, load
+from habitgrid.ports import PortError
 from habitgrid.primitives.library import KINDS
 from habitgrid.tech.draw import write_gds
 from habitgrid.tech.mos import ParameterError
@@ -42,12 +43,16 @@ def layout(name, spec):
     return KINDS[kind](name, **{key: spec[key] for key in PARAMETERS[kind]})
 
 
-def write_views(design, name, ports, gds_folder, lef_folder):
+def write_views(design, name, ports, kind, gds_folder, lef_folder):
     """The GDS and the LEF abstract of one cell, written into their folders."""
     Path(gds_folder).mkdir(parents=True, exist_ok=True)
     Path(lef_folder).mkdir(parents=True, exist_ok=True)
     gds = write_gds(design, Path(gds_folder) / f"{name}.gds")
-    Path(lef_folder, f"{name}.lef").write_text(abstract(gds, name, ports))
+    try:
+        text = abstract(gds, name, ports, kind)
+    except PortError as error:
+        raise SystemExit(f"{name}: {error}") from None
+    Path(lef_folder, f"{name}.lef").write_text(text)
     return gds
 
 
@@ -68,7 +73,7 @@ def block_command(description, name, ports, make, needs, argv=None):
         design = make(cells)
     except ParameterError as error:
         raise SystemExit(f"{name}: {error}") from None
-    gds = write_views(design, name, ports, args.gds, args.lef)
+    gds = write_views(design, name, ports, name, args.gds, args.lef)
     print(f"{name}: {gds}")
     return 0
 
@@ -89,7 +94,7 @@ def main(argv=None):
             design = layout(name, cells[name])
         except ParameterError as error:
             raise SystemExit(f"{name}: {error}") from None
-        gds = write_views(design, name, cells[name]["ports"], args.gds, args.lef)
+        gds = write_views(design, name, cells[name]["ports"], cells[name]["primitive"], args.gds, args.lef)
         print(f"{name}: {gds}")
     return 0
 

@@ -7,7 +7,7 @@ MACRO capacitor_largest
   ORIGIN 0.000 0.000 ;
   SIZE 30.880 BY 30.880 ;
   PIN TOP
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
@@ -15,7 +15,7 @@ MACRO capacitor_largest
     END
   END TOP
   PIN BOTTOM
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met3 ;
@@ -24,12 +24,13 @@ MACRO capacitor_largest
   END BOTTOM
   OBS
     LAYER met3 ;
-      RECT 0.600 0.000 30.880 14.890 ;
+      RECT 0.000 0.000 30.880 14.890 ;
       RECT 0.400 14.890 30.880 15.390 ;
-      RECT 0.600 15.390 30.880 30.280 ;
+      RECT 0.000 15.390 30.880 30.880 ;
     LAYER met4 ;
-      RECT 0.815 0.215 30.665 30.065 ;
-      RECT 15.490 30.065 15.990 30.480 ;
+      RECT 0.000 0.000 30.880 30.480 ;
+      RECT 0.000 30.480 15.490 30.880 ;
+      RECT 15.990 30.480 30.880 30.880 ;
   END
 END capacitor_largest
 END LIBRARY

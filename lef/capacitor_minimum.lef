@@ -7,7 +7,7 @@ MACRO capacitor_minimum
   ORIGIN 0.000 0.000 ;
   SIZE 1.880 BY 1.880 ;
   PIN TOP
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
@@ -15,7 +15,7 @@ MACRO capacitor_minimum
     END
   END TOP
   PIN BOTTOM
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met3 ;
@@ -24,12 +24,13 @@ MACRO capacitor_minimum
   END BOTTOM
   OBS
     LAYER met3 ;
-      RECT 0.600 0.000 1.880 0.390 ;
+      RECT 0.000 0.000 1.880 0.390 ;
       RECT 0.400 0.390 1.880 0.890 ;
-      RECT 0.600 0.890 1.880 1.280 ;
+      RECT 0.000 0.890 1.880 1.880 ;
     LAYER met4 ;
-      RECT 0.815 0.215 1.665 1.065 ;
-      RECT 0.990 1.065 1.490 1.480 ;
+      RECT 0.000 0.000 1.880 1.480 ;
+      RECT 0.000 1.480 0.990 1.880 ;
+      RECT 1.490 1.480 1.880 1.880 ;
   END
 END capacitor_minimum
 END LIBRARY

@@ -7,7 +7,7 @@ MACRO integration_capacitor
   ORIGIN 0.000 0.000 ;
   SIZE 25.225 BY 25.225 ;
   PIN TOP
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
@@ -15,7 +15,7 @@ MACRO integration_capacitor
     END
   END TOP
   PIN BOTTOM
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met3 ;
@@ -24,12 +24,13 @@ MACRO integration_capacitor
   END BOTTOM
   OBS
     LAYER met3 ;
-      RECT 0.600 0.000 25.225 12.060 ;
+      RECT 0.000 0.000 25.225 12.060 ;
       RECT 0.400 12.060 25.225 12.560 ;
-      RECT 0.600 12.560 25.225 24.625 ;
+      RECT 0.000 12.560 25.225 25.225 ;
     LAYER met4 ;
-      RECT 0.815 0.215 25.010 24.410 ;
-      RECT 12.660 24.410 13.160 24.825 ;
+      RECT 0.000 0.000 25.225 24.825 ;
+      RECT 0.000 24.825 12.660 25.225 ;
+      RECT 13.160 24.825 25.225 25.225 ;
   END
 END integration_capacitor
 END LIBRARY

@@ -7,7 +7,7 @@ MACRO nmos_row
   ORIGIN 0.000 0.000 ;
   SIZE 9.065 BY 6.340 ;
   PIN D
-    DIRECTION INOUT ;
+    DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
@@ -15,7 +15,7 @@ MACRO nmos_row
     END
   END D
   PIN G
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
@@ -23,7 +23,7 @@ MACRO nmos_row
     END
   END G
   PIN S
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
@@ -40,36 +40,22 @@ MACRO nmos_row
   END VSS
   OBS
     LAYER li1 ;
-      RECT 2.595 1.155 3.240 1.485 ;
-      RECT 2.595 1.485 2.765 2.820 ;
-      RECT 3.380 1.810 3.550 2.820 ;
-      RECT 4.160 1.810 4.330 2.820 ;
-      RECT 4.940 1.810 5.110 2.820 ;
-      RECT 5.720 1.810 5.890 2.820 ;
-      RECT 6.500 1.810 6.670 2.820 ;
-      RECT 6.810 1.155 7.455 1.485 ;
-      RECT 7.285 1.485 7.455 2.820 ;
-      RECT 3.690 3.145 7.885 3.475 ;
-      RECT 1.400 0.125 8.940 0.535 ;
-      RECT 1.400 0.535 1.810 5.805 ;
-      RECT 8.530 0.535 8.940 5.805 ;
-      RECT 1.400 5.805 8.940 6.215 ;
+      RECT 0.000 0.000 9.065 6.340 ;
     LAYER met1 ;
-      RECT 2.550 0.535 2.810 2.820 ;
-      RECT 7.240 0.535 7.500 2.820 ;
-      RECT 7.670 3.100 7.930 4.205 ;
-      RECT 4.115 1.810 4.375 4.705 ;
-      RECT 5.675 1.810 5.935 4.705 ;
-      RECT 3.335 1.810 3.595 5.205 ;
-      RECT 4.895 1.810 5.155 5.205 ;
-      RECT 6.455 1.810 6.715 5.205 ;
-      RECT 1.400 0.535 1.810 5.805 ;
-      RECT 8.530 0.535 8.940 5.805 ;
-      RECT 1.400 5.805 8.940 6.215 ;
+      RECT 0.000 0.000 9.065 0.125 ;
+      RECT 0.000 0.125 1.400 0.535 ;
+      RECT 8.940 0.125 9.065 0.535 ;
+      RECT 0.000 0.535 9.065 6.340 ;
     LAYER met2 ;
-      RECT 1.200 3.820 8.000 4.120 ;
-      RECT 0.400 4.320 6.005 4.620 ;
-      RECT 1.200 4.820 6.785 5.120 ;
+      RECT 0.000 0.000 9.065 3.820 ;
+      RECT 0.000 3.820 0.800 4.120 ;
+      RECT 1.200 3.820 9.065 4.120 ;
+      RECT 0.000 4.120 9.065 4.320 ;
+      RECT 0.400 4.320 9.065 4.620 ;
+      RECT 0.000 4.620 9.065 4.820 ;
+      RECT 0.000 4.820 0.800 5.120 ;
+      RECT 1.200 4.820 9.065 5.120 ;
+      RECT 0.000 5.120 9.065 6.340 ;
   END
 END nmos_row
 END LIBRARY

@@ -7,7 +7,7 @@ MACRO pair_odd
   ORIGIN 0.000 0.000 ;
   SIZE 11.405 BY 6.785 ;
   PIN DP
-    DIRECTION INOUT ;
+    DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
@@ -15,7 +15,7 @@ MACRO pair_odd
     END
   END DP
   PIN DN
-    DIRECTION INOUT ;
+    DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
@@ -23,7 +23,7 @@ MACRO pair_odd
     END
   END DN
   PIN GP
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
@@ -31,7 +31,7 @@ MACRO pair_odd
     END
   END GP
   PIN GN
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
@@ -39,7 +39,7 @@ MACRO pair_odd
     END
   END GN
   PIN S
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
@@ -56,48 +56,27 @@ MACRO pair_odd
   END VSS
   OBS
     LAYER li1 ;
-      RECT 4.315 1.180 7.365 1.510 ;
-      RECT 4.745 1.885 4.915 2.215 ;
-      RECT 5.180 1.885 5.350 2.215 ;
-      RECT 5.610 1.885 5.780 2.215 ;
-      RECT 6.040 1.885 6.210 2.215 ;
-      RECT 6.470 1.885 6.640 2.215 ;
-      RECT 6.900 1.885 7.070 2.215 ;
-      RECT 7.335 1.885 7.505 2.215 ;
-      RECT 2.595 1.885 2.765 2.590 ;
-      RECT 3.035 1.885 3.205 2.590 ;
-      RECT 2.595 2.590 3.205 2.920 ;
-      RECT 4.885 2.590 7.935 2.920 ;
-      RECT 9.475 1.885 9.645 2.590 ;
-      RECT 9.915 1.885 10.085 2.590 ;
-      RECT 9.475 2.590 10.085 2.920 ;
-      RECT 1.400 0.125 11.280 0.535 ;
-      RECT 1.400 0.535 1.810 6.250 ;
-      RECT 10.870 0.535 11.280 6.250 ;
-      RECT 1.400 6.250 11.280 6.660 ;
+      RECT 0.000 0.000 11.405 6.785 ;
     LAYER met1 ;
-      RECT 2.550 0.535 2.810 2.215 ;
-      RECT 2.990 0.535 3.250 2.215 ;
-      RECT 9.430 0.535 9.690 2.215 ;
-      RECT 9.870 0.535 10.130 2.215 ;
-      RECT 7.720 2.545 7.980 3.650 ;
-      RECT 4.700 1.885 4.960 4.150 ;
-      RECT 6.425 1.885 6.685 4.150 ;
-      RECT 5.135 1.885 5.395 4.650 ;
-      RECT 5.995 1.885 6.255 4.650 ;
-      RECT 6.855 1.885 7.115 4.650 ;
-      RECT 5.565 1.885 5.825 5.150 ;
-      RECT 7.290 1.885 7.550 5.150 ;
-      RECT 4.270 1.135 4.530 5.650 ;
-      RECT 1.400 0.535 1.810 6.250 ;
-      RECT 10.870 0.535 11.280 6.250 ;
-      RECT 1.400 6.250 11.280 6.660 ;
+      RECT 0.000 0.000 11.405 0.125 ;
+      RECT 0.000 0.125 1.400 0.535 ;
+      RECT 11.280 0.125 11.405 0.535 ;
+      RECT 0.000 0.535 11.405 6.785 ;
     LAYER met2 ;
-      RECT 1.200 3.265 8.050 3.565 ;
-      RECT 0.400 3.765 8.050 4.065 ;
-      RECT 1.200 4.265 8.050 4.565 ;
-      RECT 0.400 4.765 8.050 5.065 ;
-      RECT 1.200 5.265 8.050 5.565 ;
+      RECT 0.000 0.000 11.405 3.265 ;
+      RECT 0.000 3.265 0.800 3.565 ;
+      RECT 1.200 3.265 11.405 3.565 ;
+      RECT 0.000 3.565 11.405 3.765 ;
+      RECT 0.400 3.765 11.405 4.065 ;
+      RECT 0.000 4.065 11.405 4.265 ;
+      RECT 0.000 4.265 0.800 4.565 ;
+      RECT 1.200 4.265 11.405 4.565 ;
+      RECT 0.000 4.565 11.405 4.765 ;
+      RECT 0.400 4.765 11.405 5.065 ;
+      RECT 0.000 5.065 11.405 5.265 ;
+      RECT 0.000 5.265 0.800 5.565 ;
+      RECT 1.200 5.265 11.405 5.565 ;
+      RECT 0.000 5.565 11.405 6.785 ;
   END
 END pair_odd
 END LIBRARY

@@ -7,7 +7,7 @@ MACRO pmos_row
   ORIGIN 0.000 0.000 ;
   SIZE 8.285 BY 9.520 ;
   PIN D
-    DIRECTION INOUT ;
+    DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
@@ -15,7 +15,7 @@ MACRO pmos_row
     END
   END D
   PIN G
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
@@ -23,7 +23,7 @@ MACRO pmos_row
     END
   END G
   PIN S
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
@@ -48,39 +48,25 @@ MACRO pmos_row
   END VSS
   OBS
     LAYER li1 ;
-      RECT 3.685 2.245 4.155 2.575 ;
-      RECT 3.685 2.575 3.855 4.920 ;
-      RECT 4.120 2.890 4.290 4.920 ;
-      RECT 4.550 2.890 4.720 4.920 ;
-      RECT 4.980 2.890 5.150 4.920 ;
-      RECT 5.115 2.245 5.585 2.575 ;
-      RECT 5.415 2.575 5.585 4.920 ;
-      RECT 4.255 5.235 6.015 5.565 ;
-      RECT 2.490 1.215 7.070 1.625 ;
-      RECT 2.490 1.625 2.900 7.895 ;
-      RECT 6.660 1.625 7.070 7.895 ;
-      RECT 2.490 7.895 7.070 8.305 ;
-      RECT 1.400 0.125 8.160 0.535 ;
-      RECT 1.400 0.535 1.810 8.985 ;
-      RECT 7.750 0.535 8.160 8.985 ;
-      RECT 1.400 8.985 8.160 9.395 ;
+      RECT 0.000 0.000 8.285 9.520 ;
     LAYER met1 ;
-      RECT 3.640 1.625 3.900 4.950 ;
-      RECT 5.370 1.625 5.630 4.950 ;
-      RECT 5.800 5.190 6.060 6.295 ;
-      RECT 4.505 2.860 4.765 6.795 ;
-      RECT 4.075 2.860 4.335 7.295 ;
-      RECT 4.935 2.860 5.195 7.295 ;
-      RECT 2.490 1.625 2.900 7.895 ;
-      RECT 6.660 1.625 7.070 7.895 ;
-      RECT 2.490 7.895 7.070 8.305 ;
-      RECT 1.400 0.535 1.810 8.985 ;
-      RECT 7.750 0.535 8.160 8.985 ;
-      RECT 1.400 8.985 8.160 9.395 ;
+      RECT 0.000 0.000 8.285 0.125 ;
+      RECT 0.000 0.125 1.400 0.535 ;
+      RECT 8.160 0.125 8.285 0.535 ;
+      RECT 0.000 0.535 8.285 1.215 ;
+      RECT 0.000 1.215 2.490 1.625 ;
+      RECT 7.070 1.215 8.285 1.625 ;
+      RECT 0.000 1.625 8.285 9.520 ;
     LAYER met2 ;
-      RECT 1.200 5.910 6.130 6.210 ;
-      RECT 0.400 6.410 4.835 6.710 ;
-      RECT 1.200 6.910 5.265 7.210 ;
+      RECT 0.000 0.000 8.285 5.910 ;
+      RECT 0.000 5.910 0.800 6.210 ;
+      RECT 1.200 5.910 8.285 6.210 ;
+      RECT 0.000 6.210 8.285 6.410 ;
+      RECT 0.400 6.410 8.285 6.710 ;
+      RECT 0.000 6.710 8.285 6.910 ;
+      RECT 0.000 6.910 0.800 7.210 ;
+      RECT 1.200 6.910 8.285 7.210 ;
+      RECT 0.000 7.210 8.285 9.520 ;
   END
 END pmos_row
 END LIBRARY

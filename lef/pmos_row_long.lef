@@ -7,7 +7,7 @@ MACRO pmos_row_long
   ORIGIN 0.000 0.000 ;
   SIZE 31.625 BY 7.390 ;
   PIN D
-    DIRECTION INOUT ;
+    DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
@@ -15,7 +15,7 @@ MACRO pmos_row_long
     END
   END D
   PIN G
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
@@ -23,7 +23,7 @@ MACRO pmos_row_long
     END
   END G
   PIN S
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
@@ -48,45 +48,25 @@ MACRO pmos_row_long
   END VSS
   OBS
     LAYER li1 ;
-      RECT 9.705 2.400 9.875 2.730 ;
-      RECT 13.990 2.400 14.160 2.730 ;
-      RECT 18.270 2.400 18.440 2.730 ;
-      RECT 22.555 2.400 22.725 2.730 ;
-      RECT 3.685 2.400 3.855 3.105 ;
-      RECT 7.975 2.400 8.145 3.105 ;
-      RECT 3.685 3.105 8.145 3.435 ;
-      RECT 11.770 3.105 23.155 3.435 ;
-      RECT 24.755 2.400 24.925 3.105 ;
-      RECT 29.045 2.400 29.215 3.105 ;
-      RECT 24.755 3.105 29.215 3.435 ;
-      RECT 2.490 1.215 30.410 1.625 ;
-      RECT 2.490 1.625 2.900 5.765 ;
-      RECT 30.000 1.625 30.410 5.765 ;
-      RECT 2.490 5.765 30.410 6.175 ;
-      RECT 1.400 0.125 31.500 0.535 ;
-      RECT 1.400 0.535 1.810 6.855 ;
-      RECT 31.090 0.535 31.500 6.855 ;
-      RECT 1.400 6.855 31.500 7.265 ;
+      RECT 0.000 0.000 31.625 7.390 ;
     LAYER met1 ;
-      RECT 3.640 1.625 3.900 2.730 ;
-      RECT 7.930 1.625 8.190 2.730 ;
-      RECT 24.710 1.625 24.970 2.730 ;
-      RECT 29.000 1.625 29.260 2.730 ;
-      RECT 22.940 3.060 23.200 4.165 ;
-      RECT 13.945 2.400 14.205 4.665 ;
-      RECT 22.510 2.400 22.770 4.665 ;
-      RECT 9.660 2.400 9.920 5.165 ;
-      RECT 18.225 2.400 18.485 5.165 ;
-      RECT 2.490 1.625 2.900 5.765 ;
-      RECT 30.000 1.625 30.410 5.765 ;
-      RECT 2.490 5.765 30.410 6.175 ;
-      RECT 1.400 0.535 1.810 6.855 ;
-      RECT 31.090 0.535 31.500 6.855 ;
-      RECT 1.400 6.855 31.500 7.265 ;
+      RECT 0.000 0.000 31.625 0.125 ;
+      RECT 0.000 0.125 1.400 0.535 ;
+      RECT 31.500 0.125 31.625 0.535 ;
+      RECT 0.000 0.535 31.625 1.215 ;
+      RECT 0.000 1.215 2.490 1.625 ;
+      RECT 30.410 1.215 31.625 1.625 ;
+      RECT 0.000 1.625 31.625 7.390 ;
     LAYER met2 ;
-      RECT 1.200 3.780 23.270 4.080 ;
-      RECT 0.400 4.280 22.840 4.580 ;
-      RECT 1.200 4.780 18.555 5.080 ;
+      RECT 0.000 0.000 31.625 3.780 ;
+      RECT 0.000 3.780 0.800 4.080 ;
+      RECT 1.200 3.780 31.625 4.080 ;
+      RECT 0.000 4.080 31.625 4.280 ;
+      RECT 0.400 4.280 31.625 4.580 ;
+      RECT 0.000 4.580 31.625 4.780 ;
+      RECT 0.000 4.780 0.800 5.080 ;
+      RECT 1.200 4.780 31.625 5.080 ;
+      RECT 0.000 5.080 31.625 7.390 ;
   END
 END pmos_row_long
 END LIBRARY

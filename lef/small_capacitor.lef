@@ -7,7 +7,7 @@ MACRO small_capacitor
   ORIGIN 0.000 0.000 ;
   SIZE 7.800 BY 7.800 ;
   PIN TOP
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
@@ -15,7 +15,7 @@ MACRO small_capacitor
     END
   END TOP
   PIN BOTTOM
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met3 ;
@@ -24,12 +24,13 @@ MACRO small_capacitor
   END BOTTOM
   OBS
     LAYER met3 ;
-      RECT 0.600 0.000 7.800 3.350 ;
+      RECT 0.000 0.000 7.800 3.350 ;
       RECT 0.400 3.350 7.800 3.850 ;
-      RECT 0.600 3.850 7.800 7.200 ;
+      RECT 0.000 3.850 7.800 7.800 ;
     LAYER met4 ;
-      RECT 0.815 0.215 7.585 6.985 ;
-      RECT 3.950 6.985 4.450 7.400 ;
+      RECT 0.000 0.000 7.800 7.400 ;
+      RECT 0.000 7.400 3.950 7.800 ;
+      RECT 4.450 7.400 7.800 7.800 ;
   END
 END small_capacitor
 END LIBRARY

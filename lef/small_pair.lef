@@ -7,7 +7,7 @@ MACRO small_pair
   ORIGIN 0.000 0.000 ;
   SIZE 12.355 BY 7.365 ;
   PIN DP
-    DIRECTION INOUT ;
+    DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
@@ -15,7 +15,7 @@ MACRO small_pair
     END
   END DP
   PIN DN
-    DIRECTION INOUT ;
+    DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
@@ -23,7 +23,7 @@ MACRO small_pair
     END
   END DN
   PIN GP
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
@@ -31,7 +31,7 @@ MACRO small_pair
     END
   END GP
   PIN GN
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
@@ -39,7 +39,7 @@ MACRO small_pair
     END
   END GN
   PIN S
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
@@ -56,40 +56,27 @@ MACRO small_pair
   END VSS
   OBS
     LAYER li1 ;
-      RECT 2.455 1.180 8.900 1.510 ;
-      RECT 4.170 1.835 4.340 2.845 ;
-      RECT 5.450 1.835 5.620 2.845 ;
-      RECT 6.730 1.835 6.900 2.845 ;
-      RECT 8.010 1.835 8.180 2.845 ;
-      RECT 9.290 1.835 9.460 2.845 ;
-      RECT 9.850 1.180 10.745 1.510 ;
-      RECT 10.575 1.510 10.745 2.845 ;
-      RECT 2.885 1.835 3.055 3.170 ;
-      RECT 2.885 3.170 3.780 3.500 ;
-      RECT 4.730 3.170 11.175 3.500 ;
-      RECT 1.400 0.125 12.230 0.535 ;
-      RECT 1.400 0.535 1.810 6.830 ;
-      RECT 11.820 0.535 12.230 6.830 ;
-      RECT 1.400 6.830 12.230 7.240 ;
+      RECT 0.000 0.000 12.355 7.365 ;
     LAYER met1 ;
-      RECT 2.840 0.535 3.100 2.845 ;
-      RECT 10.530 0.535 10.790 2.845 ;
-      RECT 10.960 3.125 11.220 4.230 ;
-      RECT 5.405 1.835 5.665 4.730 ;
-      RECT 4.125 1.835 4.385 5.230 ;
-      RECT 6.685 1.835 6.945 5.230 ;
-      RECT 9.245 1.835 9.505 5.230 ;
-      RECT 7.965 1.835 8.225 5.730 ;
-      RECT 2.410 1.135 2.670 6.230 ;
-      RECT 1.400 0.535 1.810 6.830 ;
-      RECT 11.820 0.535 12.230 6.830 ;
-      RECT 1.400 6.830 12.230 7.240 ;
+      RECT 0.000 0.000 12.355 0.125 ;
+      RECT 0.000 0.125 1.400 0.535 ;
+      RECT 12.230 0.125 12.355 0.535 ;
+      RECT 0.000 0.535 12.355 7.365 ;
     LAYER met2 ;
-      RECT 1.200 3.845 11.290 4.145 ;
-      RECT 0.400 4.345 11.290 4.645 ;
-      RECT 1.200 4.845 11.290 5.145 ;
-      RECT 0.400 5.345 11.290 5.645 ;
-      RECT 1.200 5.845 11.290 6.145 ;
+      RECT 0.000 0.000 12.355 3.845 ;
+      RECT 0.000 3.845 0.800 4.145 ;
+      RECT 1.200 3.845 12.355 4.145 ;
+      RECT 0.000 4.145 12.355 4.345 ;
+      RECT 0.400 4.345 12.355 4.645 ;
+      RECT 0.000 4.645 12.355 4.845 ;
+      RECT 0.000 4.845 0.800 5.145 ;
+      RECT 1.200 4.845 12.355 5.145 ;
+      RECT 0.000 5.145 12.355 5.345 ;
+      RECT 0.400 5.345 12.355 5.645 ;
+      RECT 0.000 5.645 12.355 5.845 ;
+      RECT 0.000 5.845 0.800 6.145 ;
+      RECT 1.200 5.845 12.355 6.145 ;
+      RECT 0.000 6.145 12.355 7.365 ;
   END
 END small_pair
 END LIBRARY

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-TOOLS = ["ngspice", "magic", "netgen", "klayout", "signoff"]
+TOOLS = ["ngspice", "magic", "netgen", "klayout", "signoff", "iverilog", "vvp"]
 
 
 def stub(folder, name, body):

@@ -224,7 +224,7 @@ def test_enclosure_measure_catches_a_short_margin(tmp_path, monkeypatch):
 
 def test_ports_lie_on_their_own_metals(tmp_path):
     gds = write_gds(mim.mim_capacitor("plate", 6.92, 6.92), tmp_path / "plate.gds")
-    text = abstract(gds, "plate", mim.PORTS)
+    text = abstract(gds, "plate", mim.PORTS, "mim_capacitor")
     top = text.split("  PIN TOP\n", 1)[1].split("  END TOP", 1)[0]
     bottom = text.split("  PIN BOTTOM\n", 1)[1].split("  END BOTTOM", 1)[0]
     assert re.findall(r"LAYER (\S+) ;", top) == ["met4"] and re.findall(r"LAYER (\S+) ;", bottom) == ["met3"]

@@ -9,6 +9,7 @@ from habitgrid import build
 from habitgrid.abstract import abstract
 from habitgrid.checks import rings
 from habitgrid.netlist import primitives as netlist
+from habitgrid.ports import PortError
 from habitgrid.primitives import library, logic
 from habitgrid.tech.draw import write_gds
 from habitgrid.tech.layers import gds_number
@@ -383,7 +384,7 @@ def lef_pins(text):
 def test_abstract_pin_per_port_and_size(cell, tmp_path):
     ports = sorted({item.netname for _, item in cell.design.items() if isinstance(item, physical.Pin)})
     assert body_net_name(cell) in ports
-    text = abstract(cell.gds, cell.name, ports)
+    text = abstract(cell.gds, cell.name, ports, cell.kind)
     assert sorted(lef_pins(text)) == ports
     for port in ports:
         block = text.split(f"  PIN {port}\n", 1)[1].split(f"  END {port}\n", 1)[0]
@@ -396,21 +397,62 @@ def test_abstract_pin_per_port_and_size(cell, tmp_path):
 
 def test_abstract_of_logic_cell_names_its_ports(logic_cell):
     ports = logic.ports(logic_cell.kind)
-    text = abstract(logic_cell.gds, logic_cell.name, ports)
+    text = abstract(logic_cell.gds, logic_cell.name, ports, logic_cell.kind)
     assert lef_pins(text) == ports
     assert "USE POWER" in text.split("  PIN VDD\n")[1].split("  END VDD")[0]
     assert "USE GROUND" in text.split("  PIN VSS\n")[1].split("  END VSS")[0]
 
 
+def pin_block(text, port):
+    return text.split(f"  PIN {port}\n")[1].split(f"  END {port}")[0]
+
+
 def test_abstract_of_row_names_its_ports(cells):
-    text = abstract(cells["nmos_row"].gds, "nmos_row", ["D", "G", "S", "VSS"])
+    text = abstract(cells["nmos_row"].gds, "nmos_row", ["D", "G", "S", "VSS"], "mos_row")
     assert lef_pins(text) == ["D", "G", "S", "VSS"]
-    assert "USE GROUND" in text.split("  PIN VSS\n")[1].split("  END VSS")[0]
+    assert "USE GROUND" in pin_block(text, "VSS")
+
+
+@pytest.mark.parametrize("port, direction, use", [("D", "OUTPUT", "SIGNAL"), ("G", "INPUT", "SIGNAL"),
+                                                  ("S", "INPUT", "SIGNAL"), ("VSS", "INOUT", "GROUND")])
+def test_abstract_takes_directions_from_the_port_table(cells, port, direction, use):
+    block = pin_block(abstract(cells["nmos_row"].gds, "nmos_row", ["D", "G", "S", "VSS"], "mos_row"), port)
+    assert f"DIRECTION {direction} ;" in block and f"USE {use} ;" in block
+
+
+def test_numbered_switch_ports_take_their_letter(cells):
+    ports = ["G0", "G1", "G2", "D0", "D1", "D2", "S0", "S1", "S2", "VDD", "VSS"]
+    text = abstract(cells["switches_separate"].gds, "switches_separate", ports, "switch_array")
+    assert "DIRECTION INPUT ;" in pin_block(text, "G2") and "DIRECTION OUTPUT ;" in pin_block(text, "D0")
+    assert "DIRECTION INPUT ;" in pin_block(text, "S1")
+
+
+def test_abstract_refuses_a_port_that_the_table_lacks(cells):
+    with pytest.raises(PortError, match="of nand2 gives no direction for D"):
+        abstract(cells["nmos_row"].gds, "nmos_row", ["D", "G", "S", "VSS"], "nand2")
+    with pytest.raises(PortError, match="no port table for cells of kind nokind"):
+        abstract(cells["nmos_row"].gds, "nmos_row", ["D", "G", "S", "VSS"], "nokind")
+
+
+def test_obstructions_and_pins_cover_every_metal(cells):
+    text = abstract(cells["nmos_row"].gds, "nmos_row", ["D", "G", "S", "VSS"], "mos_row")
+    layout, top = read(cells["nmos_row"].gds)
+    shift = kdb.Trans(-top.bbox().left, -top.bbox().bottom)
+    blocked = {}
+    for layer, box in re.findall(r"LAYER (\S+) ;\n((?:\s+RECT [^\n]+\n)+)", text):
+        for rect in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", box):
+            edges = [round(float(value) * 1000) for value in rect]
+            blocked.setdefault(layer, kdb.Region()).insert(kdb.Box(*edges))
+    for metal in ("li1", "met1", "met2"):
+        drawn = kdb.Region(top.shapes(layout.layer(*gds_number(metal)))).transformed(shift)
+        assert not drawn.is_empty()
+        assert (drawn - blocked[metal]).is_empty(), metal
+    assert "met3" not in blocked
 
 
 def test_abstract_refuses_port_without_pin(cells):
     with pytest.raises(ValueError, match="GATE"):
-        abstract(cells["nmos_row"].gds, "nmos_row", ["D", "G", "GATE", "S", "VSS"])
+        abstract(cells["nmos_row"].gds, "nmos_row", ["D", "G", "GATE", "S", "VSS"], "mos_row")
 
 
 def without(gds, path, purpose, net):
@@ -433,12 +475,12 @@ def without(gds, path, purpose, net):
 def test_abstract_refuses_port_missing_from_gds(cells, tmp_path, purpose):
     gds = without(cells["nmos_row"].gds, tmp_path / "nmos_row.gds", purpose, "G")
     with pytest.raises(ValueError, match=r"\bG\b"):
-        abstract(gds, "nmos_row", ["D", "G", "S", "VSS"])
+        abstract(gds, "nmos_row", ["D", "G", "S", "VSS"], "mos_row")
 
 
 def test_abstract_refuses_missing_cell(cells):
     with pytest.raises(ValueError, match="nmos_row_x"):
-        abstract(cells["nmos_row"].gds, "nmos_row_x", ["D"])
+        abstract(cells["nmos_row"].gds, "nmos_row_x", ["D"], "mos_row")
 
 
 # sizes file

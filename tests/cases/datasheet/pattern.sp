@@ -1,0 +1,2 @@
+* stand-in pattern deck of the datasheet tests
+.end

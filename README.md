@@ -11,7 +11,7 @@ make setup
 make test
 ```
 
-`make setup` installs the Debian packages that the build uses and a Python environment in `.venv` with the package and its test tools. `make test` builds every layout, netlist and LEF from source, runs the unit tests, the guard ring check, the antenna check and the wiring balance check of the pairs, the latch and the integrator, and then runs `signoff run` on every configuration in `signoff/`. Generated views are built under `build/`, and signoff compares the committed copies in `cells/`, `sizes/` and `lef/` with them. After a change to a generator, `make views` copies the new views into the committed folders.
+`make setup` installs the Debian packages that the build uses and a Python environment in `.venv` with the package and its test tools. `make test` builds every layout, netlist and LEF from source, runs the unit tests, the guard ring check, the antenna check and the wiring balance check of the pairs, the latch and the integrator, then runs `signoff run` on every configuration in `signoff/`, and last checks that the committed results tables of the integrating sampler are those of its sign-off run. Generated views are built under `build/`, and signoff compares the committed copies in `cells/`, `sizes/` and `lef/` with them. After a change to a generator, `make views` copies the new views into the committed folders.
 
 ## Tools
 
@@ -20,7 +20,8 @@ make test
 | ngspice | device tables, benches and the sizing comparisons |
 | Magic, Netgen, KLayout | DRC, LVS and extraction, called by `signoff`, and Magic's antenna check |
 | `signoff` | the project's sign-off command |
-| Python 3.11 with laygo2, klayout, numpy | sizing, schematics, layouts and abstracts |
+| Icarus Verilog | the behavioural models and their tests |
+| Python 3.11 with laygo2, klayout, numpy, matplotlib | sizing, schematics, layouts, abstracts and the datasheet plots |
 
 The process kit is read from `$PDK_ROOT/sky130A`.
 
@@ -38,6 +39,7 @@ The process kit is read from `$PDK_ROOT/sky130A`.
 | `habitgrid/sizing/` | mismatch model, device tables, the sizing of every cell and each device's share of the sampler offset on an extracted netlist |
 | `habitgrid/netlist/` | topologies of every cell, written out with the sizes |
 | `habitgrid/checks/` | the guard ring, antenna, wiring balance and pin landing checks |
+| `verilog/` | behavioural model of the integrating sampler and its testbench |
 | `cells/`, `sizes/`, `lef/` | committed generated views; `sizes/tables/` holds the device tables that `make tables` writes |
 | `benches/` | ngspice testbenches; `pattern.sp` and `ripple.sp` are written by `python -m habitgrid.benches` |
 | `signoff/` | configurations, locked limits and the pending list |
