@@ -43,7 +43,7 @@ images: layouts
 	$(PYTHON) -m habitgrid.images
 	$(PYTHON) -m habitgrid.images strongarm latch_sampler integrator integrating_sampler
 
-# results tables and plots from the sign-off run RUN of COMMIT
+# results tables and plots from the sign-off run RUN, which lies in build/signoff of a clean checkout of COMMIT
 datasheet:
 	$(PYTHON) -m habitgrid.datasheet $(or $(RUN),build/signoff/integrating_sampler) --commit $(or $(COMMIT),HEAD) \
 		--output doc/integrating_sampler_results.rst
@@ -96,7 +96,7 @@ signoff:
 		echo "signoff $$config: $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
 
-# committed results tables against the sign-off run of this commit
+# committed results tables against the sign-off run that make signoff has just made in this clean work tree
 results:
 	$(PYTHON) -m habitgrid.datasheet build/signoff/integrating_sampler --commit HEAD \
 		--check doc/integrating_sampler_results.rst

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps every finding on the design, its severity, the fix or the reason for none, and the test or run that covers it. Findings 1 to 9 come from the first review of the plan, the two cases of the second review of the plan follow, then the findings made while the primitives were built, then those of a review of the finished primitive library by a reviewer who had no part in it, the findings 10 to 19 of the review of the block layout stage and the audit of the signed-off library, the findings S1 to S5 made while the integrating sampler was sized, B1 to B3 made while the latch sampler was drawn, the review R1 to R3 of the sampler's departures from the plan, findings 20 to 24 of the review of the assembly plan, I1 to I5, made while the integrator was drawn, the review V1 to V10 of the integrator's layout, the review T1 to T5 of the top cell, findings 29 to 32 of the review of the landed integrator, the review A1 to A9 of the repairs, and last the findings W1 to W3 made while the views of the integrating sampler were built. A row marked *not built yet* names a part that does not exist in the repository, and its item stands in ``signoff/pending``.
+This table keeps every finding on the design, its severity, the fix or the reason for none, and the test or run that covers it. Findings 1 to 9 come from the first review of the plan, the two cases of the second review of the plan follow, then the findings made while the primitives were built, then those of a review of the finished primitive library by a reviewer who had no part in it, the findings 10 to 19 of the review of the block layout stage and the audit of the signed-off library, the findings S1 to S5 made while the integrating sampler was sized, B1 to B3 made while the latch sampler was drawn, the review R1 to R3 of the sampler's departures from the plan, findings 20 to 24 of the review of the assembly plan, I1 to I5, made while the integrator was drawn, the review V1 to V10 of the integrator's layout, the review T1 to T5 of the top cell, findings 29 to 32 of the review of the landed integrator, the review A1 to A9 of the repairs, the findings W1 to W3 made while the views of the integrating sampler were built, and last the review D1 to D12 of those views. A row marked *not built yet* names a part that does not exist in the repository, and its item stands in ``signoff/pending``.
 
 First review of the plan
 ------------------------
@@ -743,6 +743,96 @@ Findings made while the views were built
    * - W3
      - The plot script's checks, that the sample logs give the sigma of ``spec/values.csv`` over the row's count of samples and that the extracted layout is the one the run hashed, had no tests.
      - minor
-     - Tests on cases, each check just past its bound in both directions and with a missing or garbled input.
+     - Tests on cases, with the sigma 1e-6 above and below the value of ``spec/values.csv`` against a tolerance of 1e-9, one sample too few and one too many, a changed, missing and unhashed layout, and a missing log and one without a figure.
      - ``tests/test_datasheet_plots.py``
      - fixed
+
+Review of the views
+-------------------
+
+One reviewer who had no part in the views worked the change at commit 38b1a6f by reading, by mutations of the model in copies, by small testbenches of the model's own, by the datasheet command on altered copies of a saved sign-off run, and by a script of the reviewer's that looks for a clear path to every LEF pin. No router read the abstracts and no CI run was part of that review. The fixes were made in the change that follows it, and the runs and tests named in the last two columns were made for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 26 26 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - D1
+     - The abstracts obstructed each used metal over the whole cell but for the pins on it, so a pin inside the cell was boxed in on its own layer and covered on the layer above. 62 supply pins of 35 library cells could not be reached, the top cell's pins, which lie on its edges, being the exception.
+     - serious
+     - Each obstruction leaves a window over every pin below it, the pin widened by 0.1 um less the drawn metal of each layer between with its spacing, where a square of 0.33 um fits.
+     - ``tests/test_ports.py``: every pin of the 46 committed abstracts touches the edge or has a clear square above it, a window opens with 10 nm to spare and not 10 nm short, keeps the spacing of drawn metal, and a pin under drawn metal is found unreachable. The LEF check and the rebuilt LEF rows of both configurations, 114 and 24 items.
+     - fixed
+   * - D2
+     - A model that decided on the input at the edge instead of its integral passed every test, because the pattern holds the input through each low phase.
+     - moderate
+     - Tests reverse the input 40 us into the low phase, in both orders.
+     - ``tests/test_verilog_model.py``: the mutant fails both cases.
+     - fixed
+   * - D3
+     - A clock edge through an unknown level, 0 to x to 1, left the decision of the bit before standing as a valid DOUT.
+     - moderate
+     - An unknown or floating CLK drops the decision and any decision on its way.
+     - ``tests/test_verilog_model.py``: CLK unknown in either phase and floating within the low phase.
+     - fixed
+   * - D4
+     - After a supply dropout in the high phase DOUT came back with the old decision, and two mutants of the power logic, one that never cleared the whole low phase and one that started it whatever the supply, survived every test.
+     - moderate
+     - A loss of supply or bias drops the decision and any decision on its way, and a low phase that such a spell touches decides nothing.
+     - ``tests/test_verilog_model.py``: the supply lost in each phase, before the decision lands and across a falling edge, and IBIAS out of range within a low phase. Both mutants fail.
+     - fixed
+   * - D5
+     - The datasheet command skipped every input that git does not track, the layouts and netlists under ``build/`` among them, so one run was accepted for two commits and a report with zeroed build hashes was accepted. A line with a condition that its row does not sweep was read as if it had the row's own.
+     - moderate
+     - The run folder must lie in ``build/signoff`` of a clean work tree at the named commit, every hashed input must be there with its hash, and every condition of a line must be the row's fixed value or one of its swept values.
+     - ``tests/test_datasheet.py``: a run outside a work tree, at another commit, with a changed tracked file, a changed or missing build file and a zero hash, and lines with a stray, missing, repeated or unlisted condition.
+     - fixed
+   * - D6
+     - INP, INN and IBIAS were USE SIGNAL and CLK too, so a digital flow could buffer the analog nets.
+     - moderate
+     - The port table carries a use for each port, ANALOG for the analog pins, CLOCK for the clocks and SIGNAL for the logic.
+     - ``tests/test_ports.py``, the committed abstract of the top cell. The LEF check of ``signoff run``.
+     - fixed
+   * - D7
+     - A line at a corner that its row does not name added a column, a sample numbered 99 at another corner was accepted, and the statistic text was not read.
+     - moderate
+     - Each line must lie at a corner of its row, a row with samples must give samples 1 to N at its own corners, and the statistic must be the row's.
+     - ``tests/test_datasheet.py``: a line at a foreign corner, sample 99 and sample 0, a repeated or missing sample, a wrong or missing statistic.
+     - fixed
+   * - D8
+     - The comparison of a figure with the run's own ``spec/table.md`` was made in pytest on a trimmed case, because pytest runs before the sign-off in ``make test``.
+     - minor
+     - The command compares the worst, least and greatest figure and the status of every row with ``spec/table.md``, so ``make results`` does it on the fresh run.
+     - ``tests/test_datasheet.py``: one figure changed in table.md, in both modes, a row and the file missing. ``make results`` in ``.ci/run``.
+     - fixed
+   * - D9
+     - The port table gave VDD and VSS a direction for a kind of cell that it does not know, and nothing tied the model's ports to the schematic or the table. The switch array's drains are OUTPUT, so in the integrator a switch and the pair both drive OUTP and OUTN.
+     - minor
+     - The kind is checked first, and a test reads the model's port list against the schematic's order and the table's direction and use. The drains stay OUTPUT, because every signal pin takes INPUT or OUTPUT and a switch drain drives its node as the pair's drain does.
+     - ``tests/test_ports.py``, ``tests/test_verilog_model.py``
+     - fixed in part
+   * - D10
+     - A low phase of 2 ns gave a valid decision, where the reset delay chain holds the integrator for 70 ns to 90 ns after the falling edge.
+     - minor
+     - The model integrates from RESET_HOLD, 90 ns, after the falling edge, and a shorter low phase decides nothing.
+     - ``tests/test_verilog_model.py``: low phases of 89 ns and 91 ns.
+     - fixed
+   * - D11
+     - The plot script read DOUT half a bit after each rising edge, at the falling edge, so a DOUT that flipped there passed, and the first bit of the pattern 1001 equalled DOUT's level before any decision.
+     - minor
+     - DOUT is read 0.95 of a bit after each edge, the deck must run that long, and the plotted pattern is 0110.
+     - ``tests/test_datasheet_plots.py``: a DOUT that flips at the falling edge fails, as do waves and a transient that end early.
+     - fixed
+   * - D12
+     - The datasheet said that ``signoff run`` rebuilds the abstracts, that the plot script checks what it simulates, and that the circuit decides DOUT within 30 ns, and the finding W3 claimed limits that its test does not have. Not run left out the model's untested cases, the pin access and the CI run of the change.
+     - minor
+     - The sentences say what is done, and Not run and Run time were brought up to date.
+     - ``doc/integrating_sampler.rst``, ``doc/design_review.rst``
+     - fixed
+
+Found sound in that review: every abstract rebuilds to the committed bytes and passes signoff's LEF check; no obstruction covers a pin on its own layer; the 32 reads of the committed sign-off log equal those of the saved run at commit 1b5526a; the stimulus edges and read windows agree with the pattern bench within 0.5 ns; swapped inputs fail all 32 bits; garbled, cut and missing stimulus files stop with the file and line; the edge-number guard of W2 is covered; the tables written from the saved run equal the committed ones but for the commit; the corner columns, worst values and rounding of the supply, reset margin, block offset and sine rows; the plot decks use the corner models of the sign-off; the typed output and common-mode figures and the block offset range agree with the logs.

@@ -251,11 +251,11 @@ Results
 
 Every row was run at the corners that it names, and the rows with samples over 30 samples at tt, in ``signoff run signoff/integrating_sampler.toml``. The pattern, ripple, sine and block offset benches ran on the extracted top cell, and the offset bench on the extracted latch sampler.
 
-The tables below are written by ``python -m habitgrid.datasheet`` from the report and ``spec/values.csv`` of the run that their captions name, the sign-off of the CI run at commit ffd2fbf described under Run time. The command fails unless every input of the report that git tracks at the named commit has the hash that the report gives, and unless the run passed. A row swept over a condition has a line for each of its values, a row with samples gives its statistic or its extreme over the samples, and Worst is the value nearest the limit over the corners. ``make datasheet RUN=FOLDER COMMIT=REV`` writes the tables into ``doc/integrating_sampler_results.rst`` and draws the plots of this section. ``python -m habitgrid.datasheet FOLDER --commit REV --check doc/integrating_sampler_results.rst`` fails unless the file holds the tables of the run in FOLDER, apart from the commit and the verdict in the captions. ``make test`` ends with that check on the sign-off run that it has just made, as ``make results``.
+The tables below are written by ``python -m habitgrid.datasheet`` from the report and ``spec/values.csv`` of the run that their captions name, the sign-off of the CI run at commit 38b1a6f described under Run time. The run folder must lie at ``build/signoff/integrating_sampler`` of a git work tree whose HEAD is the named commit and whose tracked files are unchanged, and every input that the report hashes, the layouts and netlists under ``build/`` included, must be in that work tree with the hash that the report gives. The configuration is read from git at the commit. Each line of ``spec/values.csv`` must lie at a corner of its row, with every condition at the value that the configuration sets or at one of its swept values. A row with samples must give its statistic over all of them, or else samples 1 to N, at its own corners or at tt. The command fails on any of these, and unless the run passed. A row swept over a condition has a line for each of its values, a row with samples gives its statistic or its extreme over the samples, and Worst is the value nearest the limit over the corners. The worst, least and greatest figure and the status of every row in the written tables must agree with ``spec/table.md`` of the run within the rounding of both, except that a row of samples without a statistic shows only its worst sample, which must lie between the least and the greatest. ``make datasheet RUN=FOLDER COMMIT=REV`` writes the tables into ``doc/integrating_sampler_results.rst`` and draws the plots of this section. ``python -m habitgrid.datasheet FOLDER --commit REV --check doc/integrating_sampler_results.rst`` fails unless the file holds the tables of the run in FOLDER, apart from the commit and the verdict in the captions. ``make test`` ends with that check on the sign-off run that it has just made, as ``make results``, so it fails in a work tree with changes to tracked files.
 
 .. include:: integrating_sampler_results.rst
 
-The supply current of each corner is drawn below from ``spec/values.csv`` of the same run at commit ffd2fbf.
+The supply current of each corner is drawn below from ``spec/values.csv`` of the same run at commit 38b1a6f.
 
 .. image:: images/integrating_sampler_supply.png
    :alt: supply current of the row supply_current at each corner, from 35.1 nA at ss_cold to 59.4 nA at ff_hot
@@ -292,7 +292,7 @@ The pattern bench also prints the integrator output and its common mode at the d
 
 The plus bit reads 0.4 mV to 0.7 mV more than the minus bit, 0.03 mV to 0.08 mV at the input, which agrees in sign and size with the block offset below.
 
-The waveforms below come from ngspice runs of the decks ``build/datasheet/waveforms_tt.sp`` and ``build/datasheet/waveforms_ss_hot.sp``, which ``make datasheet`` writes. Each drives the extracted top cell as the pattern bench does, with the bits 1, 0, 0 and 1 at 6 mV, and the plot script refuses a layout other than the one hashed in the report of the sign-off run at commit ffd2fbf. DOUT changes a few nanoseconds after the rising edge that ends each bit, and the spikes on the outputs at the clock edges are the StrongARM coupling described under Timing.
+The waveforms below come from ngspice runs of the decks ``build/datasheet/waveforms_tt.sp`` and ``build/datasheet/waveforms_ss_hot.sp``, which ``make datasheet`` writes. Each drives the extracted top cell as the pattern bench does, with the bits 0, 1, 1 and 0 at 6 mV, so that the first decision moves DOUT from the high level at which the operating point leaves it. The plot script refuses a layout other than the one hashed in the report of the sign-off run at commit 38b1a6f, and it simulates the netlist that ``make datasheet`` extracts from that layout just before, which the script itself does not compare with the layout. It fails unless DOUT, read 0.95 of a bit after each rising edge as the pattern bench reads it, gives the bits driven. DOUT changes a few nanoseconds after the rising edge that ends each bit, and the spikes on the outputs at the clock edges are the StrongARM coupling described under Timing.
 
 .. image:: images/integrating_sampler_waveforms.png
    :alt: OUTP, OUTN, CLK and DOUT over four bits at tt and at ss_hot on the extracted top cell
@@ -319,7 +319,7 @@ The block offset without mismatch lies within 0.06 mV at every corner. Over the 
    * - fs
      - 1.007
 
-The offsets of the 30 samples are drawn below from the logs of each sample in the sign-off run at commit ffd2fbf. The plot script fails unless their sigmas are those of ``spec/values.csv``.
+The offsets of the 30 samples are drawn below from the logs of each sample in the sign-off run at commit 38b1a6f. The plot script fails unless their sigmas are those of ``spec/values.csv``.
 
 .. image:: images/integrating_sampler_offsets.png
    :alt: latch sampler offset at 1.1 V and 1.6 V and block offset of each of the 30 Monte Carlo samples at tt
@@ -367,7 +367,7 @@ Seeds 52817 and 40961 miss the goal's bound of 1.2, and both stand as listed mis
 Run time
 --------
 
-On two cores, in ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone at commit ffd2fbf, which adds the antenna check, the whole of ``.ci/run`` took 34.4 minutes and passed. The stages took 30 s to set up, 56 s to build, 170 s for pytest, 3 s for the guard ring check, 30 s for the antenna check, 5 s for the balance check with its extractions, 1527 s for this sign-off and 193 s for the primitives' sign-off. This sign-off's spec check took 1052 s and its faults check 473 s for five faults, the two halved input pair faults each building and extracting a copy before their runs.
+On two cores, in ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone at commit 38b1a6f, which adds the views, the whole of ``.ci/run`` took 36.2 minutes and passed. The stages took 32 s to set up, 57 s to build, 203 s for pytest, 4 s for the guard ring check, 34 s for the antenna check, 6 s for the balance check with its extractions, 1602 s for this sign-off, 176 s for the primitives' sign-off and under a second for the check of the results tables. This sign-off's spec check took 1182 s and its faults check 419 s for five faults, the two halved input pair faults each building and extracting a copy before their runs. Its ``spec/values.csv`` is the same, byte for byte, as that of the sign-off at commit 1b5526a.
 
 The seconds per run below come from the times at which each run's deck and log were written in that sign-off, two runs at a time.
 
@@ -382,30 +382,30 @@ The seconds per run below come from the times at which each run's deck and log w
    * - ``pattern``
      - extracted top cell
      - 44
-     - 12.4
-     - 21.4
+     - 13.9
+     - 18.8
    * - ``ripple``
      - extracted top cell
      - 30
-     - 11.5
-     - 14.3
+     - 12.3
+     - 15.0
    * - ``sine``
      - extracted top cell, two copies
      - 6
-     - 3.6
      - 4.3
+     - 4.6
    * - ``block_offset``
      - extracted top cell
      - 37
-     - 10.3
-     - 11.7
+     - 11.5
+     - 12.9
    * - ``offset``
      - extracted latch sampler
      - 74
-     - 10.7
-     - 13.3
+     - 12.3
+     - 14.1
 
-On the eight cores of the development machine the sign-off of commit 5a4b36a took 9 min 16 s, 40 minutes of processor time. On the same machine ``make datasheet`` took 8 s for the sign-off run of commit ffd2fbf, the extraction of the top cell and the two ngspice runs of four bits included.
+On the eight cores of the development machine the sign-off of commit 5a4b36a took 9 min 16 s, 40 minutes of processor time. On the same machine ``make datasheet`` took 7.4 s for the sign-off run of commit 38b1a6f, the extraction of the top cell and the two ngspice runs of four bits included.
 
 A largest step of 1 ns in the ``offset`` bench would halve its run time, but it moved the thresholds of three Monte Carlo samples by 0.4 mV to 0.8 mV against 200 ps, so the bench keeps 200 ps. Against 100 ps those samples moved by 0.05 mV at most.
 
@@ -697,7 +697,7 @@ The extracted latch sampler decides later than its schematic. At ss_hot and a 1.
 Views
 -----
 
-The LEF abstract of every cell in ``lef/`` is written by ``habitgrid.abstract`` from the cell's GDS. Each pin takes its direction and use from the port table of its kind of cell in ``habitgrid.ports``, and every metal from li1 to met4 that the cell uses is obstructed over the whole cell but for its pins, so a router reaches the block at its pins only. ``signoff run`` rebuilds every abstract and compares it with the committed one. The top cell's pins are these.
+The LEF abstract of every cell in ``lef/`` is written by ``habitgrid.abstract`` from the cell's GDS. Each pin takes its direction and use from the port table of its kind of cell in ``habitgrid.ports``. Analog pins are ANALOG, the clock pins CLOCK and the logic pins SIGNAL, so that a digital flow leaves the analog nets alone. Every metal from li1 to met4 that the cell uses is obstructed over the whole cell but for its pins and a window over each pin. A window is the pin widened by 0.1 um, less the drawn metal of each layer between with its spacing, and it is kept only where a square of 0.33 um fits, enough for a via2 or via3 with its enclosure. A router therefore reaches a pin on its own shape from the cell's edge or by a via stack straight down onto it. ``make`` rebuilds every abstract under ``build/lef``, and ``signoff run`` compares it with the committed one. The top cell's pins all lie on its edges.
 
 .. list-table::
    :header-rows: 1
@@ -716,18 +716,22 @@ The LEF abstract of every cell in ``lef/`` is written by ``habitgrid.abstract`` 
      - met4
    * - INP, INN, IBIAS
      - INPUT
-     - SIGNAL
+     - ANALOG
      - met4
    * - CLK
      - INPUT
-     - SIGNAL
+     - CLOCK
      - met3
    * - DOUT
      - OUTPUT
      - SIGNAL
      - met3
 
-The behavioural model ``verilog/integrating_sampler.v`` is written for Icarus Verilog with ``-g2012``. Its ports are those of the schematic in the same order. INP and INN are ``real`` ports in volts and IBIAS a ``real`` port in amperes, VDD and VSS are wires that must stand at 1 and 0, and CLK and DOUT are logic. While CLK is low the model integrates INP minus INN minus OFFSET over time. At each rising edge DOUT becomes unknown, and DOUT_VALID later it takes the sign of the integral, high when the integral is positive. DOUT stays unknown before the first rising edge that ends a whole low phase, after an integral of exactly zero, and while a supply is off or IBIAS lies outside the range of the corners.
+``tests/test_ports.py`` checks that every pin of every committed abstract touches the cell's edge on its own layer or has a clear square of 0.33 um above it through every obstruction, and on a drawn case that a window opens where the square fits 10 nm to spare and not where it misses by 10 nm, and that it keeps the spacing of the drawn metal.
+
+The behavioural model ``verilog/integrating_sampler.v`` is written for Icarus Verilog with ``-g2012``. Its ports are those of the schematic in the same order. INP and INN are ``real`` ports in volts and IBIAS a ``real`` port in amperes, VDD and VSS are wires that must stand at 1 and 0, and CLK and DOUT are logic. The model integrates INP minus INN minus OFFSET over the low phase of CLK from RESET_HOLD after the falling edge, when the reset delay chain releases the integrator. At each rising edge DOUT becomes unknown, and DOUT_VALID later it takes the sign of the integral, high when the integral is positive. A rising edge that comes within DOUT_VALID of the one before it takes the place of that edge's decision.
+
+DOUT is unknown before the first rising edge that ends a whole low phase, after a low phase shorter than RESET_HOLD, and after an integral of exactly zero. It is also unknown while a supply is off or IBIAS lies outside the range of the corners, and a low phase that such a spell touches gives an unknown decision. An unknown or floating CLK drops the decision and any decision on its way, and so does a loss of supply or bias.
 
 .. list-table::
    :header-rows: 1
@@ -738,6 +742,9 @@ The behavioural model ``verilog/integrating_sampler.v`` is written for Icarus Ve
    * - DOUT_VALID
      - 1000 ns
      - time from a rising edge to a valid DOUT
+   * - RESET_HOLD
+     - 90 ns
+     - time from a falling edge to the release of the integrator
    * - OFFSET
      - 0 V
      - input offset of the block
@@ -748,13 +755,39 @@ The behavioural model ``verilog/integrating_sampler.v`` is written for Icarus Ve
      - 0.7, 1.3
      - range of IBIAS as fractions of BIAS_NOMINAL, outside which DOUT is unknown
 
-DOUT_VALID is the delay from which the pattern bench reads DOUT, and the circuit decides within 30 ns of the edge, as the table under Timing shows, so a design that reads DOUT earlier than 1 us after the edge is outside what the rows check. A rising edge that comes within DOUT_VALID of the one before it takes the place of that edge's decision, so DOUT stays unknown until DOUT_VALID after the later edge. The model has no noise and no offset of its own, and a simulation of mismatch sets OFFSET from the row ``block_offset_sigma``.
+DOUT_VALID is the delay from which the pattern bench reads DOUT. The latch decides within 30 ns of the edge at every corner, as the table under Timing shows, and DOUT follows through the sense inverter, the set-reset latch and the output inverter, but a design that reads DOUT earlier than 1 us after the edge is outside what the rows check. RESET_HOLD covers the release of the extracted top cell, about 70 ns after the falling edge at tt and 85 ns to 90 ns at ss_hot, whose reset start is the latest in the table under Timing. The model has no noise and no offset of its own, and a simulation of mismatch sets OFFSET from the row ``block_offset_sigma``.
 
-``tests/test_verilog_model.py`` compiles the model with the testbench ``verilog/integrating_sampler_testbench.v`` and drives it from a stimulus file, a line per change with the time in ns, CLK, INP and INN, which ``python -m habitgrid.stimulus`` writes from the sources of ``benches/pattern.sp``. The testbench reads DOUT over the pattern bench's window of each bit and prints the same lowest and highest figures. They must fall on the same side of half the supply as those of the pattern bench at tt in the sign-off run of the CI run at commit ffd2fbf, whose log is committed as ``tests/cases/signoff_pattern_tt_vid_6mv.txt``, and all 32 bits agree. With INP and INN swapped in the stimulus all 32 bits must differ. A garbled line or a line cut short stops the testbench with the file and the line number, and so does a missing file. The tests also take the integral over 49.93 us of low phase against a hand calculation, the offset 0.1 mV to either side of the input, the bias 0.1 nA to either side of each end of its range, a first bit that starts with CLK low, and two rising edges 500 ns apart.
+``tests/test_verilog_model.py`` compiles the model with the testbench ``verilog/integrating_sampler_testbench.v`` and drives it from a stimulus file, a line per change with the time in ns, CLK, INP and INN, which ``python -m habitgrid.stimulus`` writes from the sources of ``benches/pattern.sp``. The testbench reads DOUT over the pattern bench's window of each bit and prints the same lowest and highest figures. They must fall on the same side of half the supply as those of the pattern bench at tt in the sign-off run of the CI run at commit ffd2fbf, whose log is committed as ``tests/cases/signoff_pattern_tt_vid_6mv.txt``, and all 32 bits agree. With INP and INN swapped in the stimulus all 32 bits must differ. A garbled line or a line cut short stops the testbench with the file and the line number, and so does a missing file.
+
+The tests also take the integral over a low phase against a hand calculation and check the following cases on short testbenches of their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - DOUT
+   * - input reversed 40 us into the low phase, in both orders
+     - the sign of the whole integral
+   * - OFFSET 0.1 mV to either side of the input
+     - the sign of the input less OFFSET
+   * - IBIAS 0.1 nA inside and outside each end of its range
+     - decided inside, unknown outside
+   * - low phase 89 ns and 91 ns long
+     - unknown, then decided
+   * - CLK unknown or floating in either phase
+     - unknown
+   * - supply lost in either phase, before the decision lands, or across a falling edge, and IBIAS out of range within a low phase
+     - unknown until the next whole bit
+   * - first bit starting with CLK low
+     - unknown
+   * - two rising edges 500 ns apart
+     - unknown until 1 us after the second, then its decision
+
+The same test reads the model's port list and checks it against the schematic's order and against the direction and use of each port in the port table.
 
 The datasheet tables under Results and the plots are described there.
 
 Not run
 -------
 
-The density rules are not checked, and the antenna check of ``make antenna`` leaves out poly, which Magic does not check. The behavioural model is compared with the pattern bench at tt only, and not with the ripple, sine or offset benches. The plots are drawn by ``make datasheet``, which CI does not run, and the checks of the plot script are tested on cases in ``tests/test_datasheet_plots.py``. The tables of bench figures that are not rows, and the tables of runs other than the named sign-off run, are typed from the runs they name.
+The density rules are not checked, and the antenna check of ``make antenna`` leaves out poly, which Magic does not check. The behavioural model is compared with the pattern bench at tt only, and not with the ripple, sine or offset benches, and its behaviour under an unknown clock, a lost supply or a short low phase is the model's own, with no bench of the circuit behind it. The abstracts were read by no router, and their pin access is checked by the rule of ``tests/test_ports.py`` only. The plots are drawn by ``make datasheet``, which CI does not run, and the checks of the plot script are tested on cases in ``tests/test_datasheet_plots.py``. The tables of bench figures that are not rows, and the tables of runs other than the named sign-off run, are typed from the runs they name.

@@ -1,6 +1,6 @@
 .. written by python -m habitgrid.datasheet from a sign-off run, do not edit
 
-.. list-table:: Results per corner, ``signoff run signoff/integrating_sampler.toml`` at commit ffd2fbf, SIGNOFF PASS
+.. list-table:: Results per corner, ``signoff run signoff/integrating_sampler.toml`` at commit 38b1a6f, SIGNOFF PASS
    :header-rows: 1
 
    * - Row
@@ -173,7 +173,7 @@
      - 0.195
      - met
 
-.. list-table:: Reset margins per corner, ``signoff run signoff/integrating_sampler.toml`` at commit ffd2fbf, SIGNOFF PASS
+.. list-table:: Reset margins per corner, ``signoff run signoff/integrating_sampler.toml`` at commit 38b1a6f, SIGNOFF PASS
    :header-rows: 1
 
    * - Row
@@ -229,7 +229,7 @@
      - 26.8
      - met
 
-.. list-table:: Monte Carlo rows, ``signoff run signoff/integrating_sampler.toml`` at commit ffd2fbf, SIGNOFF PASS
+.. list-table:: Monte Carlo rows, ``signoff run signoff/integrating_sampler.toml`` at commit 38b1a6f, SIGNOFF PASS
    :header-rows: 1
 
    * - Row
@@ -263,7 +263,7 @@
      - 31.2
      - met
 
-.. list-table:: Stretch rows, ``signoff run signoff/integrating_sampler.toml`` at commit ffd2fbf, SIGNOFF PASS
+.. list-table:: Stretch rows, ``signoff run signoff/integrating_sampler.toml`` at commit 38b1a6f, SIGNOFF PASS
    :header-rows: 1
 
    * - Row

@@ -504,7 +504,7 @@ A parameter outside its range raises ``ParameterError`` naming the parameter, th
 Where klayout.db draws
 ----------------------
 
-laygo2 holds every shape of the templates and cells, but three steps are done with klayout.db. The GDS is written by ``habitgrid.tech.draw.write_gds``, because laygo2's own GDS output needs gdspy, which is not used here; the same function draws the pin purpose shapes and the text labels of the ports. The LEF abstract is written by ``habitgrid.abstract`` from the GDS. Each pin takes its direction and use from the port table of its kind of cell in ``habitgrid.ports``, VDD and VSS being INOUT with USE POWER and USE GROUND, and every metal from li1 to met4 that the cell uses is obstructed over the whole cell but for the pins on it. The pictures below are drawn by ``habitgrid.images`` with klayout.lay. The MIM capacitor adds no step of its own. Its capm, via3 and met4 shapes are laygo2 rectangles like those of the other layers, and ``write_gds`` maps them through the layer map. The logic cells add none either, and neither do the blocks, which place their cells as laygo2 virtual instances and add their wiring as laygo2 rectangles. ``write_gds`` opens the instances itself rather than through laygo2's ``get_element_position``, which has no R180 transform, and the latch sampler turns its left middle cell by R180.
+laygo2 holds every shape of the templates and cells, but three steps are done with klayout.db. The GDS is written by ``habitgrid.tech.draw.write_gds``, because laygo2's own GDS output needs gdspy, which is not used here; the same function draws the pin purpose shapes and the text labels of the ports. The LEF abstract is written by ``habitgrid.abstract`` from the GDS. Each pin takes its direction and use from the port table of its kind of cell in ``habitgrid.ports``, VDD and VSS being INOUT with USE POWER and USE GROUND, the pins of the devices ANALOG and those of the logic cells SIGNAL. Every metal from li1 to met4 that the cell uses is obstructed over the whole cell but for the pins on it and a window over each pin below, where a via stack can land clear of the drawn metal. The integrating sampler's datasheet gives the rule under Views. The pictures below are drawn by ``habitgrid.images`` with klayout.lay. The MIM capacitor adds no step of its own. Its capm, via3 and met4 shapes are laygo2 rectangles like those of the other layers, and ``write_gds`` maps them through the layer map. The logic cells add none either, and neither do the blocks, which place their cells as laygo2 virtual instances and add their wiring as laygo2 rectangles. ``write_gds`` opens the instances itself rather than through laygo2's ``get_element_position``, which has no R180 transform, and the latch sampler turns its left middle cell by R180.
 
 Signed-off cells
 ----------------
@@ -870,7 +870,7 @@ Magic does not check poly. Its antenna check starts from the plane above the gat
 Run times
 ---------
 
-The times below are from ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone of main at commit ffd2fbf, beside a copy of the locked files, on two cores of the development machine. The whole run took 34.4 minutes and passed. The results above, the logic tables among them, come from its primitives sign-off, which gave the figures of the earlier runs to the digits shown.
+The times below are from ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone of main at commit 38b1a6f, beside a copy of the locked files, on two cores of the development machine. The whole run took 36.2 minutes and passed. The results above, the logic tables among them, come from its primitives sign-off, whose ``spec/values.csv`` is the same, byte for byte, as that of the sign-off at commit 1b5526a.
 
 .. list-table::
    :header-rows: 1
@@ -878,20 +878,22 @@ The times below are from ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a 
    * - Stage
      - Seconds
    * - ``make setup`` (Debian packages, virtual environment)
-     - 30
+     - 32
    * - ``make`` (device tables, sizes, schematics, layouts, abstracts)
-     - 56
+     - 57
    * - pytest
-     - 170
+     - 203
    * - guard ring check, both configurations
-     - 3
+     - 4
    * - antenna check, both configurations
-     - 30
+     - 34
    * - wiring balance check, with ``signoff extract``
-     - 5
+     - 6
    * - ``signoff run signoff/integrating_sampler.toml``, with its five faults
-     - 1527
+     - 1602
    * - ``signoff run signoff/primitives.toml``, with its nine faults
-     - 193
+     - 176
+   * - check of the integrating sampler's results tables
+     - 0
 
-In the primitives sign-off the spec check took 63 s and the faults check 129 s. By the times at which each run's deck and log were written, a ``mirror`` run took 1.87 s on average (10.3 s at most), a ``pair`` sample 0.93 s (1.55 s at most) and a ``logic`` run 2.95 s (3.29 s at most), two runs at a time. The ``mirror`` bench sweeps the output in 26 points for the compliance, where a sweep of 201 points had taken about 9 s a run. signoff loads the models from the files of the kit's combined library directly, which takes well under a second, where loading them through ``.lib`` of ``sky130.lib.spice`` takes 10 s to 13 s per run.
+In the primitives sign-off the spec check took 62 s and the faults check 113 s. By the times at which each run's deck and log were written, a ``mirror`` run took 1.78 s on average (9.72 s at most), a ``pair`` sample 1.10 s (2.45 s at most) and a ``logic`` run 2.49 s (3.12 s at most), two runs at a time. The ``mirror`` bench sweeps the output in 26 points for the compliance, where a sweep of 201 points had taken about 9 s a run. signoff loads the models from the files of the kit's combined library directly, which takes well under a second, where loading them through ``.lib`` of ``sky130.lib.spice`` takes 10 s to 13 s per run.

@@ -3,9 +3,17 @@
 import klayout.db as kdb
 
 from habitgrid.ports import pin
+from habitgrid.tech import rules
 from habitgrid.tech.layers import gds_number
 
 METALS = {"li1": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
+SPACE = {"li1": rules.LI_SPACE, "met1": rules.MET1_SPACE, "met2": rules.MET2_SPACE, "met3": rules.MET3_SPACE,
+         "met4": rules.MET4_SPACE}
+
+# a via stack lands in a square of via2 or via3 with its met3 or met4 enclosure, and its pads may
+# overhang the pin below by a margin
+ACCESS = 330
+MARGIN = 100
 
 
 def _um(value):
@@ -25,6 +33,21 @@ def _polygons(region):
                 raise ValueError(f"non-rectangular metal at {part.bbox()}")
             boxes.append(part.bbox())
     return boxes
+
+
+def access_windows(pins, drawn, used):
+    """On each used metal, the columns over the pins below it that are clear of drawn metal on every layer
+    between, each wide enough for a via stack."""
+    windows = {metal: kdb.Region() for metal in used}
+    for shapes in pins.values():
+        for metal, region in shapes.items():
+            column = region.sized(MARGIN)
+            for upper in used[used.index(metal) + 1:] if metal in used else []:
+                column = (column - drawn[upper].sized(SPACE[upper])).sized(-ACCESS // 2).sized(ACCESS // 2)
+                if column.is_empty():
+                    break
+                windows[upper] += column
+    return windows
 
 
 def abstract(gds_path, cell_name, ports, kind):
@@ -67,16 +90,17 @@ def abstract(gds_path, cell_name, ports, kind):
             lines.append(f"      LAYER {metal} ;")
             lines += [f"        {_rect(box)}" for box in _polygons(region)]
         lines += ["    END", f"  END {name}"]
-    # every metal that the cell uses is blocked over the whole cell but for its pins, so that a router
-    # reaches a pin only on its own shape
+    # every metal that the cell uses is blocked over the whole cell but for its pins and a column over
+    # each pin that is clear of drawn metal, so that a router reaches a pin only on its own shape or by
+    # a via stack straight down onto it
     lines.append("  OBS")
     whole = kdb.Region(kdb.Box(0, 0, origin.width(), origin.height()))
-    for metal in METALS:
-        drawn = kdb.Region(cell.shapes(layout.layer(*gds_number(metal)))).transformed(shift)
-        if drawn.is_empty():
-            continue
+    drawn = {metal: kdb.Region(cell.shapes(layout.layer(*gds_number(metal)))).transformed(shift) for metal in METALS}
+    used = [metal for metal in METALS if not drawn[metal].is_empty()]
+    windows = access_windows(pins, drawn, used)
+    for metal in used:
         covered = sum((pins[name].get(metal, kdb.Region()) for name in ports), kdb.Region())
         lines.append(f"    LAYER {metal} ;")
-        lines += [f"      {_rect(box)}" for box in _polygons(whole - covered)]
+        lines += [f"      {_rect(box)}" for box in _polygons(whole - covered - windows[metal])]
     lines += ["  END", f"END {cell_name}"]
     return "\n".join(["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', *lines, "END LIBRARY", ""])

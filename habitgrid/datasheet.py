@@ -36,6 +36,10 @@ TABLES = {
 # a figure of values.csv and the one report.json gives for its row agree within this
 AGREEMENT = 1e-9
 
+# the columns of the run's spec/table.md, and the significant digits of its figures
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+TABLE_SIGNIFICANT = 5
+
 
 class DatasheetError(Exception):
     """The run, its configuration or its commit cannot give the tables."""
@@ -95,6 +99,7 @@ class Line:
 @dataclass
 class Run:
     commit: str
+    checkout: Path
     report: dict
     config: Config
     lines: list
@@ -102,8 +107,8 @@ class Run:
 
 # git
 
-def git(repository, *arguments):
-    return subprocess.run(["git", "-C", str(repository), *arguments], capture_output=True)
+def git(folder, *arguments):
+    return subprocess.run(["git", "-C", str(folder), *arguments], capture_output=True)
 
 
 def resolve(repository, commit):
@@ -121,19 +126,52 @@ def show(repository, commit, path):
     return done.stdout
 
 
-def check_inputs(inputs, repository, commit):
-    """Every input of the report that git tracks at the commit has the hash that the report gives."""
-    tracked = set(git(repository, "ls-tree", "-r", "--name-only", commit).stdout.decode().splitlines())
-    compared = 0
+def checkout_of(folder, name):
+    """The git work tree that holds the run folder as build/signoff/NAME."""
+    folder = Path(folder).resolve()
+    checkout = folder.parents[2] if len(folder.parents) > 2 else folder
+    if folder != checkout / "build" / "signoff" / name:
+        raise DatasheetError(f"the run folder {folder} does not lie at CHECKOUT/build/signoff/{name}, "
+                             f"so no checkout names its commit")
+    done = git(checkout, "rev-parse", "--show-toplevel")
+    if done.returncode != 0 or Path(done.stdout.decode().strip()).resolve() != checkout:
+        raise DatasheetError(f"{checkout}, which holds the run folder {folder}, is not the top of a git work tree")
+    return checkout
+
+
+def check_checkout(checkout, commit):
+    """The checkout stands at the commit, and none of its tracked files has changed."""
+    done = git(checkout, "rev-parse", "--verify", "--quiet", "HEAD")
+    head = done.stdout.decode().strip()
+    if done.returncode != 0 or head != commit:
+        raise DatasheetError(f"the checkout {checkout} is at commit {head[:7] or 'none'}, "
+                             f"not at the named commit {commit[:7]}")
+    done = git(checkout, "status", "--porcelain", "--untracked-files=no")
+    if done.returncode != 0:
+        raise DatasheetError(f"git status failed in {checkout}: {done.stderr.decode().strip()}")
+    changed = [line[3:] for line in done.stdout.decode().splitlines()]
+    if changed:
+        more = f" and {len(changed) - 5} more" if len(changed) > 5 else ""
+        raise DatasheetError(f"the checkout {checkout} has changes to tracked files since commit {commit[:7]}: "
+                             f"{', '.join(changed[:5])}{more}")
+
+
+def check_inputs(inputs, checkout):
+    """Every input of the report, tracked or built, lies in the checkout with the hash that the report gives."""
+    if not inputs:
+        raise DatasheetError("report.json names no input")
     for path, digest in sorted(inputs.items()):
-        if path not in tracked:
-            continue
-        if hashlib.sha256(show(repository, commit, path)).hexdigest() != digest:
-            raise DatasheetError(f"{path} at commit {commit[:7]} differs from the input that report.json hashes")
-        compared += 1
-    if not compared:
-        raise DatasheetError(f"no input of report.json is tracked at commit {commit[:7]}")
-    return compared
+        if Path(path).is_absolute() or ".." in Path(path).parts:
+            raise DatasheetError(f"input {path} of report.json lies outside the checkout {checkout}")
+        try:
+            held = hashlib.sha256((checkout / path).read_bytes()).hexdigest()
+        except OSError as error:
+            raise DatasheetError(f"input {path} of report.json cannot be read in the checkout {checkout}: "
+                                 f"{error.strerror}") from None
+        if held != digest:
+            raise DatasheetError(f"{path} in the checkout {checkout} differs from the input that report.json hashes, "
+                                 f"so it changed after the run or the run is of another commit")
+    return len(inputs)
 
 
 # configuration
@@ -146,15 +184,10 @@ def limit_of(entry, key, name):
 
 
 def read_config(repository, commit, path=CONFIG):
-    """Corners and specification rows of a configuration and its includes, as git holds them at the commit,
-    or as the work tree holds them without one."""
+    """Corners and specification rows of a configuration and its includes, as git holds them at the commit."""
     def load(name):
         try:
-            if commit is None:
-                return tomllib.loads((Path(repository) / name).read_text())
             return tomllib.loads(show(repository, commit, name).decode())
-        except OSError as error:
-            raise DatasheetError(f"cannot read {name}: {error.strerror}") from None
         except tomllib.TOMLDecodeError as error:
             raise DatasheetError(f"{name}: {error}") from None
 
@@ -177,7 +210,33 @@ def read_config(repository, commit, path=CONFIG):
                             at=dict(entry.get("at", {}))))
     if not corners:
         raise DatasheetError(f"{path} names no corner")
+    for row in rows:
+        # signoff gives each sample of a row whose statistic is worst a line of its own
+        if row.statistic == "worst":
+            row.statistic = None
+        unknown = [corner for corner in row.corners if corner not in corners]
+        if unknown:
+            raise DatasheetError(f"row {row.name} names the corner {unknown[0]}, which {path} does not define")
     return Config(path, corners, rows, settings)
+
+
+def typical(config):
+    """The corner of the rows with samples, the first of typical process as signoff chooses it."""
+    for name in config.corners:
+        setting = config.settings[name]
+        if (str(setting.get("process", name)).lower() == "tt"
+                and all(setting.get(part, "typ") == "typ" for part in ("res", "cap", "hbt"))):
+            return name
+    return config.corners[0]
+
+
+def corners_of(row, config):
+    """The corners that a row runs at, none for a figure of the layout."""
+    if row.layout:
+        return [None]
+    if row.samples and not row.corners:
+        return [typical(config)]
+    return row.corners or config.corners
 
 
 # run
@@ -190,7 +249,7 @@ def read_report(folder):
         raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
     except json.JSONDecodeError as error:
         raise DatasheetError(f"{path} is not JSON: {error}") from None
-    for key in ("verdict", "figures", "inputs"):
+    for key in ("name", "verdict", "figures", "inputs"):
         if key not in report:
             raise DatasheetError(f"{path} has no {key}")
     return report
@@ -206,10 +265,11 @@ def parse_where(text, corners):
     settings, words, sample = {}, [], None
     while tokens:
         token = tokens.pop(0)
-        if "=" in token:
+        # a repeated setting or sample stays among the other words, which a simulated row must not have
+        if "=" in token and token.split("=", 1)[0] not in settings:
             key, value = token.split("=", 1)
             settings[key] = value
-        elif token == "sample" and tokens and tokens[0].isdigit():
+        elif token == "sample" and sample is None and tokens and tokens[0].isdigit():
             sample = int(tokens.pop(0))
         else:
             words.append(token)
@@ -224,19 +284,44 @@ def same(first, second):
 
 
 def condition_of(row, settings, place):
-    """The index of each swept condition's value in the configuration's list."""
-    indices = []
-    for key, choices in row.swept.items():
+    """The index of each swept condition's value in its list, where every other setting is the fixed one."""
+    # signoff writes the names of the conditions in lower case
+    at = {key.lower(): value for key, value in row.at.items()}
+    for key, value in settings.items():
+        if key not in at:
+            raise DatasheetError(f"{place}: row {row.name} has {key}={value}, a condition that the configuration "
+                                 f"does not set for it")
+        choices = at[key] if isinstance(at[key], list) else [at[key]]
+        if not any(same(value, choice) for choice in choices):
+            raise DatasheetError(f"{place}: row {row.name} has {key}={value}, where the configuration sets "
+                                 f"{key} = {at[key]}")
+    for key in at:
         if key not in settings:
             raise DatasheetError(f"{place}: row {row.name} names no {key}")
-        for index, choice in enumerate(choices):
-            if same(settings[key], choice):
-                indices.append(index)
-                break
-        else:
-            raise DatasheetError(f"{place}: row {row.name} has {key}={settings[key]}, "
-                                 f"which the configuration does not list")
+    indices = []
+    for key, choices in row.swept.items():
+        indices.append(next(index for index, choice in enumerate(choices) if same(settings[key.lower()], choice)))
     return tuple(indices)
+
+
+def check_sample(row, sample, statistic, place):
+    """A line of a row with a statistic gives it over all the samples, a line of a row without one gives one sample."""
+    if row.statistic:
+        wanted = f"{row.statistic} of {row.samples} samples"
+        if sample is not None:
+            raise DatasheetError(f"{place}: row {row.name} gives sample {sample}, where it gives the {wanted}")
+        if statistic != wanted:
+            given = f"the statistic {statistic!r}" if statistic else "no statistic"
+            raise DatasheetError(f"{place}: row {row.name} gives {given}, where the configuration asks for {wanted!r}")
+        return
+    if statistic:
+        raise DatasheetError(f"{place}: row {row.name} gives the statistic {statistic!r}, which it does not have")
+    if row.samples and sample is None:
+        raise DatasheetError(f"{place}: row {row.name} names no sample, where it has {row.samples}")
+    if not row.samples and sample is not None:
+        raise DatasheetError(f"{place}: row {row.name} gives sample {sample}, where it has no samples")
+    if row.samples and not 1 <= sample <= row.samples:
+        raise DatasheetError(f"{place}: row {row.name} gives sample {sample}, outside its samples 1 to {row.samples}")
 
 
 def label_of(row, condition, statistic, description):
@@ -283,9 +368,20 @@ def read_values(folder, config):
         if unit != row.unit:
             raise DatasheetError(f"{place}: row {name} is in {unit}, the configuration says {row.unit}")
         corner, settings, sample, statistic, description = parse_where(where, config.corners)
-        if corner is None and not row.layout:
+        if row.layout:
+            if corner is not None or settings or sample is not None or statistic:
+                raise DatasheetError(f"{place}: row {name} is a figure of the layout, which has no corner, "
+                                     f"condition or sample, and {where!r} gives one")
+        elif corner is None:
             raise DatasheetError(f"{place}: row {name} names no corner of the configuration in {where!r}")
+        elif description:
+            raise DatasheetError(f"{place}: row {name} has {description!r} in {where!r}, which is no corner, "
+                                 f"condition or sample")
+        elif corner not in corners_of(row, config):
+            raise DatasheetError(f"{place}: row {name} is not run at {corner}, only at "
+                                 f"{', '.join(corners_of(row, config))}")
         condition = condition_of(row, settings, place)
+        check_sample(row, sample, statistic, place)
         key = (name, condition, corner, sample)
         if key in found:
             raise DatasheetError(f"{place} repeats row {name} at {where}")
@@ -294,7 +390,7 @@ def read_values(folder, config):
 
 
 def check_complete(found, config, path):
-    """Every row of the configuration at every corner and condition that it asks for."""
+    """Every row of the configuration at every corner and condition that it asks for, with all its samples."""
     for row in config.rows:
         keys = [key for key in found if key[0] == row.name]
         if not keys:
@@ -304,17 +400,13 @@ def check_complete(found, config, path):
         for condition in product(*(range(len(choices)) for choices in row.swept.values())):
             label = label_of(row, condition, None, "")
             at = f" ({label})" if label else ""
-            if row.samples and row.statistic:
-                if not any(key[1] == condition for key in keys):
-                    raise DatasheetError(f"{path} has no line of row {row.name}{at}")
-            elif row.samples:
-                count = sum(1 for key in keys if key[1] == condition)
-                if count != row.samples:
-                    raise DatasheetError(f"{path} has {count} of the {row.samples} samples of row {row.name}{at}")
-            else:
-                for corner in row.corners or config.corners:
-                    if not any(key[1] == condition and key[2] == corner for key in keys):
-                        raise DatasheetError(f"{path} has no line of row {row.name} at {corner}{at}")
+            for corner in corners_of(row, config):
+                count = sum(1 for key in keys if key[1] == condition and key[2] == corner)
+                if row.samples and not row.statistic and count != row.samples:
+                    raise DatasheetError(f"{path} has {count} of the {row.samples} samples of row {row.name} "
+                                         f"at {corner}{at}")
+                if not count:
+                    raise DatasheetError(f"{path} has no line of row {row.name} at {corner}{at}")
 
 
 # worst values and limits
@@ -436,19 +528,141 @@ def render(lines, config, commit, verdict):
     return "\n".join(text)
 
 
-def named_run(folder, commit, repository=ROOT, config_path=CONFIG, passed=True):
-    """A sign-off run checked against its commit, its configuration, its report and its values."""
-    full = resolve(repository, commit)
+# the run's own table
+
+def table_cells(line):
+    """The cells of a line of a markdown table, with signoff's escaped bars restored."""
+    parts = re.split(r"(?<!\\)\|", line.strip())
+    if len(parts) < 3 or parts[0] or parts[-1]:
+        return None
+    return [part.strip().replace("\\|", "|") for part in parts[1:-1]]
+
+
+def read_table(folder):
+    """The cells of each line of the run's spec/table.md, by the words of its row."""
+    path = Path(folder) / "spec" / "table.md"
+    try:
+        text = path.read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    if not text or table_cells(text[0]) != TABLE_HEADER:
+        raise DatasheetError(f"{path} line 1 is not the header | {' | '.join(TABLE_HEADER)} |")
+    found = {}
+    for line_number, line in enumerate(text[2:], start=3):
+        cells = table_cells(line)
+        if cells is None or len(cells) != len(TABLE_HEADER):
+            raise DatasheetError(f"{path} line {line_number} is not a line of {len(TABLE_HEADER)} cells")
+        entry = dict(zip(TABLE_HEADER, cells))
+        if entry["Row"] in found:
+            raise DatasheetError(f"{path} line {line_number} repeats the row {entry['Row']!r}")
+        found[entry["Row"]] = entry
+    return path, found
+
+
+def written_figures(text):
+    """The figures and the statuses of each row of written tables, by the row's name."""
+    tables = []
+    for line in text.splitlines():
+        if line.startswith(".. list-table::"):
+            tables.append([])
+        elif line.startswith("   * - ") and tables:
+            tables[-1].append([line[len("   * - "):]])
+        elif line.startswith("     -") and tables and tables[-1]:
+            tables[-1][-1].append(line[len("     -"):].strip())
+    found = {}
+    for header, *lines in (table for table in tables if table):
+        # corner figures and the worst
+        for cells in lines:
+            by_column = dict(zip(header, cells))
+            figures, statuses = found.setdefault(cells[0].strip("`"), ([], []))
+            figures += [by_column[column] for column in header[4:-1] if by_column[column]]
+            statuses.append(by_column["Status"])
+    return found
+
+
+def half_digit(value, significant):
+    return 0.5 * 10 ** (math.floor(math.log10(abs(value))) + 1 - significant) if value else 0.0
+
+
+def rounding(written, unit):
+    """Half the last digit of a figure of the tables."""
+    decimals = DECIMALS.get(unit)
+    return 0.5 * 10 ** -decimals if decimals is not None else half_digit(float(written), SIGNIFICANT)
+
+
+def close(written, listed, unit):
+    """A figure of the tables and one of table.md are the same value, each within its rounding."""
+    step = rounding(written, unit) + half_digit(float(listed), TABLE_SIGNIFICANT)
+    return abs(float(written) - float(listed)) <= step * (1 + 1e-9)
+
+
+def compare_table(written, config, folder):
+    """Each row's worst, least and greatest figure and its status agree in the written tables and the run's table.md."""
+    path, listed = read_table(folder)
+    rows = {row.name: row for row in config.rows}
+    figures = written_figures(written)
+    if not figures:
+        raise DatasheetError("the written tables give no figure to compare with table.md")
+    for name, (texts, statuses) in figures.items():
+        row = rows[name]
+        words = row.about or row.name
+        if words not in listed:
+            raise DatasheetError(f"{path} has no line of row {name}, whose words are {words!r}")
+        entry = listed[words]
+        if entry["Unit"] != row.unit:
+            raise DatasheetError(f"{path}: row {name} is in {entry['Unit']}, the tables in {row.unit}")
+        try:
+            least, greatest = float(entry["Least"]), float(entry["Greatest"])
+            float(entry["Worst"])
+        except ValueError:
+            raise DatasheetError(f"{path}: row {name} lacks a figure in Worst, Least or Greatest") from None
+
+        # rounding may part two values that tie at both ends of a two-sided limit, and table.md may hold either
+        least_margin = min(margin(row, float(text)) for text in texts)
+        worst_texts = [text for text in texts
+                       if margin(row, float(text)) <= least_margin + 2 * rounding(text, row.unit)]
+        if not any(close(text, entry["Worst"], row.unit) for text in worst_texts):
+            raise DatasheetError(f"{path}: row {name} is worst at {entry['Worst']} {row.unit}, "
+                                 f"the tables give {worst_texts[0]}")
+
+        # a row of samples without a statistic shows only the worst sample of each corner in the tables
+        lowest, highest = min(texts, key=float), max(texts, key=float)
+        if row.samples and not row.statistic:
+            if ((float(lowest) < least and not close(lowest, entry["Least"], row.unit))
+                    or (float(highest) > greatest and not close(highest, entry["Greatest"], row.unit))):
+                raise DatasheetError(f"{path}: row {name} lies between {entry['Least']} and {entry['Greatest']} "
+                                     f"{row.unit}, the tables give {lowest} to {highest}")
+        else:
+            for key, text in (("Least", lowest), ("Greatest", highest)):
+                if not close(text, entry[key], row.unit):
+                    raise DatasheetError(f"{path}: row {name} has {entry[key]} {row.unit} in {key}, "
+                                         f"the tables give {text}")
+
+        status = "missed" if "missed" in statuses else "met"
+        held = entry["Status"].split()[0] if entry["Status"] else ""
+        if held in ("met", "missed") and held != status:
+            raise DatasheetError(f"{path}: row {name} is {held}, the tables say {status}")
+    return len(figures)
+
+
+def named_run(folder, commit, config_path=CONFIG, passed=True):
+    """A sign-off run checked against the checkout that holds it, its configuration, its report and its values."""
     report = read_report(folder)
+    checkout = checkout_of(folder, report["name"])
+    full = resolve(checkout, commit)
+    check_checkout(checkout, full)
     if passed and report["verdict"] != "PASS":
         raise DatasheetError(f"{Path(folder) / 'report.json'} gives the verdict {report['verdict']}, not PASS")
-    check_inputs(report["inputs"], repository, full)
-    config = read_config(repository, full, config_path)
-    return Run(full, report, config, load(folder, config, report))
+    check_inputs(report["inputs"], checkout)
+    config = read_config(checkout, full, config_path)
+    return Run(full, checkout, report, config, load(folder, config, report))
 
 
-def tables(run):
-    return render(run.lines, run.config, run.commit, run.report["verdict"])
+def tables(run, folder):
+    """The written tables of a run, after their figures are compared with the run's own table.md."""
+    written = render(run.lines, run.config, run.commit, run.report["verdict"])
+    compare_table(written, run.config, folder)
+    return written
 
 
 # the words of the captions that may differ between two runs of the same design
@@ -484,7 +698,6 @@ def main(argv=None):
     parser.add_argument("run", type=Path, help="folder of the sign-off run, holding report.json and spec/values.csv")
     parser.add_argument("--commit", required=True, help="the commit that the run was made of")
     parser.add_argument("--config", default=CONFIG, help="configuration, as git holds it at the commit")
-    parser.add_argument("--repository", type=Path, default=ROOT)
     mode = parser.add_mutually_exclusive_group(required=True)
     mode.add_argument("--output", type=Path)
     mode.add_argument("--check", type=Path, help="fail unless this file holds the tables")
@@ -492,11 +705,12 @@ def main(argv=None):
 
     try:
         # a check takes a run of any verdict, because the comparison leaves the captions' verdict out
-        run = named_run(args.run, args.commit, args.repository, args.config, passed=args.check is None)
-        written = tables(run)
+        run = named_run(args.run, args.commit, args.config, passed=args.check is None)
+        written = tables(run, args.run)
         if args.check:
             compare(args.check, written)
-            print(f"datasheet: {args.check} holds the tables of {args.run}, SIGNOFF {run.report['verdict']}")
+            print(f"datasheet: {args.check} holds the tables of {args.run}, which agree with its spec/table.md, "
+                  f"SIGNOFF {run.report['verdict']}")
         else:
             args.output.parent.mkdir(parents=True, exist_ok=True)
             args.output.write_text(written)

@@ -24,7 +24,7 @@ WORK = Path("build/datasheet")
 IMAGES = Path("doc/images")
 
 # four bits of both signs at the 6 mV of the pattern bench, at the corners of the plot
-PATTERN = "1001"
+PATTERN = "0110"
 VID = 0.006
 VCM = 0.9
 TBIT = 1e-4
@@ -98,11 +98,37 @@ def simulate(job):
     return numpy.loadtxt(data, skiprows=1)
 
 
+def read_times():
+    """Each bit's read time, late in the bit after the rising edge that decides it, as the pattern bench reads DOUT."""
+    # a DOUT lost at the falling edge would still pass a read at that edge
+    return [(index + 1 + benches.LATE) * TBIT for index in range(len(PATTERN))]
+
+
+def check_transient(text):
+    """The deck's transient runs past the last time at which DOUT is read."""
+    found = re.search(r"(?m)^\.tran\s+\S+\s+\{([0-9.]+)\*tbit\}", text)
+    if not found:
+        raise PlotError("the waveform deck has no .tran whose stop time is a number of bits")
+    stop = float(found[1]) * TBIT
+    if stop < read_times()[-1]:
+        raise PlotError(f"the waveform deck stops at {stop * 1e6:g} us, before DOUT gives the last bit "
+                        f"at {read_times()[-1] * 1e6:g} us")
+    return stop
+
+
 def bits_read(waves, vdd):
-    """DOUT half a bit after each rising edge, the decision of the bit before it."""
+    """DOUT at the read time of each bit, the decision of the rising edge before it."""
     time, dout = waves[:, 0], waves[:, 3]
-    return "".join("1" if numpy.interp((index + 1.5) * TBIT, time, dout) > vdd / 2 else "0"
-                   for index in range(len(PATTERN)))
+    if time[-1] < read_times()[-1]:
+        raise PlotError(f"the waveforms end at {time[-1] * 1e6:g} us, before DOUT gives the last bit "
+                        f"at {read_times()[-1] * 1e6:g} us")
+    return "".join("1" if numpy.interp(moment, time, dout) > vdd / 2 else "0" for moment in read_times())
+
+
+def check_bits(waves, vdd, name):
+    read = bits_read(waves, vdd)
+    if read != PATTERN:
+        raise PlotError(f"DOUT read {read} at {name}, where the inputs gave {PATTERN}")
 
 
 def waveforms(run, netlist, work):
@@ -114,14 +140,13 @@ def waveforms(run, netlist, work):
         data = (work / f"waveforms_{name}.txt").resolve()
         data.unlink(missing_ok=True)
         text = deck(name, run.config.settings[name], netlist, data)
+        check_transient(text)
         decks[name].write_text(text)
         jobs.append((name, text, data))
     with ThreadPoolExecutor(max_workers=SIMULATIONS) as pool:
         found = dict(zip(CORNERS, pool.map(simulate, jobs)))
     for name, waves in found.items():
-        read = bits_read(waves, run.config.settings[name]["vdd"])
-        if read != PATTERN:
-            raise PlotError(f"DOUT read {read} at {name}, where the inputs gave {PATTERN}")
+        check_bits(waves, run.config.settings[name]["vdd"], name)
     return found, decks
 
 
@@ -269,7 +294,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        run = named_run(args.run, args.commit, ROOT, args.config)
+        run = named_run(args.run, args.commit, args.config)
         check_layout(run, LAYOUT)
         if not args.netlist.exists():
             raise PlotError(f"no extracted netlist {args.netlist}")

@@ -1,25 +1,28 @@
-"""Direction of every port of each kind of cell, which the abstracts and the behavioural models take."""
+"""Direction and use of every port of each kind of cell, which the abstracts and the behavioural models take."""
 
 import re
 
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 
-# signal ports by kind of cell; a gate or a load plate is an input, a drain or a decision an output
+# a gate or a load plate is an input, a drain or a decision an output
+IN, OUT = ("INPUT", "ANALOG"), ("OUTPUT", "ANALOG")
+LOGIC_IN, LOGIC_OUT, CLOCK = ("INPUT", "SIGNAL"), ("OUTPUT", "SIGNAL"), ("INPUT", "CLOCK")
+
+# signal ports by kind of cell
 SIGNALS = {
-    "mos_row": {"D": "OUTPUT", "G": "INPUT", "S": "INPUT"},
-    "differential_pair": {"DP": "OUTPUT", "DN": "OUTPUT", "GP": "INPUT", "GN": "INPUT", "S": "INPUT"},
-    "simple_mirror": {"IN": "INPUT", "OUT": "OUTPUT"},
-    "cascode_mirror": {"IN": "INPUT", "OUT": "OUTPUT", "VCASC": "INPUT"},
-    "switch_array": {"G": "INPUT", "D": "OUTPUT", "S": "INPUT"},
-    "mim_capacitor": {"TOP": "INPUT", "BOTTOM": "INPUT"},
-    "inverter": {"A": "INPUT", "Y": "OUTPUT"},
-    "nand2": {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"},
-    "nor2": {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"},
-    "strongarm": {"INP": "INPUT", "INN": "INPUT", "CLK": "INPUT", "OUTP": "OUTPUT", "OUTN": "OUTPUT"},
-    "latch_sampler": {"INP": "INPUT", "INN": "INPUT", "CLK": "INPUT", "DOUT": "OUTPUT"},
-    "integrator": {"INP": "INPUT", "INN": "INPUT", "IBIAS": "INPUT", "RSTN": "INPUT", "OUTP": "OUTPUT",
-                   "OUTN": "OUTPUT"},
-    "integrating_sampler": {"INP": "INPUT", "INN": "INPUT", "IBIAS": "INPUT", "CLK": "INPUT", "DOUT": "OUTPUT"},
+    "mos_row": {"D": OUT, "G": IN, "S": IN},
+    "differential_pair": {"DP": OUT, "DN": OUT, "GP": IN, "GN": IN, "S": IN},
+    "simple_mirror": {"IN": IN, "OUT": OUT},
+    "cascode_mirror": {"IN": IN, "OUT": OUT, "VCASC": IN},
+    "switch_array": {"G": LOGIC_IN, "D": OUT, "S": IN},
+    "mim_capacitor": {"TOP": IN, "BOTTOM": IN},
+    "inverter": {"A": LOGIC_IN, "Y": LOGIC_OUT},
+    "nand2": {"A": LOGIC_IN, "B": LOGIC_IN, "Y": LOGIC_OUT},
+    "nor2": {"A": LOGIC_IN, "B": LOGIC_IN, "Y": LOGIC_OUT},
+    "strongarm": {"INP": IN, "INN": IN, "CLK": CLOCK, "OUTP": LOGIC_OUT, "OUTN": LOGIC_OUT},
+    "latch_sampler": {"INP": IN, "INN": IN, "CLK": CLOCK, "DOUT": LOGIC_OUT},
+    "integrator": {"INP": IN, "INN": IN, "IBIAS": IN, "RSTN": LOGIC_IN, "OUTP": OUT, "OUTN": OUT},
+    "integrating_sampler": {"INP": IN, "INN": IN, "IBIAS": IN, "CLK": CLOCK, "DOUT": LOGIC_OUT},
 }
 
 # the switches of an array are numbered, G0 to G3, and each takes its letter's direction
@@ -32,11 +35,11 @@ class PortError(ValueError):
 
 def pin(kind, port):
     """(direction, use) of one port of a cell of the given kind."""
-    if port in SUPPLIES:
-        return "INOUT", SUPPLIES[port]
     if kind not in SIGNALS:
         raise PortError(f"no port table for cells of kind {kind}")
+    if port in SUPPLIES:
+        return "INOUT", SUPPLIES[port]
     name = re.sub(r"\d+$", "", port) if kind in NUMBERED else port
     if name not in SIGNALS[kind]:
         raise PortError(f"the port table of {kind} gives no direction for {port}")
-    return SIGNALS[kind][name], "SIGNAL"
+    return SIGNALS[kind][name]

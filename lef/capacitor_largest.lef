@@ -8,7 +8,7 @@ MACRO capacitor_largest
   SIZE 30.880 BY 30.880 ;
   PIN TOP
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met4 ;
         RECT 15.490 30.480 15.990 30.880 ;
@@ -16,7 +16,7 @@ MACRO capacitor_largest
   END TOP
   PIN BOTTOM
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met3 ;
         RECT 0.000 14.890 0.400 15.390 ;
@@ -28,7 +28,9 @@ MACRO capacitor_largest
       RECT 0.400 14.890 30.880 15.390 ;
       RECT 0.000 15.390 30.880 30.880 ;
     LAYER met4 ;
-      RECT 0.000 0.000 30.880 30.480 ;
+      RECT 0.000 0.000 30.880 14.790 ;
+      RECT 0.500 14.790 30.880 15.490 ;
+      RECT 0.000 15.490 30.880 30.480 ;
       RECT 0.000 30.480 15.490 30.880 ;
       RECT 15.990 30.480 30.880 30.880 ;
   END

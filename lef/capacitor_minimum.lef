@@ -8,7 +8,7 @@ MACRO capacitor_minimum
   SIZE 1.880 BY 1.880 ;
   PIN TOP
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met4 ;
         RECT 0.990 1.480 1.490 1.880 ;
@@ -16,7 +16,7 @@ MACRO capacitor_minimum
   END TOP
   PIN BOTTOM
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met3 ;
         RECT 0.000 0.390 0.400 0.890 ;
@@ -28,7 +28,9 @@ MACRO capacitor_minimum
       RECT 0.400 0.390 1.880 0.890 ;
       RECT 0.000 0.890 1.880 1.880 ;
     LAYER met4 ;
-      RECT 0.000 0.000 1.880 1.480 ;
+      RECT 0.000 0.000 1.880 0.290 ;
+      RECT 0.500 0.290 1.880 0.990 ;
+      RECT 0.000 0.990 1.880 1.480 ;
       RECT 0.000 1.480 0.990 1.880 ;
       RECT 1.490 1.480 1.880 1.880 ;
   END

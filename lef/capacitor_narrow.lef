@@ -8,7 +8,7 @@ MACRO capacitor_narrow
   SIZE 2.380 BY 30.880 ;
   PIN TOP
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met4 ;
         RECT 1.240 30.480 1.740 30.880 ;
@@ -16,7 +16,7 @@ MACRO capacitor_narrow
   END TOP
   PIN BOTTOM
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met3 ;
         RECT 0.000 14.890 0.400 15.390 ;
@@ -28,7 +28,9 @@ MACRO capacitor_narrow
       RECT 0.400 14.890 2.380 15.390 ;
       RECT 0.000 15.390 2.380 30.880 ;
     LAYER met4 ;
-      RECT 0.000 0.000 2.380 30.480 ;
+      RECT 0.000 0.000 2.380 14.790 ;
+      RECT 0.500 14.790 2.380 15.490 ;
+      RECT 0.000 15.490 2.380 30.480 ;
       RECT 0.000 30.480 1.240 30.880 ;
       RECT 1.740 30.480 2.380 30.880 ;
   END

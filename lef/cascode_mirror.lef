@@ -8,7 +8,7 @@ MACRO cascode_mirror
   SIZE 128.035 BY 12.115 ;
   PIN IN
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 6.345 0.400 6.645 ;
@@ -16,7 +16,7 @@ MACRO cascode_mirror
   END IN
   PIN OUT
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 7.845 1.200 8.145 ;
@@ -24,7 +24,7 @@ MACRO cascode_mirror
   END OUT
   PIN VCASC
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 8.345 0.400 8.645 ;
@@ -47,7 +47,10 @@ MACRO cascode_mirror
       RECT 127.910 0.125 128.035 0.535 ;
       RECT 0.000 0.535 128.035 12.115 ;
     LAYER met2 ;
-      RECT 0.000 0.000 128.035 6.345 ;
+      RECT 0.000 0.000 128.035 0.025 ;
+      RECT 0.000 0.025 1.300 0.635 ;
+      RECT 128.010 0.025 128.035 0.635 ;
+      RECT 0.000 0.635 128.035 6.345 ;
       RECT 0.400 6.345 128.035 6.645 ;
       RECT 0.000 6.645 128.035 7.845 ;
       RECT 0.000 7.845 0.800 8.145 ;

@@ -8,7 +8,7 @@ MACRO cascode_mirror_long
   SIZE 153.715 BY 14.115 ;
   PIN IN
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 6.345 0.400 6.645 ;
@@ -16,7 +16,7 @@ MACRO cascode_mirror_long
   END IN
   PIN OUT
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 7.845 1.200 8.145 ;
@@ -24,7 +24,7 @@ MACRO cascode_mirror_long
   END OUT
   PIN VCASC
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 8.345 0.400 8.645 ;
@@ -47,7 +47,10 @@ MACRO cascode_mirror_long
       RECT 153.590 0.125 153.715 0.535 ;
       RECT 0.000 0.535 153.715 14.115 ;
     LAYER met2 ;
-      RECT 0.000 0.000 153.715 6.345 ;
+      RECT 0.000 0.000 153.715 0.025 ;
+      RECT 0.000 0.025 1.300 0.635 ;
+      RECT 153.690 0.025 153.715 0.635 ;
+      RECT 0.000 0.635 153.715 6.345 ;
       RECT 0.400 6.345 153.715 6.645 ;
       RECT 0.000 6.645 153.715 7.845 ;
       RECT 0.000 7.845 0.800 8.145 ;

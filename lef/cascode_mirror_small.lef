@@ -8,7 +8,7 @@ MACRO cascode_mirror_small
   SIZE 27.095 BY 9.115 ;
   PIN IN
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 3.845 0.400 4.145 ;
@@ -16,7 +16,7 @@ MACRO cascode_mirror_small
   END IN
   PIN OUT
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 5.345 1.200 5.645 ;
@@ -24,7 +24,7 @@ MACRO cascode_mirror_small
   END OUT
   PIN VCASC
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 5.845 0.400 6.145 ;
@@ -47,7 +47,10 @@ MACRO cascode_mirror_small
       RECT 26.970 0.125 27.095 0.535 ;
       RECT 0.000 0.535 27.095 9.115 ;
     LAYER met2 ;
-      RECT 0.000 0.000 27.095 3.845 ;
+      RECT 0.000 0.000 27.095 0.025 ;
+      RECT 0.000 0.025 1.300 0.635 ;
+      RECT 27.070 0.025 27.095 0.635 ;
+      RECT 0.000 0.635 27.095 3.845 ;
       RECT 0.400 3.845 27.095 4.145 ;
       RECT 0.000 4.145 27.095 5.345 ;
       RECT 0.000 5.345 0.800 5.645 ;

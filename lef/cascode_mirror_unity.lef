@@ -8,7 +8,7 @@ MACRO cascode_mirror_unity
   SIZE 55.245 BY 8.955 ;
   PIN IN
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 3.765 0.400 4.065 ;
@@ -16,7 +16,7 @@ MACRO cascode_mirror_unity
   END IN
   PIN OUT
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 5.265 1.200 5.565 ;
@@ -24,7 +24,7 @@ MACRO cascode_mirror_unity
   END OUT
   PIN VCASC
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 5.765 0.400 6.065 ;
@@ -47,7 +47,10 @@ MACRO cascode_mirror_unity
       RECT 55.120 0.125 55.245 0.535 ;
       RECT 0.000 0.535 55.245 8.955 ;
     LAYER met2 ;
-      RECT 0.000 0.000 55.245 3.765 ;
+      RECT 0.000 0.000 55.245 0.025 ;
+      RECT 0.000 0.025 1.300 0.635 ;
+      RECT 55.220 0.025 55.245 0.635 ;
+      RECT 0.000 0.635 55.245 3.765 ;
       RECT 0.400 3.765 55.245 4.065 ;
       RECT 0.000 4.065 55.245 5.265 ;
       RECT 0.000 5.265 0.800 5.565 ;

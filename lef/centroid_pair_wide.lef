@@ -8,7 +8,7 @@ MACRO centroid_pair_wide
   SIZE 13.655 BY 12.190 ;
   PIN DP
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 5.345 0.400 5.645 ;
@@ -16,7 +16,7 @@ MACRO centroid_pair_wide
   END DP
   PIN DN
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 6.345 0.400 6.645 ;
@@ -24,7 +24,7 @@ MACRO centroid_pair_wide
   END DN
   PIN GP
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 4.845 1.200 5.145 ;
@@ -32,7 +32,7 @@ MACRO centroid_pair_wide
   END GP
   PIN GN
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 6.845 1.200 7.145 ;
@@ -40,7 +40,7 @@ MACRO centroid_pair_wide
   END GN
   PIN S
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 5.845 1.200 6.145 ;
@@ -63,7 +63,10 @@ MACRO centroid_pair_wide
       RECT 13.530 0.125 13.655 0.535 ;
       RECT 0.000 0.535 13.655 12.190 ;
     LAYER met2 ;
-      RECT 0.000 0.000 13.655 4.845 ;
+      RECT 0.000 0.000 13.655 0.025 ;
+      RECT 0.000 0.025 1.300 0.635 ;
+      RECT 13.630 0.025 13.655 0.635 ;
+      RECT 0.000 0.635 13.655 4.845 ;
       RECT 0.000 4.845 0.800 5.145 ;
       RECT 1.200 4.845 13.655 5.145 ;
       RECT 0.000 5.145 13.655 5.345 ;

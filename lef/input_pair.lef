@@ -8,7 +8,7 @@ MACRO input_pair
   SIZE 27.785 BY 12.190 ;
   PIN DP
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 5.345 0.400 5.645 ;
@@ -16,7 +16,7 @@ MACRO input_pair
   END DP
   PIN DN
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 6.345 0.400 6.645 ;
@@ -24,7 +24,7 @@ MACRO input_pair
   END DN
   PIN GP
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 4.845 1.200 5.145 ;
@@ -32,7 +32,7 @@ MACRO input_pair
   END GP
   PIN GN
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 6.845 1.200 7.145 ;
@@ -40,7 +40,7 @@ MACRO input_pair
   END GN
   PIN S
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 5.845 1.200 6.145 ;
@@ -63,7 +63,10 @@ MACRO input_pair
       RECT 27.660 0.125 27.785 0.535 ;
       RECT 0.000 0.535 27.785 12.190 ;
     LAYER met2 ;
-      RECT 0.000 0.000 27.785 4.845 ;
+      RECT 0.000 0.000 27.785 0.025 ;
+      RECT 0.000 0.025 1.300 0.635 ;
+      RECT 27.760 0.025 27.785 0.635 ;
+      RECT 0.000 0.635 27.785 4.845 ;
       RECT 0.000 4.845 0.800 5.145 ;
       RECT 1.200 4.845 27.785 5.145 ;
       RECT 0.000 5.145 27.785 5.345 ;

@@ -24,7 +24,7 @@ MACRO integrating_sampler
   END VSS
   PIN INP
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met4 ;
         RECT 55.440 53.155 55.740 53.555 ;
@@ -32,7 +32,7 @@ MACRO integrating_sampler
   END INP
   PIN INN
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met4 ;
         RECT 59.440 53.155 59.740 53.555 ;
@@ -40,7 +40,7 @@ MACRO integrating_sampler
   END INN
   PIN IBIAS
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met4 ;
         RECT 108.825 0.000 109.125 0.400 ;
@@ -48,7 +48,7 @@ MACRO integrating_sampler
   END IBIAS
   PIN CLK
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE CLOCK ;
     PORT
       LAYER met3 ;
         RECT 176.610 10.850 177.010 11.150 ;
@@ -80,10 +80,14 @@ MACRO integrating_sampler
       RECT 109.125 0.000 154.825 0.400 ;
       RECT 155.125 0.000 155.825 0.400 ;
       RECT 156.125 0.000 177.010 0.400 ;
-      RECT 0.000 0.400 177.010 53.155 ;
+      RECT 0.000 0.400 177.010 10.750 ;
+      RECT 0.000 10.750 176.510 11.250 ;
+      RECT 0.000 11.250 177.010 53.055 ;
+      RECT 0.000 53.055 115.155 53.155 ;
       RECT 0.000 53.155 55.440 53.555 ;
       RECT 55.740 53.155 59.440 53.555 ;
-      RECT 59.740 53.155 177.010 53.555 ;
+      RECT 59.740 53.155 115.155 53.555 ;
+      RECT 115.655 53.055 177.010 53.555 ;
   END
 END integrating_sampler
 END LIBRARY

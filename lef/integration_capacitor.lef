@@ -8,7 +8,7 @@ MACRO integration_capacitor
   SIZE 25.225 BY 25.225 ;
   PIN TOP
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met4 ;
         RECT 12.660 24.825 13.160 25.225 ;
@@ -16,7 +16,7 @@ MACRO integration_capacitor
   END TOP
   PIN BOTTOM
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met3 ;
         RECT 0.000 12.060 0.400 12.560 ;
@@ -28,7 +28,9 @@ MACRO integration_capacitor
       RECT 0.400 12.060 25.225 12.560 ;
       RECT 0.000 12.560 25.225 25.225 ;
     LAYER met4 ;
-      RECT 0.000 0.000 25.225 24.825 ;
+      RECT 0.000 0.000 25.225 11.960 ;
+      RECT 0.500 11.960 25.225 12.660 ;
+      RECT 0.000 12.660 25.225 24.825 ;
       RECT 0.000 24.825 12.660 25.225 ;
       RECT 13.160 24.825 25.225 25.225 ;
   END

@@ -25,7 +25,7 @@ MACRO integrator
   END VSS
   PIN INP
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met4 ;
         RECT 55.440 49.775 55.740 50.175 ;
@@ -33,7 +33,7 @@ MACRO integrator
   END INP
   PIN INN
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met4 ;
         RECT 59.440 49.775 59.740 50.175 ;
@@ -41,7 +41,7 @@ MACRO integrator
   END INN
   PIN IBIAS
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met3 ;
         RECT 107.570 7.345 107.970 7.645 ;
@@ -57,7 +57,7 @@ MACRO integrator
   END RSTN
   PIN OUTP
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met3 ;
         RECT 107.570 20.850 107.970 21.150 ;
@@ -65,7 +65,7 @@ MACRO integrator
   END OUTP
   PIN OUTN
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met3 ;
         RECT 107.570 21.850 107.970 22.150 ;
@@ -95,7 +95,21 @@ MACRO integrator
       RECT 0.000 22.850 107.570 23.150 ;
       RECT 0.000 23.150 107.970 50.175 ;
     LAYER met4 ;
-      RECT 0.000 0.000 107.970 49.775 ;
+      RECT 0.000 0.000 107.970 7.245 ;
+      RECT 0.000 7.245 107.470 7.745 ;
+      RECT 0.000 7.745 107.970 17.750 ;
+      RECT 0.000 17.750 107.470 18.250 ;
+      RECT 0.000 18.250 107.970 18.750 ;
+      RECT 0.000 18.750 107.470 19.250 ;
+      RECT 0.000 19.250 107.970 19.750 ;
+      RECT 0.000 19.750 107.470 20.250 ;
+      RECT 0.000 20.250 107.970 20.750 ;
+      RECT 0.000 20.750 107.470 21.250 ;
+      RECT 0.000 21.250 107.970 21.750 ;
+      RECT 0.000 21.750 107.470 22.250 ;
+      RECT 0.000 22.250 107.970 22.750 ;
+      RECT 0.000 22.750 107.470 23.250 ;
+      RECT 0.000 23.250 107.970 49.775 ;
       RECT 0.000 49.775 55.440 50.175 ;
       RECT 55.740 49.775 59.440 50.175 ;
       RECT 59.740 49.775 107.970 50.175 ;

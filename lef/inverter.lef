@@ -50,13 +50,19 @@ MACRO inverter
       RECT 9.120 8.705 9.300 9.115 ;
       RECT 0.000 9.115 9.300 9.295 ;
     LAYER met2 ;
-      RECT 0.000 0.000 9.300 3.730 ;
+      RECT 0.000 0.000 9.300 0.025 ;
+      RECT 0.000 0.025 0.080 0.635 ;
+      RECT 9.220 0.025 9.300 0.635 ;
+      RECT 0.000 0.635 9.300 3.730 ;
       RECT 0.000 3.730 3.890 4.130 ;
       RECT 4.190 3.730 9.300 4.130 ;
       RECT 0.000 4.130 9.300 4.530 ;
       RECT 0.000 4.530 5.110 4.930 ;
       RECT 5.410 4.530 9.300 4.930 ;
-      RECT 0.000 4.930 9.300 9.295 ;
+      RECT 0.000 4.930 9.300 8.605 ;
+      RECT 0.000 8.605 0.080 9.215 ;
+      RECT 9.220 8.605 9.300 9.215 ;
+      RECT 0.000 9.215 9.300 9.295 ;
   END
 END inverter
 END LIBRARY

@@ -50,13 +50,19 @@ MACRO inverter_long
       RECT 19.500 8.125 19.680 8.535 ;
       RECT 0.000 8.535 19.680 8.715 ;
     LAYER met2 ;
-      RECT 0.000 0.000 19.680 3.730 ;
+      RECT 0.000 0.000 19.680 0.025 ;
+      RECT 0.000 0.025 0.080 0.635 ;
+      RECT 19.600 0.025 19.680 0.635 ;
+      RECT 0.000 0.635 19.680 3.730 ;
       RECT 0.000 3.730 7.330 4.130 ;
       RECT 7.630 3.730 19.680 4.130 ;
       RECT 0.000 4.130 19.680 4.530 ;
       RECT 0.000 4.530 12.050 4.930 ;
       RECT 12.350 4.530 19.680 4.930 ;
-      RECT 0.000 4.930 19.680 8.715 ;
+      RECT 0.000 4.930 19.680 8.025 ;
+      RECT 0.000 8.025 0.080 8.635 ;
+      RECT 19.600 8.025 19.680 8.635 ;
+      RECT 0.000 8.635 19.680 8.715 ;
   END
 END inverter_long
 END LIBRARY

@@ -50,13 +50,19 @@ MACRO inverter_minimum
       RECT 7.910 8.125 8.090 8.535 ;
       RECT 0.000 8.535 8.090 8.715 ;
     LAYER met2 ;
-      RECT 0.000 0.000 8.090 3.730 ;
+      RECT 0.000 0.000 8.090 0.025 ;
+      RECT 0.000 0.025 0.080 0.635 ;
+      RECT 8.010 0.025 8.090 0.635 ;
+      RECT 0.000 0.635 8.090 3.730 ;
       RECT 0.000 3.730 3.460 4.130 ;
       RECT 3.760 3.730 8.090 4.130 ;
       RECT 0.000 4.130 8.090 4.530 ;
       RECT 0.000 4.530 4.330 4.930 ;
       RECT 4.630 4.530 8.090 4.930 ;
-      RECT 0.000 4.930 8.090 8.715 ;
+      RECT 0.000 4.930 8.090 8.025 ;
+      RECT 0.000 8.025 0.080 8.635 ;
+      RECT 8.010 8.025 8.090 8.635 ;
+      RECT 0.000 8.635 8.090 8.715 ;
   END
 END inverter_minimum
 END LIBRARY

@@ -8,7 +8,7 @@ MACRO mirror_ratio5
   SIZE 37.955 BY 7.865 ;
   PIN IN
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 5.345 1.200 5.645 ;
@@ -16,7 +16,7 @@ MACRO mirror_ratio5
   END IN
   PIN OUT
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 5.845 0.400 6.145 ;
@@ -39,7 +39,10 @@ MACRO mirror_ratio5
       RECT 37.830 0.125 37.955 0.535 ;
       RECT 0.000 0.535 37.955 7.865 ;
     LAYER met2 ;
-      RECT 0.000 0.000 37.955 5.345 ;
+      RECT 0.000 0.000 37.955 0.025 ;
+      RECT 0.000 0.025 1.300 0.635 ;
+      RECT 37.930 0.025 37.955 0.635 ;
+      RECT 0.000 0.635 37.955 5.345 ;
       RECT 0.000 5.345 0.800 5.645 ;
       RECT 1.200 5.345 37.955 5.645 ;
       RECT 0.000 5.645 37.955 5.845 ;

@@ -8,7 +8,7 @@ MACRO mirror_unity
   SIZE 8.975 BY 5.785 ;
   PIN IN
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 3.265 1.200 3.565 ;
@@ -16,7 +16,7 @@ MACRO mirror_unity
   END IN
   PIN OUT
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 3.765 0.400 4.065 ;
@@ -39,7 +39,10 @@ MACRO mirror_unity
       RECT 8.850 0.125 8.975 0.535 ;
       RECT 0.000 0.535 8.975 5.785 ;
     LAYER met2 ;
-      RECT 0.000 0.000 8.975 3.265 ;
+      RECT 0.000 0.000 8.975 0.025 ;
+      RECT 0.000 0.025 1.300 0.635 ;
+      RECT 8.950 0.025 8.975 0.635 ;
+      RECT 0.000 0.635 8.975 3.265 ;
       RECT 0.000 3.265 0.800 3.565 ;
       RECT 1.200 3.265 8.975 3.565 ;
       RECT 0.000 3.565 8.975 3.765 ;

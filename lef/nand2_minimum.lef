@@ -58,14 +58,20 @@ MACRO nand2_minimum
       RECT 8.340 9.775 8.520 10.185 ;
       RECT 0.000 10.185 8.520 10.365 ;
     LAYER met2 ;
-      RECT 0.000 0.000 8.520 4.305 ;
+      RECT 0.000 0.000 8.520 0.025 ;
+      RECT 0.000 0.025 0.080 0.635 ;
+      RECT 8.440 0.025 8.520 0.635 ;
+      RECT 0.000 0.635 8.520 4.305 ;
       RECT 0.000 4.305 3.030 4.705 ;
       RECT 3.330 4.305 4.760 4.705 ;
       RECT 5.060 4.305 8.520 4.705 ;
       RECT 0.000 4.705 8.520 5.105 ;
       RECT 0.000 5.105 3.460 5.505 ;
       RECT 3.760 5.105 8.520 5.505 ;
-      RECT 0.000 5.505 8.520 10.365 ;
+      RECT 0.000 5.505 8.520 9.675 ;
+      RECT 0.000 9.675 0.080 10.285 ;
+      RECT 8.440 9.675 8.520 10.285 ;
+      RECT 0.000 10.285 8.520 10.365 ;
   END
 END nand2_minimum
 END LIBRARY

@@ -58,14 +58,20 @@ MACRO nand2_wide
       RECT 9.980 13.935 10.160 14.345 ;
       RECT 0.000 14.345 10.160 14.525 ;
     LAYER met2 ;
-      RECT 0.000 0.000 10.160 5.885 ;
+      RECT 0.000 0.000 10.160 0.025 ;
+      RECT 0.000 0.025 0.080 0.635 ;
+      RECT 10.080 0.025 10.160 0.635 ;
+      RECT 0.000 0.635 10.160 5.885 ;
       RECT 0.000 5.885 3.460 6.285 ;
       RECT 3.760 5.885 5.890 6.285 ;
       RECT 6.190 5.885 10.160 6.285 ;
       RECT 0.000 6.285 10.160 6.685 ;
       RECT 0.000 6.685 3.890 7.085 ;
       RECT 4.190 6.685 10.160 7.085 ;
-      RECT 0.000 7.085 10.160 14.525 ;
+      RECT 0.000 7.085 10.160 13.835 ;
+      RECT 0.000 13.835 0.080 14.445 ;
+      RECT 10.080 13.835 10.160 14.445 ;
+      RECT 0.000 14.445 10.160 14.525 ;
   END
 END nand2_wide
 END LIBRARY

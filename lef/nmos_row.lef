@@ -8,7 +8,7 @@ MACRO nmos_row
   SIZE 9.065 BY 6.340 ;
   PIN D
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 4.320 0.400 4.620 ;
@@ -16,7 +16,7 @@ MACRO nmos_row
   END D
   PIN G
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 3.820 1.200 4.120 ;
@@ -24,7 +24,7 @@ MACRO nmos_row
   END G
   PIN S
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 4.820 1.200 5.120 ;
@@ -47,7 +47,10 @@ MACRO nmos_row
       RECT 8.940 0.125 9.065 0.535 ;
       RECT 0.000 0.535 9.065 6.340 ;
     LAYER met2 ;
-      RECT 0.000 0.000 9.065 3.820 ;
+      RECT 0.000 0.000 9.065 0.025 ;
+      RECT 0.000 0.025 1.300 0.635 ;
+      RECT 9.040 0.025 9.065 0.635 ;
+      RECT 0.000 0.635 9.065 3.820 ;
       RECT 0.000 3.820 0.800 4.120 ;
       RECT 1.200 3.820 9.065 4.120 ;
       RECT 0.000 4.120 9.065 4.320 ;

@@ -8,7 +8,7 @@ MACRO nmos_row_minimum
   SIZE 9.255 BY 5.210 ;
   PIN D
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 3.190 0.400 3.490 ;
@@ -16,7 +16,7 @@ MACRO nmos_row_minimum
   END D
   PIN G
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 2.690 1.200 2.990 ;
@@ -24,7 +24,7 @@ MACRO nmos_row_minimum
   END G
   PIN S
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 3.690 1.200 3.990 ;
@@ -47,7 +47,10 @@ MACRO nmos_row_minimum
       RECT 9.130 0.125 9.255 0.535 ;
       RECT 0.000 0.535 9.255 5.210 ;
     LAYER met2 ;
-      RECT 0.000 0.000 9.255 2.690 ;
+      RECT 0.000 0.000 9.255 0.025 ;
+      RECT 0.000 0.025 1.300 0.635 ;
+      RECT 9.230 0.025 9.255 0.635 ;
+      RECT 0.000 0.635 9.255 2.690 ;
       RECT 0.000 2.690 0.800 2.990 ;
       RECT 1.200 2.690 9.255 2.990 ;
       RECT 0.000 2.990 9.255 3.190 ;

@@ -8,7 +8,7 @@ MACRO nmos_row_wide
   SIZE 9.545 BY 10.340 ;
   PIN D
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 8.320 0.400 8.620 ;
@@ -16,7 +16,7 @@ MACRO nmos_row_wide
   END D
   PIN G
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 7.820 1.200 8.120 ;
@@ -24,7 +24,7 @@ MACRO nmos_row_wide
   END G
   PIN S
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 8.820 1.200 9.120 ;
@@ -47,7 +47,10 @@ MACRO nmos_row_wide
       RECT 9.420 0.125 9.545 0.535 ;
       RECT 0.000 0.535 9.545 10.340 ;
     LAYER met2 ;
-      RECT 0.000 0.000 9.545 7.820 ;
+      RECT 0.000 0.000 9.545 0.025 ;
+      RECT 0.000 0.025 1.300 0.635 ;
+      RECT 9.520 0.025 9.545 0.635 ;
+      RECT 0.000 0.635 9.545 7.820 ;
       RECT 0.000 7.820 0.800 8.120 ;
       RECT 1.200 7.820 9.545 8.120 ;
       RECT 0.000 8.120 9.545 8.320 ;

@@ -16,7 +16,7 @@ MACRO nmos_switch_single
   END G0
   PIN D0
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 5.770 0.400 6.070 ;
@@ -24,7 +24,7 @@ MACRO nmos_switch_single
   END D0
   PIN S0
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 6.270 1.200 6.570 ;
@@ -47,7 +47,10 @@ MACRO nmos_switch_single
       RECT 19.280 0.125 19.405 0.535 ;
       RECT 0.000 0.535 19.405 7.790 ;
     LAYER met2 ;
-      RECT 0.000 0.000 19.405 5.270 ;
+      RECT 0.000 0.000 19.405 0.025 ;
+      RECT 0.000 0.025 1.300 0.635 ;
+      RECT 19.380 0.025 19.405 0.635 ;
+      RECT 0.000 0.635 19.405 5.270 ;
       RECT 0.000 5.270 0.800 5.570 ;
       RECT 1.200 5.270 19.405 5.570 ;
       RECT 0.000 5.570 19.405 5.770 ;

@@ -40,7 +40,7 @@ MACRO nmos_switches
   END G3
   PIN D0
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 4.690 1.200 4.990 ;
@@ -48,7 +48,7 @@ MACRO nmos_switches
   END D0
   PIN D1
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 5.190 0.400 5.490 ;
@@ -56,7 +56,7 @@ MACRO nmos_switches
   END D1
   PIN D2
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 5.690 1.200 5.990 ;
@@ -64,7 +64,7 @@ MACRO nmos_switches
   END D2
   PIN D3
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 6.190 0.400 6.490 ;
@@ -72,7 +72,7 @@ MACRO nmos_switches
   END D3
   PIN S0
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 6.690 1.200 6.990 ;
@@ -80,7 +80,7 @@ MACRO nmos_switches
   END S0
   PIN S1
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 7.190 0.400 7.490 ;
@@ -88,7 +88,7 @@ MACRO nmos_switches
   END S1
   PIN S2
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 7.690 1.200 7.990 ;
@@ -96,7 +96,7 @@ MACRO nmos_switches
   END S2
   PIN S3
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 8.190 0.400 8.490 ;
@@ -119,7 +119,10 @@ MACRO nmos_switches
       RECT 16.870 0.125 16.995 0.535 ;
       RECT 0.000 0.535 16.995 9.710 ;
     LAYER met2 ;
-      RECT 0.000 0.000 16.995 2.690 ;
+      RECT 0.000 0.000 16.995 0.025 ;
+      RECT 0.000 0.025 1.300 0.635 ;
+      RECT 16.970 0.025 16.995 0.635 ;
+      RECT 0.000 0.635 16.995 2.690 ;
       RECT 0.000 2.690 0.800 2.990 ;
       RECT 1.200 2.690 16.995 2.990 ;
       RECT 0.000 2.990 16.995 3.190 ;

@@ -58,14 +58,20 @@ MACRO nor2
       RECT 9.980 10.355 10.160 10.765 ;
       RECT 0.000 10.765 10.160 10.945 ;
     LAYER met2 ;
-      RECT 0.000 0.000 10.160 4.805 ;
+      RECT 0.000 0.000 10.160 0.025 ;
+      RECT 0.000 0.025 0.080 0.635 ;
+      RECT 10.080 0.025 10.160 0.635 ;
+      RECT 0.000 0.635 10.160 4.805 ;
       RECT 0.000 4.805 3.460 5.205 ;
       RECT 3.760 4.805 5.890 5.205 ;
       RECT 6.190 4.805 10.160 5.205 ;
       RECT 0.000 5.205 10.160 5.605 ;
       RECT 0.000 5.605 3.890 6.005 ;
       RECT 4.190 5.605 10.160 6.005 ;
-      RECT 0.000 6.005 10.160 10.945 ;
+      RECT 0.000 6.005 10.160 10.255 ;
+      RECT 0.000 10.255 0.080 10.865 ;
+      RECT 10.080 10.255 10.160 10.865 ;
+      RECT 0.000 10.865 10.160 10.945 ;
   END
 END nor2
 END LIBRARY

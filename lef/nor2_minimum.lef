@@ -58,14 +58,20 @@ MACRO nor2_minimum
       RECT 8.340 9.775 8.520 10.185 ;
       RECT 0.000 10.185 8.520 10.365 ;
     LAYER met2 ;
-      RECT 0.000 0.000 8.520 4.805 ;
+      RECT 0.000 0.000 8.520 0.025 ;
+      RECT 0.000 0.025 0.080 0.635 ;
+      RECT 8.440 0.025 8.520 0.635 ;
+      RECT 0.000 0.635 8.520 4.805 ;
       RECT 0.000 4.805 3.030 5.205 ;
       RECT 3.330 4.805 4.760 5.205 ;
       RECT 5.060 4.805 8.520 5.205 ;
       RECT 0.000 5.205 8.520 5.605 ;
       RECT 0.000 5.605 3.460 6.005 ;
       RECT 3.760 5.605 8.520 6.005 ;
-      RECT 0.000 6.005 8.520 10.365 ;
+      RECT 0.000 6.005 8.520 9.675 ;
+      RECT 0.000 9.675 0.080 10.285 ;
+      RECT 8.440 9.675 8.520 10.285 ;
+      RECT 0.000 10.285 8.520 10.365 ;
   END
 END nor2_minimum
 END LIBRARY

@@ -8,7 +8,7 @@ MACRO pair_odd
   SIZE 11.405 BY 6.785 ;
   PIN DP
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 3.765 0.400 4.065 ;
@@ -16,7 +16,7 @@ MACRO pair_odd
   END DP
   PIN DN
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 4.765 0.400 5.065 ;
@@ -24,7 +24,7 @@ MACRO pair_odd
   END DN
   PIN GP
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 3.265 1.200 3.565 ;
@@ -32,7 +32,7 @@ MACRO pair_odd
   END GP
   PIN GN
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 5.265 1.200 5.565 ;
@@ -40,7 +40,7 @@ MACRO pair_odd
   END GN
   PIN S
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 4.265 1.200 4.565 ;
@@ -63,7 +63,10 @@ MACRO pair_odd
       RECT 11.280 0.125 11.405 0.535 ;
       RECT 0.000 0.535 11.405 6.785 ;
     LAYER met2 ;
-      RECT 0.000 0.000 11.405 3.265 ;
+      RECT 0.000 0.000 11.405 0.025 ;
+      RECT 0.000 0.025 1.300 0.635 ;
+      RECT 11.380 0.025 11.405 0.635 ;
+      RECT 0.000 0.635 11.405 3.265 ;
       RECT 0.000 3.265 0.800 3.565 ;
       RECT 1.200 3.265 11.405 3.565 ;
       RECT 0.000 3.565 11.405 3.765 ;

@@ -8,7 +8,7 @@ MACRO pmos_cascode_mirror
   SIZE 30.995 BY 12.295 ;
   PIN IN
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 5.435 0.400 5.735 ;
@@ -16,7 +16,7 @@ MACRO pmos_cascode_mirror
   END IN
   PIN OUT
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 6.935 1.200 7.235 ;
@@ -24,7 +24,7 @@ MACRO pmos_cascode_mirror
   END OUT
   PIN VCASC
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 7.435 0.400 7.735 ;
@@ -58,7 +58,13 @@ MACRO pmos_cascode_mirror
       RECT 29.780 1.215 30.995 1.625 ;
       RECT 0.000 1.625 30.995 12.295 ;
     LAYER met2 ;
-      RECT 0.000 0.000 30.995 5.435 ;
+      RECT 0.000 0.000 30.995 0.025 ;
+      RECT 0.000 0.025 1.300 0.635 ;
+      RECT 30.970 0.025 30.995 0.635 ;
+      RECT 0.000 0.635 30.995 1.115 ;
+      RECT 0.000 1.115 2.390 1.725 ;
+      RECT 29.880 1.115 30.995 1.725 ;
+      RECT 0.000 1.725 30.995 5.435 ;
       RECT 0.400 5.435 30.995 5.735 ;
       RECT 0.000 5.735 30.995 6.935 ;
       RECT 0.000 6.935 0.800 7.235 ;

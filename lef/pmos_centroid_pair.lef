@@ -8,7 +8,7 @@ MACRO pmos_centroid_pair
   SIZE 13.585 BY 11.370 ;
   PIN DP
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 4.935 0.400 5.235 ;
@@ -16,7 +16,7 @@ MACRO pmos_centroid_pair
   END DP
   PIN DN
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 5.935 0.400 6.235 ;
@@ -24,7 +24,7 @@ MACRO pmos_centroid_pair
   END DN
   PIN GP
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 4.435 1.200 4.735 ;
@@ -32,7 +32,7 @@ MACRO pmos_centroid_pair
   END GP
   PIN GN
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 6.435 1.200 6.735 ;
@@ -40,7 +40,7 @@ MACRO pmos_centroid_pair
   END GN
   PIN S
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 5.435 1.200 5.735 ;
@@ -74,7 +74,13 @@ MACRO pmos_centroid_pair
       RECT 12.370 1.215 13.585 1.625 ;
       RECT 0.000 1.625 13.585 11.370 ;
     LAYER met2 ;
-      RECT 0.000 0.000 13.585 4.435 ;
+      RECT 0.000 0.000 13.585 0.025 ;
+      RECT 0.000 0.025 1.300 0.635 ;
+      RECT 13.560 0.025 13.585 0.635 ;
+      RECT 0.000 0.635 13.585 1.115 ;
+      RECT 0.000 1.115 2.390 1.725 ;
+      RECT 12.470 1.115 13.585 1.725 ;
+      RECT 0.000 1.725 13.585 4.435 ;
       RECT 0.000 4.435 0.800 4.735 ;
       RECT 1.200 4.435 13.585 4.735 ;
       RECT 0.000 4.735 13.585 4.935 ;

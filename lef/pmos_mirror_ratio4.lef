@@ -8,7 +8,7 @@ MACRO pmos_mirror_ratio4
   SIZE 12.875 BY 8.145 ;
   PIN IN
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 4.535 1.200 4.835 ;
@@ -16,7 +16,7 @@ MACRO pmos_mirror_ratio4
   END IN
   PIN OUT
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 5.035 0.400 5.335 ;
@@ -50,7 +50,13 @@ MACRO pmos_mirror_ratio4
       RECT 11.660 1.215 12.875 1.625 ;
       RECT 0.000 1.625 12.875 8.145 ;
     LAYER met2 ;
-      RECT 0.000 0.000 12.875 4.535 ;
+      RECT 0.000 0.000 12.875 0.025 ;
+      RECT 0.000 0.025 1.300 0.635 ;
+      RECT 12.850 0.025 12.875 0.635 ;
+      RECT 0.000 0.635 12.875 1.115 ;
+      RECT 0.000 1.115 2.390 1.725 ;
+      RECT 11.760 1.115 12.875 1.725 ;
+      RECT 0.000 1.725 12.875 4.535 ;
       RECT 0.000 4.535 0.800 4.835 ;
       RECT 1.200 4.535 12.875 4.835 ;
       RECT 0.000 4.835 12.875 5.035 ;

@@ -8,7 +8,7 @@ MACRO pmos_pair
   SIZE 22.225 BY 10.045 ;
   PIN DP
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 5.935 0.400 6.235 ;
@@ -16,7 +16,7 @@ MACRO pmos_pair
   END DP
   PIN DN
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 6.935 0.400 7.235 ;
@@ -24,7 +24,7 @@ MACRO pmos_pair
   END DN
   PIN GP
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 5.435 1.200 5.735 ;
@@ -32,7 +32,7 @@ MACRO pmos_pair
   END GP
   PIN GN
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 7.435 1.200 7.735 ;
@@ -40,7 +40,7 @@ MACRO pmos_pair
   END GN
   PIN S
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 6.435 1.200 6.735 ;
@@ -74,7 +74,13 @@ MACRO pmos_pair
       RECT 21.010 1.215 22.225 1.625 ;
       RECT 0.000 1.625 22.225 10.045 ;
     LAYER met2 ;
-      RECT 0.000 0.000 22.225 5.435 ;
+      RECT 0.000 0.000 22.225 0.025 ;
+      RECT 0.000 0.025 1.300 0.635 ;
+      RECT 22.200 0.025 22.225 0.635 ;
+      RECT 0.000 0.635 22.225 1.115 ;
+      RECT 0.000 1.115 2.390 1.725 ;
+      RECT 21.110 1.115 22.225 1.725 ;
+      RECT 0.000 1.725 22.225 5.435 ;
       RECT 0.000 5.435 0.800 5.735 ;
       RECT 1.200 5.435 22.225 5.735 ;
       RECT 0.000 5.735 22.225 5.935 ;

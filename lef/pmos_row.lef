@@ -8,7 +8,7 @@ MACRO pmos_row
   SIZE 8.285 BY 9.520 ;
   PIN D
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 6.410 0.400 6.710 ;
@@ -16,7 +16,7 @@ MACRO pmos_row
   END D
   PIN G
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 5.910 1.200 6.210 ;
@@ -24,7 +24,7 @@ MACRO pmos_row
   END G
   PIN S
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 6.910 1.200 7.210 ;
@@ -58,7 +58,13 @@ MACRO pmos_row
       RECT 7.070 1.215 8.285 1.625 ;
       RECT 0.000 1.625 8.285 9.520 ;
     LAYER met2 ;
-      RECT 0.000 0.000 8.285 5.910 ;
+      RECT 0.000 0.000 8.285 0.025 ;
+      RECT 0.000 0.025 1.300 0.635 ;
+      RECT 8.260 0.025 8.285 0.635 ;
+      RECT 0.000 0.635 8.285 1.115 ;
+      RECT 0.000 1.115 2.390 1.725 ;
+      RECT 7.170 1.115 8.285 1.725 ;
+      RECT 0.000 1.725 8.285 5.910 ;
       RECT 0.000 5.910 0.800 6.210 ;
       RECT 1.200 5.910 8.285 6.210 ;
       RECT 0.000 6.210 8.285 6.410 ;

@@ -8,7 +8,7 @@ MACRO pmos_row_long
   SIZE 31.625 BY 7.390 ;
   PIN D
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 4.280 0.400 4.580 ;
@@ -16,7 +16,7 @@ MACRO pmos_row_long
   END D
   PIN G
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 3.780 1.200 4.080 ;
@@ -24,7 +24,7 @@ MACRO pmos_row_long
   END G
   PIN S
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 4.780 1.200 5.080 ;
@@ -58,7 +58,13 @@ MACRO pmos_row_long
       RECT 30.410 1.215 31.625 1.625 ;
       RECT 0.000 1.625 31.625 7.390 ;
     LAYER met2 ;
-      RECT 0.000 0.000 31.625 3.780 ;
+      RECT 0.000 0.000 31.625 0.025 ;
+      RECT 0.000 0.025 1.300 0.635 ;
+      RECT 31.600 0.025 31.625 0.635 ;
+      RECT 0.000 0.635 31.625 1.115 ;
+      RECT 0.000 1.115 2.390 1.725 ;
+      RECT 30.510 1.115 31.625 1.725 ;
+      RECT 0.000 1.725 31.625 3.780 ;
       RECT 0.000 3.780 0.800 4.080 ;
       RECT 1.200 3.780 31.625 4.080 ;
       RECT 0.000 4.080 31.625 4.280 ;

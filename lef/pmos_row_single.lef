@@ -8,7 +8,7 @@ MACRO pmos_row_single
   SIZE 15.925 BY 10.270 ;
   PIN D
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 7.160 0.400 7.460 ;
@@ -16,7 +16,7 @@ MACRO pmos_row_single
   END D
   PIN G
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 6.660 1.200 6.960 ;
@@ -24,7 +24,7 @@ MACRO pmos_row_single
   END G
   PIN S
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 7.660 1.200 7.960 ;
@@ -58,7 +58,13 @@ MACRO pmos_row_single
       RECT 14.710 1.215 15.925 1.625 ;
       RECT 0.000 1.625 15.925 10.270 ;
     LAYER met2 ;
-      RECT 0.000 0.000 15.925 6.660 ;
+      RECT 0.000 0.000 15.925 0.025 ;
+      RECT 0.000 0.025 1.300 0.635 ;
+      RECT 15.900 0.025 15.925 0.635 ;
+      RECT 0.000 0.635 15.925 1.115 ;
+      RECT 0.000 1.115 2.390 1.725 ;
+      RECT 14.810 1.115 15.925 1.725 ;
+      RECT 0.000 1.725 15.925 6.660 ;
       RECT 0.000 6.660 0.800 6.960 ;
       RECT 1.200 6.660 15.925 6.960 ;
       RECT 0.000 6.960 15.925 7.160 ;

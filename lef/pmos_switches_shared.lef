@@ -40,7 +40,7 @@ MACRO pmos_switches_shared
   END G3
   PIN D0
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 4.355 1.200 4.655 ;
@@ -48,7 +48,7 @@ MACRO pmos_switches_shared
   END D0
   PIN D1
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 8.355 1.200 8.655 ;
@@ -56,7 +56,7 @@ MACRO pmos_switches_shared
   END D1
   PIN D2
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 4.855 0.400 5.155 ;
@@ -64,7 +64,7 @@ MACRO pmos_switches_shared
   END D2
   PIN D3
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 7.855 0.400 8.155 ;
@@ -72,7 +72,7 @@ MACRO pmos_switches_shared
   END D3
   PIN S
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 6.355 1.200 6.655 ;
@@ -106,7 +106,13 @@ MACRO pmos_switches_shared
       RECT 13.660 1.215 14.875 1.625 ;
       RECT 0.000 1.625 14.875 10.965 ;
     LAYER met2 ;
-      RECT 0.000 0.000 14.875 4.355 ;
+      RECT 0.000 0.000 14.875 0.025 ;
+      RECT 0.000 0.025 1.300 0.635 ;
+      RECT 14.850 0.025 14.875 0.635 ;
+      RECT 0.000 0.635 14.875 1.115 ;
+      RECT 0.000 1.115 2.390 1.725 ;
+      RECT 13.760 1.115 14.875 1.725 ;
+      RECT 0.000 1.725 14.875 4.355 ;
       RECT 0.000 4.355 0.800 4.655 ;
       RECT 1.200 4.355 14.875 4.655 ;
       RECT 0.000 4.655 14.875 4.855 ;

@@ -24,7 +24,7 @@ MACRO reset_switches
   END G1
   PIN D0
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 4.935 1.200 5.235 ;
@@ -32,7 +32,7 @@ MACRO reset_switches
   END D0
   PIN D1
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 6.935 1.200 7.235 ;
@@ -40,7 +40,7 @@ MACRO reset_switches
   END D1
   PIN S
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 5.935 1.200 6.235 ;
@@ -74,7 +74,13 @@ MACRO reset_switches
       RECT 12.290 1.215 13.505 1.625 ;
       RECT 0.000 1.625 13.505 9.545 ;
     LAYER met2 ;
-      RECT 0.000 0.000 13.505 4.935 ;
+      RECT 0.000 0.000 13.505 0.025 ;
+      RECT 0.000 0.025 1.300 0.635 ;
+      RECT 13.480 0.025 13.505 0.635 ;
+      RECT 0.000 0.635 13.505 1.115 ;
+      RECT 0.000 1.115 2.390 1.725 ;
+      RECT 12.390 1.115 13.505 1.725 ;
+      RECT 0.000 1.725 13.505 4.935 ;
       RECT 0.000 4.935 0.800 5.235 ;
       RECT 1.200 4.935 13.505 5.235 ;
       RECT 0.000 5.235 13.505 5.435 ;

@@ -50,13 +50,19 @@ MACRO sense_inverter
       RECT 9.120 8.125 9.300 8.535 ;
       RECT 0.000 8.535 9.300 8.715 ;
     LAYER met2 ;
-      RECT 0.000 0.000 9.300 3.730 ;
+      RECT 0.000 0.000 9.300 0.025 ;
+      RECT 0.000 0.025 0.080 0.635 ;
+      RECT 9.220 0.025 9.300 0.635 ;
+      RECT 0.000 0.635 9.300 3.730 ;
       RECT 0.000 3.730 3.890 4.130 ;
       RECT 4.190 3.730 9.300 4.130 ;
       RECT 0.000 4.130 9.300 4.530 ;
       RECT 0.000 4.530 5.110 4.930 ;
       RECT 5.410 4.530 9.300 4.930 ;
-      RECT 0.000 4.930 9.300 8.715 ;
+      RECT 0.000 4.930 9.300 8.025 ;
+      RECT 0.000 8.025 0.080 8.635 ;
+      RECT 9.220 8.025 9.300 8.635 ;
+      RECT 0.000 8.635 9.300 8.715 ;
   END
 END sense_inverter
 END LIBRARY

@@ -8,7 +8,7 @@ MACRO simple_mirror
   SIZE 86.915 BY 8.865 ;
   PIN IN
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 6.345 1.200 6.645 ;
@@ -16,7 +16,7 @@ MACRO simple_mirror
   END IN
   PIN OUT
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 6.845 0.400 7.145 ;
@@ -39,7 +39,10 @@ MACRO simple_mirror
       RECT 86.790 0.125 86.915 0.535 ;
       RECT 0.000 0.535 86.915 8.865 ;
     LAYER met2 ;
-      RECT 0.000 0.000 86.915 6.345 ;
+      RECT 0.000 0.000 86.915 0.025 ;
+      RECT 0.000 0.025 1.300 0.635 ;
+      RECT 86.890 0.025 86.915 0.635 ;
+      RECT 0.000 0.635 86.915 6.345 ;
       RECT 0.000 6.345 0.800 6.645 ;
       RECT 1.200 6.345 86.915 6.645 ;
       RECT 0.000 6.645 86.915 6.845 ;

@@ -8,7 +8,7 @@ MACRO simple_mirror_pmos
   SIZE 299.895 BY 9.045 ;
   PIN IN
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 5.435 1.200 5.735 ;
@@ -16,7 +16,7 @@ MACRO simple_mirror_pmos
   END IN
   PIN OUT
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 5.935 0.400 6.235 ;
@@ -50,7 +50,13 @@ MACRO simple_mirror_pmos
       RECT 298.680 1.215 299.895 1.625 ;
       RECT 0.000 1.625 299.895 9.045 ;
     LAYER met2 ;
-      RECT 0.000 0.000 299.895 5.435 ;
+      RECT 0.000 0.000 299.895 0.025 ;
+      RECT 0.000 0.025 1.300 0.635 ;
+      RECT 299.870 0.025 299.895 0.635 ;
+      RECT 0.000 0.635 299.895 1.115 ;
+      RECT 0.000 1.115 2.390 1.725 ;
+      RECT 298.780 1.115 299.895 1.725 ;
+      RECT 0.000 1.725 299.895 5.435 ;
       RECT 0.000 5.435 0.800 5.735 ;
       RECT 1.200 5.435 299.895 5.735 ;
       RECT 0.000 5.735 299.895 5.935 ;

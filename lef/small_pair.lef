@@ -8,7 +8,7 @@ MACRO small_pair
   SIZE 12.355 BY 7.365 ;
   PIN DP
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 4.345 0.400 4.645 ;
@@ -16,7 +16,7 @@ MACRO small_pair
   END DP
   PIN DN
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 5.345 0.400 5.645 ;
@@ -24,7 +24,7 @@ MACRO small_pair
   END DN
   PIN GP
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 3.845 1.200 4.145 ;
@@ -32,7 +32,7 @@ MACRO small_pair
   END GP
   PIN GN
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 5.845 1.200 6.145 ;
@@ -40,7 +40,7 @@ MACRO small_pair
   END GN
   PIN S
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.800 4.845 1.200 5.145 ;
@@ -63,7 +63,10 @@ MACRO small_pair
       RECT 12.230 0.125 12.355 0.535 ;
       RECT 0.000 0.535 12.355 7.365 ;
     LAYER met2 ;
-      RECT 0.000 0.000 12.355 3.845 ;
+      RECT 0.000 0.000 12.355 0.025 ;
+      RECT 0.000 0.025 1.300 0.635 ;
+      RECT 12.330 0.025 12.355 0.635 ;
+      RECT 0.000 0.635 12.355 3.845 ;
       RECT 0.000 3.845 0.800 4.145 ;
       RECT 1.200 3.845 12.355 4.145 ;
       RECT 0.000 4.145 12.355 4.345 ;

@@ -24,7 +24,7 @@ MACRO strongarm
   END VSS
   PIN INP
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 4.770 0.400 5.070 ;
@@ -32,7 +32,7 @@ MACRO strongarm
   END INP
   PIN INN
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 22.960 4.770 23.360 5.070 ;
@@ -40,7 +40,7 @@ MACRO strongarm
   END INN
   PIN CLK
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE CLOCK ;
     PORT
       LAYER met2 ;
         RECT 0.000 18.130 0.400 18.430 ;
@@ -75,11 +75,23 @@ MACRO strongarm
       RECT 21.670 16.610 23.360 17.020 ;
       RECT 0.000 17.020 23.360 25.490 ;
     LAYER met2 ;
-      RECT 0.000 0.000 23.360 4.770 ;
+      RECT 0.000 0.000 23.360 0.025 ;
+      RECT 0.000 0.025 0.500 0.635 ;
+      RECT 22.860 0.025 23.360 0.635 ;
+      RECT 0.000 0.635 23.360 4.770 ;
       RECT 0.400 4.770 22.960 5.070 ;
       RECT 0.000 5.070 23.360 6.770 ;
       RECT 0.400 6.770 22.960 7.070 ;
-      RECT 0.000 7.070 23.360 18.130 ;
+      RECT 0.000 7.070 23.360 16.510 ;
+      RECT 0.000 16.510 1.590 17.120 ;
+      RECT 2.560 16.510 3.100 17.120 ;
+      RECT 3.850 16.510 4.820 17.120 ;
+      RECT 10.705 16.510 11.245 17.120 ;
+      RECT 12.115 16.510 12.655 17.120 ;
+      RECT 18.540 16.510 19.510 17.120 ;
+      RECT 20.260 16.510 20.800 17.120 ;
+      RECT 21.770 16.510 23.360 17.120 ;
+      RECT 0.000 17.120 23.360 18.130 ;
       RECT 0.400 18.130 22.960 18.430 ;
       RECT 0.000 18.430 23.360 25.490 ;
   END

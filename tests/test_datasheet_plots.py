@@ -67,19 +67,54 @@ def test_sample_count_other_than_row_fails(count):
         datasheet_plots.agree(offsets, row(), statistics.stdev(offsets), "case")
 
 
-def waves(bits, vdd=1.8):
-    """DOUT taking each bit 5 ns after the rising edge that ends it, unknown at mid-supply before the first."""
+def waves(bits, vdd=1.8, flipped_at=None):
+    """DOUT taking each bit 5 ns after the rising edge that ends it, unknown at mid-supply before the first,
+    and turned over from flipped_at of a bit after that edge where it is given."""
     tbit = datasheet_plots.TBIT
     time = numpy.linspace(0, (len(bits) + 1) * tbit, 2001)
     dout = numpy.full_like(time, vdd / 2)
     for index, bit in enumerate(bits):
-        dout[time >= (index + 1) * tbit + 5e-9] = vdd if bit == "1" else 0.0
+        high = bit == "1"
+        dout[time >= (index + 1) * tbit + 5e-9] = vdd if high else 0.0
+        if flipped_at is not None:
+            dout[time >= (index + 1 + flipped_at) * tbit + 5e-9] = 0.0 if high else vdd
     return numpy.column_stack([time, time * 0, time * 0, dout, time * 0])
 
 
 @pytest.mark.parametrize("bits", ["1001", "0110"])
-def test_bits_read_half_a_bit_after_each_edge(bits):
+def test_bits_read_late_in_each_bit(bits):
     assert datasheet_plots.bits_read(waves(bits), 1.8) == bits
+
+
+def test_pattern_of_the_plot_passes():
+    datasheet_plots.check_bits(waves(datasheet_plots.PATTERN), 1.8, "tt")
+
+
+def test_dout_that_flips_at_the_falling_edge_fails():
+    pattern = datasheet_plots.PATTERN
+    flipped = pattern.translate(str.maketrans("01", "10"))
+    with pytest.raises(PlotError, match=f"DOUT read {flipped} at tt, where the inputs gave {pattern}"):
+        datasheet_plots.check_bits(waves(pattern, flipped_at=0.5), 1.8, "tt")
+
+
+def test_waveforms_that_end_before_the_last_read_fail():
+    short = waves("1001")[:1961]
+    with pytest.raises(PlotError, match="the waveforms end at 490 us, before DOUT gives the last bit at 495 us"):
+        datasheet_plots.bits_read(short, 1.8)
+
+
+def test_transient_of_the_plot_deck_runs_past_the_last_read():
+    text = datasheet_plots.deck("tt", {"process": "tt", "vdd": 1.8, "temp": 27}, "top.spice", "waves.txt")
+    assert datasheet_plots.check_transient(text) >= 4.95 * datasheet_plots.TBIT
+
+
+@pytest.mark.parametrize("line, words", [
+    (".tran 1u {4.9*tbit} 0 1u", "the waveform deck stops at 490 us, before DOUT gives the last bit at 495 us"),
+    (".tran 1u 500u 0 1u", "the waveform deck has no .tran whose stop time is a number of bits"),
+])
+def test_transient_that_stops_before_the_last_read_fails(line, words):
+    with pytest.raises(PlotError, match=words.replace(".", r"\.")):
+        datasheet_plots.check_transient(f"* deck\n{line}\n.end\n")
 
 
 def test_layout_of_the_run_passes(tmp_path):

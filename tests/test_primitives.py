@@ -413,8 +413,8 @@ def test_abstract_of_row_names_its_ports(cells):
     assert "USE GROUND" in pin_block(text, "VSS")
 
 
-@pytest.mark.parametrize("port, direction, use", [("D", "OUTPUT", "SIGNAL"), ("G", "INPUT", "SIGNAL"),
-                                                  ("S", "INPUT", "SIGNAL"), ("VSS", "INOUT", "GROUND")])
+@pytest.mark.parametrize("port, direction, use", [("D", "OUTPUT", "ANALOG"), ("G", "INPUT", "ANALOG"),
+                                                  ("S", "INPUT", "ANALOG"), ("VSS", "INOUT", "GROUND")])
 def test_abstract_takes_directions_from_the_port_table(cells, port, direction, use):
     block = pin_block(abstract(cells["nmos_row"].gds, "nmos_row", ["D", "G", "S", "VSS"], "mos_row"), port)
     assert f"DIRECTION {direction} ;" in block and f"USE {use} ;" in block

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from habitgrid import stimulus
+from habitgrid import ports, stimulus
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -224,9 +224,9 @@ def test_integral_by_hand(tmp_path, difference, supply, offset, decided):
     done = subprocess.run(["vvp", "-n", str(simulator)], capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
 
-    # 49.93 us of low phase in ns
+    # 49.93 us of low phase less the reset hold, in ns
     integral = float(re.search(r"integral = (\S+)", done.stdout)[1])
-    assert integral == pytest.approx((difference - offset) * 49930, rel=1e-6)
+    assert integral == pytest.approx((difference - offset) * (49930 - 90), rel=1e-6)
     assert "before = x" in done.stdout
     assert f"after = {decided}" in done.stdout
 
@@ -278,3 +278,122 @@ def test_later_edge_replaces_decision_on_its_way(tmp_path):
     assert "first due = x" in done.stdout
     assert "second before = x" in done.stdout
     assert "second after = 0" in done.stdout
+
+
+SCENARIO = """
+`timescale 1ns / 1ps
+
+module scenario;
+
+  logic supply = 1'b1;
+  wire VDD = supply;
+  wire VSS = 1'b0;
+  real INP = 0.9;
+  real INN = 0.9;
+  real IBIAS = 20e-9;
+  logic CLK = 1'b1;
+  wire DOUT;
+
+  integrating_sampler dut (.VDD, .VSS, .INP, .INN, .IBIAS, .CLK, .DOUT);
+
+  task automatic difference(real volts);
+    INP = 0.9 + volts / 2;
+    INN = 0.9 - volts / 2;
+  endtask
+
+  // one bit of 50 us low phase, ending on a rising edge
+  task automatic bit_of(real volts);
+    difference(volts);
+    #100 CLK = 1'b0;
+    #50000 CLK = 1'b1;
+    #1001;
+  endtask
+
+  initial begin
+    bit_of(0.006);
+    $strobe("before = %b", DOUT);
+BODY
+    $strobe("after = %b", DOUT);
+    #1 $finish;
+  end
+
+endmodule
+"""
+
+
+def run_scenario(tmp_path, body):
+    source = tmp_path / "scenario.v"
+    source.write_text(SCENARIO.replace("BODY", body))
+    simulator = compile_verilog(tmp_path, [MODEL, source], "scenario", "-s", "scenario")
+    done = subprocess.run(["vvp", "-n", str(simulator)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done.stdout
+
+
+# the sign of the integral, not of the input at the edge
+@pytest.mark.parametrize("first, second, decided", [(0.006, -0.006, "1"), (-0.006, 0.006, "0")])
+def test_input_step_within_low_phase(tmp_path, first, second, decided):
+    body = f"""
+    difference({first});
+    #100 CLK = 1'b0;
+    #40000 difference({second});
+    #10000 CLK = 1'b1;
+    #1001;
+"""
+    output = run_scenario(tmp_path, body)
+    assert "before = 1" in output
+    assert f"after = {decided}" in output
+
+
+@pytest.mark.parametrize("low, decided", [(89, "x"), (91, "0")])
+def test_low_phase_shorter_than_reset_hold(tmp_path, low, decided):
+    body = f"""
+    difference(-0.006);
+    #100 CLK = 1'b0;
+    #{low} CLK = 1'b1;
+    #1001;
+"""
+    assert f"after = {decided}" in run_scenario(tmp_path, body)
+
+
+@pytest.mark.parametrize("body", [
+    "    difference(-0.006);\n    #100 CLK = 1'b0;\n    #100 CLK = 1'bx;\n    #100 CLK = 1'b1;\n    #1001;\n",
+    "    difference(-0.006);\n    #100 CLK = 1'b0;\n    #25000 CLK = 1'bz;\n    #100 CLK = 1'b0;\n"
+    "    #25000 CLK = 1'b1;\n    #1001;\n",
+    "    #100 CLK = 1'bx;\n    #100 CLK = 1'b1;\n    #1001;\n",
+], ids=["low_to_x_to_high", "z_within_low_phase", "x_within_high_phase"])
+def test_unknown_clock_drops_the_decision(tmp_path, body):
+    output = run_scenario(tmp_path, body)
+    assert "before = 1" in output
+    assert "after = x" in output
+
+
+@pytest.mark.parametrize("body", [
+    "    #100 supply = 1'b0;\n    #100 supply = 1'b1;\n    #1;\n",
+    "    #100 supply = 1'b0;\n    #100 supply = 1'b1;\n    bit_of(-0.006);\n",
+    "    difference(-0.006);\n    #100 CLK = 1'b0;\n    #25000 supply = 1'b0;\n    #100 supply = 1'b1;\n"
+    "    #25000 CLK = 1'b1;\n    #1001;\n",
+    "    difference(-0.006);\n    #100 CLK = 1'b0;\n    #25000 IBIAS = 30e-9;\n    #100 IBIAS = 20e-9;\n"
+    "    #25000 CLK = 1'b1;\n    #1001;\n",
+    "    difference(-0.006);\n    #100 CLK = 1'b0;\n    #50000 CLK = 1'b1;\n    #500 supply = 1'b0;\n"
+    "    #100 supply = 1'b1;\n    #501;\n",
+    "    difference(-0.006);\n    #1 supply = 1'b0;\n    #100 CLK = 1'b0;\n    #100 supply = 1'b1;\n"
+    "    #49900 CLK = 1'b1;\n    #1001;\n",
+], ids=["supply_drop_in_high_phase", "supply_drop_before_a_whole_bit", "supply_drop_in_low_phase",
+        "bias_excursion_in_low_phase", "supply_drop_before_the_decision_lands", "supply_restored_after_falling_edge"])
+def test_power_loss_drops_the_decision(tmp_path, body):
+    output = run_scenario(tmp_path, body)
+    assert "before = 1" in output
+    assert "after = x" in output if "bit_of" not in body else "after = 0" in output
+
+
+def test_model_ports_follow_the_schematic_and_the_port_table():
+    header = re.search(r"(?s)module integrating_sampler\s*#\(.*?\)\s*\((.*?)\);", MODEL.read_text())[1]
+    declared = re.findall(r"(input|output|inout)\s+(real|logic|wire)\s+(\w+)", header)
+    schematic = (ROOT / "cells" / "integrating_sampler.spice").read_text()
+    assert [name for *_, name in declared] == re.search(r"(?m)^\.subckt integrating_sampler (.+)$", schematic)[1].split()
+    kinds = {"ANALOG": "real", "POWER": "wire", "GROUND": "wire", "SIGNAL": "logic", "CLOCK": "logic"}
+    for direction, kind, name in declared:
+        table_direction, use = ports.pin("integrating_sampler", name)
+        assert (direction.upper(), kind) == (table_direction, kinds[use]), name
+

@@ -3,6 +3,7 @@
 module integrating_sampler #(
   parameter real DOUT_VALID = 1000.0,
   parameter real OFFSET = 0.0,
+  parameter real RESET_HOLD = 90.0,
   parameter real BIAS_NOMINAL = 20e-9,
   parameter real BIAS_LEAST = 0.7,
   parameter real BIAS_GREATEST = 1.3
@@ -23,6 +24,7 @@ module integrating_sampler #(
   real integral = 0.0;
   real difference = 0.0;
   realtime changed = 0.0;
+  realtime released = 0.0;
   logic phase = 1'bx;
   logic whole = 1'b0;
   logic decision = 1'bx;
@@ -33,26 +35,30 @@ module integrating_sampler #(
 
   always @(INP, INN, CLK, powered) begin
 
-    // integral in V ns of the difference held since the last change
-    if (phase === 1'b0)
-      integral += difference * ($realtime - changed);
+    // integral in V ns of the difference held since the last change, from the reset release on
+    if (phase === 1'b0 && $realtime > released)
+      integral += difference * ($realtime - (changed > released ? changed : released));
     difference = INP - INN - OFFSET;
     changed = $realtime;
 
-    // a low phase counts only from a falling edge and with power throughout
-    if (!powered || $isunknown(CLK))
+    // power lost or clock unknown, any decision on its way dropped
+    if (!powered || $isunknown(CLK) || $isunknown(phase) && phase !== CLK) begin
       whole = 1'b0;
+      decision = 1'bx;
+      edges += 1;
+    end
 
     // clear and decide
     case ({phase, CLK})
       2'b10: begin
         integral = 0.0;
         whole = powered;
+        released = $realtime + RESET_HOLD;
       end
       2'b01: begin
         decision = 1'bx;
         edges += 1;
-        arrival <= #DOUT_VALID {edges, whole && integral != 0.0 ? integral > 0.0 : 1'bx};
+        arrival <= #DOUT_VALID {edges, whole && $realtime >= released && integral != 0.0 ? integral > 0.0 : 1'bx};
       end
     endcase
     phase = CLK;
