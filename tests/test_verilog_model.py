@@ -51,38 +51,6 @@ module hand_check;
 endmodule
 """
 
-CLOSE_EDGES = """
-`timescale 1ns / 1ps
-
-module close_edges;
-
-  wire VDD = 1'b1;
-  wire VSS = 1'b0;
-  real INP = 0.903;
-  real INN = 0.897;
-  real IBIAS = 20e-9;
-  logic CLK = 1'b1;
-  wire DOUT;
-
-  integrating_sampler dut (.VDD, .VSS, .INP, .INN, .IBIAS, .CLK, .DOUT);
-
-  initial begin
-    #100 CLK = 1'b0;
-    #5000 CLK = 1'b1;
-    #200 CLK = 1'b0;
-    INP = 0.897;
-    INN = 0.903;
-    #300 CLK = 1'b1;
-    #600 $strobe("first due = %b", DOUT);
-    #399 $strobe("second before = %b", DOUT);
-    #2 $strobe("second after = %b", DOUT);
-    #1 $finish;
-  end
-
-endmodule
-"""
-
-
 def compile_verilog(folder, sources, name, *options):
     assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog and vvp are not installed"
     done = subprocess.run(["iverilog", "-g2012", *options, "-o", str(folder / name), *map(str, sources)],
@@ -269,17 +237,6 @@ def test_missing_deck(tmp_path):
         stimulus.read(tmp_path / "absent.sp")
 
 
-def test_later_edge_replaces_decision_on_its_way(tmp_path):
-    source = tmp_path / "close_edges.v"
-    source.write_text(CLOSE_EDGES)
-    simulator = compile_verilog(tmp_path, [MODEL, source], "close_edges", "-s", "close_edges")
-    done = subprocess.run(["vvp", "-n", str(simulator)], capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    assert "first due = x" in done.stdout
-    assert "second before = x" in done.stdout
-    assert "second after = 0" in done.stdout
-
-
 SCENARIO = """
 `timescale 1ns / 1ps
 
@@ -385,6 +342,25 @@ def test_power_loss_drops_the_decision(tmp_path, body):
     output = run_scenario(tmp_path, body)
     assert "before = 1" in output
     assert "after = x" in output if "bit_of" not in body else "after = 0" in output
+
+
+def test_later_edge_replaces_decision_on_its_way(tmp_path):
+    body = """
+    difference(-0.006);
+    #100 CLK = 1'b0;
+    #5000 CLK = 1'b1;
+    #200 CLK = 1'b0;
+    difference(0.006);
+    #300 CLK = 1'b1;
+    #600 $strobe("first due = %b", DOUT);
+    #399 $strobe("second before = %b", DOUT);
+    #2;
+"""
+    output = run_scenario(tmp_path, body)
+    assert "before = 1" in output
+    assert "first due = x" in output
+    assert "second before = x" in output
+    assert "after = 1" in output
 
 
 def test_model_ports_follow_the_schematic_and_the_port_table():
