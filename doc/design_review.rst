@@ -836,3 +836,23 @@ One reviewer who had no part in the views worked the change at commit 38b1a6f by
      - fixed
 
 Found sound in that review: every abstract rebuilds to the committed bytes and passes signoff's LEF check; no obstruction covers a pin on its own layer; the 32 reads of the committed sign-off log equal those of the saved run at commit 1b5526a; the stimulus edges and read windows agree with the pattern bench within 0.5 ns; swapped inputs fail all 32 bits; garbled, cut and missing stimulus files stop with the file and line; the edge-number guard of W2 is covered; the tables written from the saved run equal the committed ones but for the commit; the corner columns, worst values and rounding of the supply, reset margin, block offset and sine rows; the plot decks use the corner models of the sign-off; the typed output and common-mode figures and the block offset range agree with the logs.
+
+Found after the views landed
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 26 26 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - V1
+     - The datasheet's 89.2 dB of sine rejection at ff_cold for four cycles is the residue cancelling the block's offset at zero phase.
+     - minor
+     - The figure is withdrawn, and the offset's part in rejection_db is stated.
+     - ``doc/integrating_sampler.rst``
+     - fixed

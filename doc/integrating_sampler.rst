@@ -242,7 +242,7 @@ The block offset bench finds the input of the whole block at which DOUT changes,
 
 The offset bench clocks ``latch_sampler`` alone with five rising edges 60 ns apart. A sampler whose load depends on its state has a threshold that depends on its last decision, as the first schematic with a NAND set-reset latch on the StrongARM outputs had (9 mV to 20 mV). The bench therefore sets the latch high, then low, tries the input called upper, sets it high and tries the input called lower. One bisection finds the input that lifts DOUT from a low decision and another the input that drops it from a high one, both within plus and minus 100 mV, in 12 steps that share their 14 transients. Every decision is read 40 ns to 58 ns after its edge, because a decision near the threshold takes over 15 ns at ss_hot after extraction. offset_mv is the mean of the two thresholds and hysteresis_mv half their distance. The run prints an error and no figure when an end of the range or a setting edge does not decide as expected. A Monte Carlo sample keeps its mismatch through the ``alterparam`` and ``reset`` of the search.
 
-The sine bench integrates a sinusoid of amplitude vsin with ``cycles`` whole periods between 70 ns after the falling edge, the release of the reset at tt, and the rising edge, in one copy of the block, and a DC input of the same amplitude in a second copy. rejection_db is 20 log10 of the ratio of their differential outputs at the rising edge.
+The sine bench integrates a sinusoid of amplitude vsin with ``cycles`` whole periods between 70 ns after the falling edge, the release of the reset at tt, and the rising edge, in one copy of the block, and a DC input of the same amplitude in a second copy. The sinusoid starts at zero phase at the start of the window. rejection_db is 20 log10 of the ratio of their differential outputs at the rising edge, taken as they stand, so the block's own offset enters it together with the sinusoid's residue.
 
 ``tests/test_sampler_benches.py`` checks the benches themselves. With a stand-in block whose DOUT never leaves VSS or VDD, the pattern bench counts the bits of that level in an unbalanced pattern. With the input inverted the real block must count none. With DOUT inverted for the whole low half of each bit, or for the 0.7 us after each falling edge, the schematic block must count none on the pattern bench, and with the first of these on the ripple bench too. A behavioural stand-in whose latch decides 7 ns after an edge for a one and 12 ns for a zero and resets 30 ns and 25 ns after it must give a decision of 12.6 ns and a margin of 13 ns, whichever comes first, and one whose outputs fall together to 0.8 V after 7 ns and part after 15 ns must give the later time. ``tests/test_block_offset.py`` runs the block offset bench on the schematic, where the offset must lie within 0.5 mV of zero, and again with 2 mV in series with INP, which must move it by minus 2 mV. Stand-ins whose DOUT never moves must fail the search without a figure, and a stand-in with known decision and reset times checks the timing figures with the extremes at either end of the search. A latch sampler with three StrongARM input fingers on INP against two on INN must give an offset of minus n UT ln 1.5 for n from 1.2 to 1.6, and it gave -13.4 mV at 1.6 V. A latch sampler whose DOUT never moves must make the offset search fail without a figure. The tests also compare the committed pattern and ripple decks with the generator and check the ripple's phase.
 
@@ -254,6 +254,8 @@ Every row was run at the corners that it names, and the rows with samples over 3
 The tables below are written by ``python -m habitgrid.datasheet`` from the report and ``spec/values.csv`` of the run that their captions name, the sign-off of the CI run at commit 38b1a6f described under Run time. The run folder must lie at ``build/signoff/integrating_sampler`` of a git work tree whose HEAD is the named commit and whose tracked files are unchanged, and every input that the report hashes, the layouts and netlists under ``build/`` included, must be in that work tree with the hash that the report gives. The configuration is read from git at the commit. Each line of ``spec/values.csv`` must lie at a corner of its row, with every condition at the value that the configuration sets or at one of its swept values. A row with samples must give its statistic over all of them, or else samples 1 to N, at its own corners or at tt. The command fails on any of these, and unless the run passed. A row swept over a condition has a line for each of its values, a row with samples gives its statistic or its extreme over the samples, and Worst is the value nearest the limit over the corners. The worst, least and greatest figure and the status of every row in the written tables must agree with ``spec/table.md`` of the run within the rounding of both, except that a row of samples without a statistic shows only its worst sample, which must lie between the least and the greatest. ``make datasheet RUN=FOLDER COMMIT=REV`` writes the tables into ``doc/integrating_sampler_results.rst`` and draws the plots of this section. ``python -m habitgrid.datasheet FOLDER --commit REV --check doc/integrating_sampler_results.rst`` fails unless the file holds the tables of the run in FOLDER, apart from the commit and the verdict in the captions. ``make test`` ends with that check on the sign-off run that it has just made, as ``make results``, so it fails in a work tree with changes to tracked files.
 
 .. include:: integrating_sampler_results.rst
+
+Each ``sine_rejection`` figure includes the block's own offset as well as the residue. The 89.2 dB at ff_cold for four cycles in the run at commit 38b1a6f is the residue cancelling that offset, which happens at the bench's zero phase alone, so it is not a measure of the block's rejection.
 
 The supply current of each corner is drawn below from ``spec/values.csv`` of the same run at commit 38b1a6f.
 
